@@ -1,0 +1,35 @@
+# MATIS receive channel
+SHELL := /bin/bash
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_BENCHES := $(wildcard bench/blocks/*.spice)
+
+.PHONY: all sim chain test unit signoff blocks clean
+
+all: chain
+
+sim: build/sim/.spiceinit
+
+build/sim/.spiceinit: sim/corner.tcl
+	tclsh sim/corner.tcl build/sim
+
+# Main job: the chain at typical, transient and AC through the coil model
+chain: sim
+	signoff sim signoff/matis.toml tran --corner tt
+	signoff sim signoff/matis.toml ac --corner tt
+
+# Tests: measurement package, then every sign-off configuration whole
+test: unit signoff
+
+unit: sim
+	tclsh tests/all.tcl
+
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Block benches, outside sign-off, at tt
+blocks: sim
+	@for deck in $(BLOCK_BENCHES); do echo "== $$deck"; SPICE_USERINIT_DIR=$(CURDIR)/build/sim ngspice -b $$deck 2>&1 | grep -E '^[a-z_0-9]+ *= ' || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+lappend auto_path [file join [file dirname [info script]] .. tcl]
+package require matis
+
+set code [matis::chain::search]
+set f 200e6
+set start 320e-9
+set cycles 16
+set target 100.0
+
+# GAIN FROM THE EMF IN LOW RANGE
+set text [matis::chain::netlist "MATIS hd3 gain at code $code" "dc 0 ac 1" [list code $code range_high 0]]
+append text ".control\nac lin 3 199e6 201e6\nwrite hd3_gain.raw v(emf) v(inn) v(outp) v(outn)\n.endc\n.end\n"
+matis::run::deck hd3_gain $text hd3_gain.raw
+set plot [lindex [matis::raw::read [file join [matis::run::folder] hd3_gain.raw]] 0]
+set gains [matis::response::divide \
+               [matis::response::difference [matis::raw::vector $plot v(outp)] [matis::raw::vector $plot v(outn)]] \
+               [matis::response::difference [matis::raw::vector $plot v(emf)] [matis::raw::vector $plot v(inn)]]]
+set gain [expr {pow(10, [matis::response::gain_db [matis::raw::axis $plot] $gains 200e6] / 20.0)}]
+
+# Output peak-to-peak and HD3 of one transient at EMF amplitude a.
+proc level {name amplitude} {
+    global code f start cycles
+    set text [matis::chain::netlist "MATIS hd3 $name at code $code" "dc 0 sin(0 {emf_amp} 200e6)" \
+                  [list code $code range_high 0 emf_amp $amplitude]]
+    append text ".control\ntran 10p 400n 0 10p\nlinearize v(outp) v(outn)\nwrite $name.raw v(outp) v(outn)\n.endc\n.end\n"
+    matis::run::deck $name $text $name.raw
+    set plot [lindex [matis::raw::read [file join [matis::run::folder] $name.raw]] 0]
+    set times [matis::raw::axis $plot]
+    set out [matis::spectrum::difference [matis::raw::vector $plot v(outp)] [matis::raw::vector $plot v(outn)]]
+    set stop [expr {$start + $cycles / $f}]
+    set window {}
+    foreach t $times v $out {
+        if {$t >= $start && $t <= $stop} {
+            lappend window $v
+        }
+    }
+    set pp [expr {([tcl::mathfunc::max {*}$window] - [tcl::mathfunc::min {*}$window]) * 1e3}]
+    list $pp [matis::spectrum::hd3_dbc $times $out $f $start $cycles]
+}
+
+# DRIVE LEVEL
+# The first drive comes from the small-signal gain. Compression lowers the fundamental, so
+# one secant step through the origin and the first point sets the drive for 100 mVpp.
+set first [expr {$target / 2e3 / $gain}]
+lassign [level hd3_first $first] pp1
+set second [expr {$first * $target / $pp1}]
+lassign [level hd3_second $second] pp2 hd3
+
+matis::run::figure hd3_dbc $hd3
+matis::run::figure out_mvpp $pp2
+matis::run::figure code $code %d

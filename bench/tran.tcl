@@ -1,0 +1,47 @@
+lappend auto_path [file join [file dirname [info script]] .. tcl]
+package require matis
+
+set code [matis::chain::search]
+
+# 200 MHZ THROUGH THE COIL
+# The EMF keeps the output near 40 mVpp in each range, well inside the linear region.
+# 400 ns covers the tank's and the biquad's settling (about 19 and 37 ns time constants);
+# the last 80 ns (16 periods) are measured.
+set f 200e6
+set start 320e-9
+set cycles 16
+set text [matis::chain::netlist "MATIS tran at code $code" "dc 0 sin(0 {emf_amp} 200e6)" [list code $code emf_amp 40u]]
+append text ".control\n"
+foreach {range level amplitude} {high 1 40u low 0 400u} {
+    append text "alterparam range_high=$level\nalterparam emf_amp=$amplitude\nreset\n"
+    append text "tran 20p 400n 0 20p\nlinearize v(inp) v(inn) v(outp) v(outn) i(Vdd)\n"
+    append text "write tran_$range.raw v(inp) v(inn) v(outp) v(outn) i(Vdd)\n"
+}
+append text ".endc\n.end\n"
+matis::run::deck tran $text {tran_high.raw tran_low.raw}
+
+foreach range {high low} {
+    set plot [lindex [matis::raw::read [file join [matis::run::folder] tran_$range.raw]] 0]
+    set times [matis::raw::axis $plot]
+    set out [matis::spectrum::difference [matis::raw::vector $plot v(outp)] [matis::raw::vector $plot v(outn)]]
+    set in [matis::spectrum::difference [matis::raw::vector $plot v(inp)] [matis::raw::vector $plot v(inn)]]
+    set hout [matis::spectrum::harmonic $times $out $f 1 $start $cycles]
+    set hin [matis::spectrum::harmonic $times $in $f 1 $start $cycles]
+    set shift [expr {fmod([dict get $hout phase_deg] - [dict get $hin phase_deg] + 540.0, 360.0) - 180.0}]
+    if {abs($shift) > 90.0} {
+        error [format "%s range output is inverted (%.1f degrees from the input): a differential pair is swapped" $range $shift]
+    }
+    matis::run::figure gain_${range}_db [expr {20.0 * log10([dict get $hout amplitude] / [dict get $hin amplitude])}]
+    if {$range eq "high"} {
+        set current 0.0
+        set samples 0
+        foreach t $times i [matis::raw::vector $plot i(Vdd)] {
+            if {$t >= $start} {
+                set current [expr {$current - $i}]
+                incr samples
+            }
+        }
+        matis::run::figure power_mw [expr {$current / $samples * $::env(SIGNOFF_VDD) * 1e3}]
+    }
+}
+matis::run::figure code $code %d

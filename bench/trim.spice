@@ -1,0 +1,20 @@
+MATIS trim sweep
+.include design/matis_top.spice
+.include bench/coil.spice
+Vemf emf inn dc 0 ac 1
+.param range_high=1
+.options method=gear reltol=1e-4
+
+* Every code in one session, one high-range AC plot a code in trim.raw, in code order.
+.control
+set appendwrite
+let code = 0
+while code < 32
+  alterparam code = $&code
+  reset
+  ac lin 401 120e6 320e6
+  write trim.raw v(inp) v(inn) v(outp) v(outn)
+  let code = code + 1
+end
+.endc
+.end

@@ -1,0 +1,38 @@
+.subckt matis_buffer vdd vss inp inn outp outn ibias
+
+* BIAS INPUT
+XB0 ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=2      ; 100 uA from the bias block
+
+* GATE REFERENCE
+* vref is a replica V_GS above 0.3 V, so the outputs sit near 0.3 V.
+XB3 pgb ibias vss vss sg13_lv_nmos w=2u l=1u              ; 20 uA
+XB4 pgb pgb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+XB5 vref pgb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4       ; wide, vdd - vref is only 0.3 V
+XB6 vref vref vrs vss sg13_lv_nmos w=1.2u l=0.13u         ; follower at 1/50, same density
+XRB vrs vss vss rppd w=0.5u l=29u b=0                     ; 15 kOhm, 0.3 V at 20 uA
+XCB vref vss cap_cmim w=10u l=10u                         ; quiets the shared reference
+
+* INPUT COUPLING
+* Top plates face the biquad, so the bottom-plate parasitic loads the gate side.
+XCP1 inp gp cap_cmim w=28u l=28u                          ; 2 x 1.2 pF
+XCP2 inp gp cap_cmim w=28u l=28u
+XCN1 inn gn cap_cmim w=28u l=28u
+XCN2 inn gn cap_cmim w=28u l=28u
+XCbp gp vss cparasitic c=20f                              ; bottom plates to substrate, estimate
+XCbn gn vss cparasitic c=20f
+XRP gp vref vss rhigh w=0.5u l=68u b=0                    ; 200 kOhm, light damping on node 1
+XRN gn vref vss rhigh w=0.5u l=68u b=0
+
+* FOLLOWERS
+XF1 vdd gp outp vss sg13_lv_nmos w=60u l=0.13u ng=12      ; gm near 10 mS at 1 mA
+XF2 vdd gn outn vss sg13_lv_nmos w=60u l=0.13u ng=12
+
+* SINKS, 10x
+XS1 outp ibias vss vss sg13_lv_nmos w=100u l=1u ng=20     ; long, its gds costs gain
+XS2 outn ibias vss vss sg13_lv_nmos w=100u l=1u ng=20
+
+* WIRE LOADS
+XCw1 inp vss cparasitic c=10f
+XCw2 inn vss cparasitic c=10f
+
+.ends matis_buffer

@@ -1,0 +1,138 @@
+.subckt matis_preamp vdd vss inp inn outp outn range ibias
+
+* BIAS
+
+XMB ibias ibias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4       ; unit of every mirror, 100 uA, long for matching
+
+* Gate reference
+* ref sits one replica VSG below level, so each pair's common source lands near
+* 0.7 V at every corner. That leaves about 0.3 V across the input devices above
+* their rsil loads, and about 0.35 V across the tails at 1.08 V.
+XMR1 level ibias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8      ; 2x unit, 200 uA
+XRR level vss vss rsil w=0.5u l=285u b=0                     ; 3.8 kOhm, rsil to follow the loads
+XMRS ref ref level level sg13_lv_pmos w=7u l=0.13u ng=1      ; 20 uA at the S1 current density
+XMR2 sink_gate ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1   ; 0.2x unit, 20 uA
+XMRD sink_gate sink_gate vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+XMRN ref sink_gate vss vss sg13_lv_nmos w=4u l=0.5u ng=1     ; 1:1, replica current
+
+* RANGE DECODE
+
+* Inverters
+XMI1N rangeb range vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; static level, minimum size
+XMI1P rangeb range vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMI2N rangeh rangeb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMI2P rangeh rangeb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* S2 main tail gate, passed in high range
+XMSH1 ibias rangeh bias_main vss sg13_lv_nmos w=2u l=0.13u ng=1   ; gate load only, no DC current
+XMSH2 ibias rangeb bias_main vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMSH3 bias_main rangeh vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     ; pulls the tail off
+
+* Range pair tail gates, passed in low range
+XMSL1 ibias rangeb bias_range vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMSL2 ibias rangeh bias_range vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMSL3 bias_range rangeb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* S1
+
+* Input re-bias
+XRB1P inp ref vss rhigh w=0.5u l=184u b=0                    ; 600 kOhm
+XRB1N inn ref vss rhigh w=0.5u l=184u b=0
+
+XMT1 s1 ibias vdd vdd sg13_lv_pmos w=1200u l=0.5u ng=240     ; 60x unit, 5.9 mA
+
+* Input pair
+XM1P d1n inp s1 s1 sg13_lv_pmos w=1000u l=0.13u ng=100       ; 44 mS at 2.95 mA, sets the noise
+XM1N d1p inn s1 s1 sg13_lv_pmos w=1000u l=0.13u ng=100
+
+* Miller neutralisation
+* Source and drain are tied, so these give 0.8 of the pair's gate-drain overlap.
+* Stopping short of full cancellation keeps the input conductance positive across the coil tank.
+XMC1P d1p inp d1p d1p sg13_lv_pmos w=400u l=0.13u ng=80
+XMC1N d1n inn d1n d1n sg13_lv_pmos w=400u l=0.13u ng=80
+
+* Loads
+XRL1P d1p vss vss rsil w=4u l=82u b=0                        ; 145 Ohm, 0.43 V drop
+XRL1N d1n vss vss rsil w=4u l=82u b=0
+XCW1P d1p vss cparasitic c=20f                               ; wire load
+XCW1N d1n vss cparasitic c=20f
+
+* S1 TO S2 COUPLING
+
+XC12P1 g2p d1p cap_cmim w=30u l=30u  ; 12.2 pF, 24x the S2 input
+XC12P2 g2p d1p cap_cmim w=30u l=30u
+XC12P3 g2p d1p cap_cmim w=30u l=30u
+XC12P4 g2p d1p cap_cmim w=30u l=30u
+XC12P5 g2p d1p cap_cmim w=30u l=30u
+XC12P6 g2p d1p cap_cmim w=30u l=30u
+XC12P7 g2p d1p cap_cmim w=30u l=30u
+XC12P8 g2p d1p cap_cmim w=30u l=30u
+XC12P9 g2p d1p cap_cmim w=30u l=30u
+XC12N1 g2n d1n cap_cmim w=30u l=30u  ; 12.2 pF
+XC12N2 g2n d1n cap_cmim w=30u l=30u
+XC12N3 g2n d1n cap_cmim w=30u l=30u
+XC12N4 g2n d1n cap_cmim w=30u l=30u
+XC12N5 g2n d1n cap_cmim w=30u l=30u
+XC12N6 g2n d1n cap_cmim w=30u l=30u
+XC12N7 g2n d1n cap_cmim w=30u l=30u
+XC12N8 g2n d1n cap_cmim w=30u l=30u
+XC12N9 g2n d1n cap_cmim w=30u l=30u
+XRB2P g2p ref vss rhigh w=0.5u l=184u b=0                    ; 600 kOhm
+XRB2N g2n ref vss rhigh w=0.5u l=184u b=0
+
+* S2
+
+* Main pair, high range
+XMT2 s2 bias_main vdd vdd sg13_lv_pmos w=240u l=0.5u ng=48   ; 12x unit, 1.2 mA
+XM2P d2n g2p s2 s2 sg13_lv_pmos w=250u l=0.13u ng=25         ; 9.5 mS at 0.59 mA, gm/Id near 16
+XM2N d2p g2n s2 s2 sg13_lv_pmos w=250u l=0.13u ng=25
+
+* Degenerated range pair, low range
+XMT2RP s2rp bias_range vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24   ; 6x unit, 0.6 mA a side
+XMT2RN s2rn bias_range vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24
+XM2RP d2n g2p s2rp s2rp sg13_lv_pmos w=60u l=0.13u ng=6      ; small input load, tail still saturated
+XM2RN d2p g2n s2rn s2rn sg13_lv_pmos w=60u l=0.13u ng=6
+XRS2 s2rp s2rn vss rsil w=0.5u l=110u b=0                    ; 1.5 kOhm, low-range S2 gain of -3.7 dB
+
+* Miller neutralisation
+XMC2P d2p g2p d2p d2p sg13_lv_pmos w=125u l=0.13u ng=25      ; half width, matches the pair overlap
+XMC2N d2n g2n d2n d2n sg13_lv_pmos w=125u l=0.13u ng=25
+
+* Loads
+XRL2P d2p vss vss rsil w=1u l=100u b=0                       ; 700 Ohm, 0.41 V drop
+XRL2N d2n vss vss rsil w=1u l=100u b=0
+XCW2P d2p vss cparasitic c=20f
+XCW2N d2n vss cparasitic c=20f
+
+* S2 TO S3 COUPLING
+
+XC23P1 g3p d2p cap_cmim w=30u l=30u  ; 6.8 pF, 28x the S3 input
+XC23P2 g3p d2p cap_cmim w=30u l=30u
+XC23P3 g3p d2p cap_cmim w=30u l=30u
+XC23P4 g3p d2p cap_cmim w=30u l=30u
+XC23P5 g3p d2p cap_cmim w=30u l=30u
+XC23N1 g3n d2n cap_cmim w=30u l=30u  ; 6.8 pF
+XC23N2 g3n d2n cap_cmim w=30u l=30u
+XC23N3 g3n d2n cap_cmim w=30u l=30u
+XC23N4 g3n d2n cap_cmim w=30u l=30u
+XC23N5 g3n d2n cap_cmim w=30u l=30u
+XRB3P g3p ref vss rhigh w=0.5u l=184u b=0
+XRB3N g3n ref vss rhigh w=0.5u l=184u b=0
+
+* S3
+
+XMT3 s3 ibias vdd vdd sg13_lv_pmos w=340u l=0.5u ng=68       ; 17x unit, 1.7 mA
+XM3P outn g3p s3 s3 sg13_lv_pmos w=160u l=0.13u ng=16        ; 10 mS at 0.83 mA
+XM3N outp g3n s3 s3 sg13_lv_pmos w=160u l=0.13u ng=16
+
+* Miller neutralisation
+XMC3P outp g3p outp outp sg13_lv_pmos w=80u l=0.13u ng=16
+XMC3N outn g3n outn outn sg13_lv_pmos w=80u l=0.13u ng=16
+
+* Loads
+XRL3P outp vss vss rsil w=1u l=76u b=0                       ; 540 Ohm, 0.44 V drop, low enough for the 0.3 pF load
+XRL3N outn vss vss rsil w=1u l=76u b=0
+XCW3P outp vss cparasitic c=20f
+XCW3N outn vss cparasitic c=20f
+
+.ends matis_preamp

@@ -1,0 +1,57 @@
+# Decks of the whole channel around the coil model, for the command benches.
+
+namespace eval ::matis::chain {
+    variable target 200e6
+    # search window and step of the trim search
+    variable searchStart 100e6
+    variable searchStop 350e6
+    variable searchPoints 251
+}
+
+# The deck's netlist part: corner, cells, top level, coil fixture and the EMF source.
+proc ::matis::chain::netlist {title emf {params {}}} {
+    set text "$title\n[::matis::run::preamble]"
+    append text ".include design/matis_top.spice\n.include bench/coil.spice\n"
+    append text "Vemf emf inn $emf\n"
+    foreach {name value} $params {
+        append text ".param $name=$value\n"
+    }
+    append text ".options method=gear reltol=1e-4\n"
+    return $text
+}
+
+# Runs one high-range AC sweep for every code in one ngspice session and returns the
+# dict code -> peak frequency.
+proc ::matis::chain::search_peaks {{codes {}}} {
+    variable searchStart
+    variable searchStop
+    variable searchPoints
+    if {$codes eq ""} {
+        for {set code 0} {$code < 32} {incr code} {
+            lappend codes $code
+        }
+    }
+    set text [netlist "MATIS trim search" "dc 0 ac 1" {range_high 1}]
+    append text ".control\nset appendwrite\n"
+    foreach code $codes {
+        append text "alterparam code=$code\nreset\nac lin $searchPoints $searchStart $searchStop\n"
+        append text "write search.raw v(inp) v(inn) v(outp) v(outn)\n"
+    }
+    append text ".endc\n.end\n"
+    ::matis::run::deck search $text search.raw
+    set plots [::matis::raw::read [file join [::matis::run::folder] search.raw]]
+    return [::matis::trim::peaks $plots $codes v(outp) v(outn) v(inp) v(inn)]
+}
+
+# The code whose high-range peak lies nearest 200 MHz.
+proc ::matis::chain::search {} {
+    variable target
+    return [::matis::trim::nearest [search_peaks] $target]
+}
+
+# Differential gain (complex list) from inp - inn to outp - outn of an AC plot.
+proc ::matis::chain::gain {plot} {
+    ::matis::response::divide \
+        [::matis::response::difference [::matis::raw::vector $plot v(outp)] [::matis::raw::vector $plot v(outn)]] \
+        [::matis::response::difference [::matis::raw::vector $plot v(inp)] [::matis::raw::vector $plot v(inn)]]
+}
