@@ -23,8 +23,8 @@ XP14 dpp pgp vdd vdd sg13_lv_pmos w=64u l=1u ng=16
 XP15 ib_buf vcp dpp vdd sg13_lv_pmos w=64u l=0.5u ng=16
 
 * CORE T
-XT1 ngt ngt vss vss sg13_lv_nmos w=6u l=2u ng=2           ; IC 13 to 24 over the code
-XT2 pgt ngt srt vss sg13_lv_nmos w=24u l=2u ng=8          ; K = 4
+XT1 ngt ngt vss vss sg13_lv_nmos w=3.6u l=2u ng=2         ; IC about 20 to 40 over the code, straightens f0 against the code
+XT2 pgt ngt srt vss sg13_lv_nmos w=14.4u l=2u ng=8          ; K = 4
 XT3 ngt pgt vdd vdd sg13_lv_pmos w=32u l=1u ng=8          ; wide, keeps XT2 out of triode at code 31
 XT4 pgt pgt vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 
@@ -34,23 +34,23 @@ XT12 sut vss vdd vdd sg13_lv_pmos w=0.15u l=10u           ; weak pull-up, 0.6 uA
 XT13 sut ngt vss vss sg13_lv_nmos w=1u l=1u
 
 * ib_bq source, 2x
-XT5 ib_bq pgt vdd vdd sg13_lv_pmos w=64u l=1u ng=16
+XT5 ib_bq pgt vdd vdd sg13_lv_pmos w=47u l=1u ng=10
 
 * TRIM DAC
 * Every bit is a whole number of identical rppd units, each with its own switch
 * slice, so the weights stay binary whatever the switch resistance. Gu/G0 is 0.0164,
 * not 0.013, because gm of XT1 grows slower than G (found by a sweep of the core).
-XR0 srt dg0 vss rppd w=2u l=29.1u b=0                     ; G0, 3.8 kOhm with its switch
+XR0 srt dg0 vss rppd w=2u l=27.6u b=0                     ; G0, 3.6 kOhm with its switch, centres the span
 XS0 dg0 vdd vss vss sg13_lv_nmos w=31u l=0.13u ng=8       ; always on, Ron/R close to the units
-XR4 srt dg4 vss rppd w=0.5u l=455u b=0 m=16               ; 16 Gu
+XR4 srt dg4 vss rppd w=0.5u l=568u b=0 m=16               ; 16 Gu
 XS4 dg4 trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16
-XR3 srt dg3 vss rppd w=0.5u l=455u b=0 m=8
+XR3 srt dg3 vss rppd w=0.5u l=568u b=0 m=8
 XS3 dg3 trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8
-XR2 srt dg2 vss rppd w=0.5u l=455u b=0 m=4
+XR2 srt dg2 vss rppd w=0.5u l=568u b=0 m=4
 XS2 dg2 trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4
-XR1 srt dg1 vss rppd w=0.5u l=455u b=0 m=2
+XR1 srt dg1 vss rppd w=0.5u l=568u b=0 m=2
 XS1 dg1 trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2
-XRU srt dgu vss rppd w=0.5u l=455u b=0                    ; unit, 233 kOhm with its switch
+XRU srt dgu vss rppd w=0.5u l=568u b=0                    ; unit, 290 kOhm with its switch
 XSU dgu trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u         ; 1.5 kOhm, 0.6 % of the unit
 
 * WIRE LOADS
