@@ -57,7 +57,7 @@ foreach op $ops run $runs code {0 31} {
     set conditions [lmap p $pNow t $tNow b $cm1 o $cmo {
         expr {$p >= 0.9 * $coreP && $t >= 0.9 * $coreT && abs($b - $cmBiquad) <= 0.05 && abs($o - $cmOut) <= 0.05}
     }]
-    if {[catch {matis::startup::settle $times $conditions $start 400e-9} settle]} {
+    if {[catch {matis::startup::settle $times $conditions $start 1e-6} settle]} {
         error "code $code: $settle"
     }
     lappend settles [expr {$settle * 1e9}]

@@ -14,14 +14,13 @@ XCB vref vss cap_cmim w=10u l=10u                         ; quiets the shared re
 
 * INPUT COUPLING
 * Top plates face the biquad, so the bottom-plate parasitic loads the gate side.
-XCP1 inp gp cap_cmim w=28u l=28u                          ; 2 x 1.2 pF
-XCP2 inp gp cap_cmim w=28u l=28u
+XCP1 inp gp cap_cmim w=28u l=28u                          ; 1.2 pF, 21x the gate side
 XCN1 inn gn cap_cmim w=28u l=28u
-XCN2 inn gn cap_cmim w=28u l=28u
 XCbp gp vss cparasitic c=20f                              ; bottom plates to substrate, estimate
 XCbn gn vss cparasitic c=20f
-XRP gp vref vss rhigh w=0.5u l=68u b=0                    ; 200 kOhm, light damping on node 1
-XRN gn vref vss rhigh w=0.5u l=68u b=0
+* 100 kOhm with 1.2 pF re-biases the gates within 120 ns at power-up; node 1 sees 10 uS.
+XRP gp vref vss rhigh w=0.5u l=34u b=0
+XRN gn vref vss rhigh w=0.5u l=34u b=0
 
 * FOLLOWERS
 XF1 vdd gp outp vss sg13_lv_nmos w=60u l=0.13u ng=12      ; gm near 10 mS at 1 mA
