@@ -3,6 +3,24 @@ package require matis
 
 set code [matis::chain::search]
 
+# POLARITY AND AC REFERENCE
+# The peak must be in phase; the transient's phase at 200 MHz is then held to the AC phase
+# there, which is far from zero at a corner whose peak the code cannot bring to 200 MHz.
+set text [matis::chain::netlist "MATIS tran polarity at code $code" "dc 0 ac 1" [list code $code]]
+append text ".control\nset appendwrite\n"
+foreach level {1 0} {
+    append text "alterparam range_high=$level\nreset\nac lin 201 100e6 350e6\nwrite tran_ac.raw v(inp) v(inn) v(outp) v(outn)\n"
+}
+append text ".endc\n.end\n"
+matis::run::deck tran_ac $text tran_ac.raw
+set acPhase {}
+foreach plot [matis::raw::read [file join [matis::run::folder] tran_ac.raw]] range {high low} {
+    set freqs [matis::raw::axis $plot]
+    set gains [matis::chain::gain $plot]
+    matis::response::check_polarity [matis::response::peak $freqs $gains]
+    dict set acPhase $range [matis::response::phase_deg $freqs $gains 200e6]
+}
+
 # 200 MHZ THROUGH THE COIL
 # The EMF keeps the output near 40 mVpp in each range, well inside the linear region.
 # 400 ns covers the tank's and the biquad's settling (about 19 and 37 ns time constants);
@@ -27,9 +45,10 @@ foreach range {high low} {
     set in [matis::spectrum::difference [matis::raw::vector $plot v(inp)] [matis::raw::vector $plot v(inn)]]
     set hout [matis::spectrum::harmonic $times $out $f 1 $start $cycles]
     set hin [matis::spectrum::harmonic $times $in $f 1 $start $cycles]
-    set shift [expr {fmod([dict get $hout phase_deg] - [dict get $hin phase_deg] + 540.0, 360.0) - 180.0}]
-    if {abs($shift) > 90.0} {
-        error [format "%s range output is inverted (%.1f degrees from the input): a differential pair is swapped" $range $shift]
+    set shift [expr {[dict get $hout phase_deg] - [dict get $hin phase_deg] - [dict get $acPhase $range]}]
+    set shift [expr {fmod($shift + 540.0, 360.0) - 180.0}]
+    if {abs($shift) > 30.0} {
+        error [format "%s range: the transient's phase at 200 MHz is %.1f degrees from the AC phase" $range $shift]
     }
     matis::run::figure gain_${range}_db [expr {20.0 * log10([dict get $hout amplitude] / [dict get $hin amplitude])}]
     if {$range eq "high"} {

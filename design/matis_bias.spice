@@ -23,8 +23,8 @@ XP14 dpp pgp vdd vdd sg13_lv_pmos w=64u l=1u ng=16
 XP15 ib_buf vcp dpp vdd sg13_lv_pmos w=64u l=0.5u ng=16
 
 * CORE T
-XT1 ngt ngt vss vss sg13_lv_nmos w=3.6u l=2u ng=2         ; IC about 20 to 40 over the code, straightens f0 against the code
-XT2 pgt ngt srt vss sg13_lv_nmos w=14.4u l=2u ng=8          ; K = 4
+XT1 ngt ngt vss vss sg13_lv_nmos w=3.6u l=2u ng=2         ; IC above 20, straightens f0 against the code
+XT2 pgt ngt srt vss sg13_lv_nmos w=14.4u l=2u ng=8        ; K = 4
 XT3 ngt pgt vdd vdd sg13_lv_pmos w=32u l=1u ng=8          ; wide, keeps XT2 out of triode at code 31
 XT4 pgt pgt vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 
@@ -33,13 +33,13 @@ XT11 pgt sut ngt vss sg13_lv_nmos w=1u l=0.5u
 XT12 sut vss vdd vdd sg13_lv_pmos w=0.15u l=10u           ; weak pull-up, 0.6 uA residual
 XT13 sut ngt vss vss sg13_lv_nmos w=1u l=1u
 
-* ib_bq source, 2x
+* ib_bq source, 1.47x, sets f0 of code 16 near 200 MHz
 XT5 ib_bq pgt vdd vdd sg13_lv_pmos w=47u l=1u ng=10
 
 * TRIM DAC
 * Every bit is a whole number of identical rppd units, each with its own switch
-* slice, so the weights stay binary whatever the switch resistance. Gu/G0 is 0.0164,
-* not 0.013, because gm of XT1 grows slower than G (found by a sweep of the core).
+* slice, so the weights stay binary whatever the switch resistance. Gu/G0 is 0.0124,
+* from a sweep of the whole chain: f0 grows a little slower than G, so the span needs it.
 XR0 srt dg0 vss rppd w=2u l=27.6u b=0                     ; G0, 3.6 kOhm with its switch, centres the span
 XS0 dg0 vdd vss vss sg13_lv_nmos w=31u l=0.13u ng=8       ; always on, Ron/R close to the units
 XR4 srt dg4 vss rppd w=0.5u l=568u b=0 m=16               ; 16 Gu
