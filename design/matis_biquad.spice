@@ -1,96 +1,140 @@
 * MATIS Gm-C Tow-Thomas bandpass biquad
 
-* CASCODED PMOS LOAD, ONE SIDE
-.subckt matis_biquad_load vdd out ctl vcasp
-XMP x ctl vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24        ; 1.6 mA, long for low noise and g_o
-XMPC out vcasp x vdd sg13_lv_pmos w=240u l=0.3u ng=24     ; cascode, gm r_o above 500
-.ends matis_biquad_load
+* Every NMOS in the signal path is built from identical 5 um fingers. A unit finger is
+* 5u/0.3u at 50 uA (I_U = 100 uA is two fingers), a tail finger is 5u/0.5u at 50 uA and a
+* cascode finger is 5u/0.13u at 50 uA. gm, damping and H0 are finger counts.
+
+* CASCODED PMOS LOADS, ONE SIDE
+* Fingers stay at 10 um, because wider PMOS fingers fall into another model bin with
+* 0.13 V more threshold. Both loads run near 9 uA a finger, like the cascode replica.
+.subckt matis_biquad_load1 vdd out ctl vcasp
+XMP x ctl vdd vdd sg13_lv_pmos w=960u l=0.5u ng=96       ; node 1, vsd_sat near 0.13 V
+XMPC out vcasp x vdd sg13_lv_pmos w=960u l=0.5u ng=96
+.ends matis_biquad_load1
+
+.subckt matis_biquad_load2 vdd out ctl vcasp
+XMP x ctl vdd vdd sg13_lv_pmos w=800u l=0.5u ng=80       ; node 2
+XMPC out vcasp x vdd sg13_lv_pmos w=800u l=0.5u ng=80
+.ends matis_biquad_load2
 
 * COMMON-MODE FEEDBACK
-* Resistive sense against the replica level, output on the load gates. The sense and the
-* amplifier input are separate ports so that the loop can be opened at the amplifier gate.
-.subckt matis_biquad_cmfb vdd vss outp outn ctl vref sense amp_in
-XRSP outp sense vss rhigh w=0.5u l=110u b=0             ; 300 kOhm, adds 3 uS of damping
-XRSN outn sense vss rhigh w=0.5u l=110u b=0
-XMA da amp_in vss vss sg13_lv_nmos w=2.5u l=0.3u        ; half unit, 50 uA
-XMB ctl vref vss vss sg13_lv_nmos w=2.5u l=0.3u
-XPA da da vdd vdd sg13_lv_pmos w=7.5u l=0.5u ng=1
-XPB ctl da vdd vdd sg13_lv_pmos w=7.5u l=0.5u ng=1
+* Degenerated pair against the common-mode reference, mirror output on the load gates,
+* which make the dominant pole. The sense and the amplifier input are separate ports so
+* that the loop can be opened at the gate.
+.subckt matis_biquad_cmfb vdd vss ctl vrefcm amp_in vtail
+XMA da amp_in sa vss sg13_lv_nmos w=10u l=0.3u ng=2         ; one unit a side
+XMB ctl vrefcm sb vss sg13_lv_nmos w=10u l=0.3u ng=2
+XRD sa sb vss rppd w=1u l=280u b=0                         ; 76 kOhm, sets the loop gain
+XTA sa vtail vss vss sg13_lv_nmos w=20u l=0.5u ng=4          ; 50 uA a side
+XTB sb vtail vss vss sg13_lv_nmos w=20u l=0.5u ng=4
+XPA da da vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4            ; wide, keeps the input pair saturated at 1.08 V
+XPB ctl da vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
 .ends matis_biquad_cmfb
 
-* NODE: LOADS, CMFB AND COMMON-MODE CONDUCTANCE
-* The diode and cross-coupled devices give a common-mode conductance of (g_d + g_x), about
-* 1.2 gm, at device speed, so the cross-wired loop stays stable for common mode. Their
-* differential conductance g_d - g_x is the damping of the node.
-.subckt matis_biquad_node vdd vss outp outn vref vcasp ctl
-Xlp vdd outp ctl vcasp matis_biquad_load
-Xln vdd outn ctl vcasp matis_biquad_load
-.ends matis_biquad_node
+.subckt matis_biquad_core vdd vss inp inn outp outn vtail sense1 amp1 sense2 amp2
 
-.subckt matis_biquad_core vdd vss inp inn outp outn ibias sense1 amp1 sense2 amp2
+* TAIL REFERENCE
+XTD vtail vtail vss vss sg13_lv_nmos w=40u l=0.5u ng=8      ; ibias from core T, two tail fingers
 
-* REPLICA AND CASCODE BIAS
-XMR ibias ibias vss vss sg13_lv_nmos w=5u l=0.3u          ; unit device, sets every gate level
-XMCB vcasp ibias vss vss sg13_lv_nmos w=1.25u l=0.3u      ; quarter unit
-XPCB vcasp vcasp vdd vdd sg13_lv_pmos w=1u l=1u           ; high VSG, leaves 0.3 V on the load
+* BIAS BRANCHES AT I_U
+XTM1 pm vtail vss vss sg13_lv_nmos w=40u l=0.5u ng=8
+XPM1 pm pm vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
+XPM2 vrefcm pm vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
+XPM3 vcn pm vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
+XTM2 vcasp vtail vss vss sg13_lv_nmos w=40u l=0.5u ng=8
+
+* Common-mode reference
+* One unit's V_GS above I_U Rs, so every pair's common source (and its tail) sits near 0.16 V.
+XMR vrefcm vrefcm sr vss sg13_lv_nmos w=10u l=0.3u ng=2
+XRS sr vss vss rppd w=1u l=4.7u b=0                          ; 1.3 kOhm
+
+* NMOS cascode gate
+* A cascode replica at cascode density over I_U Ry puts every pair's drain near 0.41 V.
+XMRC vcn vcn yr vss sg13_lv_nmos w=10u l=0.13u ng=2
+XRY yr vss vss rppd w=1u l=14u b=0                           ; 3.9 kOhm
+
+* PMOS cascode gate
+* A load-type diode at five times the load density puts the main load devices about one
+* overdrive from the supply at every corner and bias.
+XPRC vcasp vcasp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
 
 * INPUT COUPLING
-XCIP inp gip cap_cmim w=18u l=18u                         ; 0.49 pF, 50x the gm_in gate
+XCIP inp gip cap_cmim w=18u l=18u                            ; 0.49 pF, 20x the gm_in gates
 XCIN inn gin cap_cmim w=18u l=18u
-XRIP gip ibias vss rhigh w=0.5u l=73u b=0                 ; 200 kOhm to the replica level
-XRIN gin ibias vss rhigh w=0.5u l=73u b=0
+XRIP gip vrefcm vss rhigh w=0.5u l=73u b=0                   ; 200 kOhm
+XRIN gin vrefcm vss rhigh w=0.5u l=73u b=0
 
 * GM_IN, CROSSED FOR A NON-INVERTING PEAK
-XMIP outn gip vss vss sg13_lv_nmos w=2.9u l=0.3u          ; H0 of +4 dB at Q 23
-XMIN outp gin vss vss sg13_lv_nmos w=2.9u l=0.3u
-
-* GM_F, NODE 1 TO NODE 2
-XMFP lpp outp vss vss sg13_lv_nmos w=35u l=0.3u ng=7      ; 7 units, gm 6.1 mS
-XMFN lpn outn vss vss sg13_lv_nmos w=35u l=0.3u ng=7
+XMIP x1n gip sin vss sg13_lv_nmos w=10u l=0.3u ng=2          ; H0 = gm_in/(G_1 + G_2), about +11 dB
+XMIN x1p gin sin vss sg13_lv_nmos w=10u l=0.3u ng=2
+XTIN sin vtail vss vss sg13_lv_nmos w=80u l=0.5u ng=16
 
 * GM_FB, NODE 2 TO NODE 1, CROSSED
-XMBP outn lpp vss vss sg13_lv_nmos w=35u l=0.3u ng=7
-XMBN outp lpn vss vss sg13_lv_nmos w=35u l=0.3u ng=7
+XMBP x1n lpp sfb vss sg13_lv_nmos w=70u l=0.3u ng=14         ; 14 fingers, gm near 7.5 mS
+XMBN x1p lpn sfb vss sg13_lv_nmos w=70u l=0.3u ng=14
+XTFB sfb vtail vss vss sg13_lv_nmos w=560u l=0.5u ng=112
 
-* NODE 1 DIODE AND CROSS-COUPLED LOADS
-XD1P outp outp vss vss sg13_lv_nmos w=23u l=0.3u ng=4     ; g_d
-XD1N outn outn vss vss sg13_lv_nmos w=23u l=0.3u ng=4
-XX1P outp outn vss vss sg13_lv_nmos w=24.1u l=0.3u ng=4   ; g_x, set by simulation for Q 23
-XX1N outn outp vss vss sg13_lv_nmos w=24.1u l=0.3u ng=4
+* DAMPING, NODE 1 ONTO ITSELF
+* One finger against fourteen sets G_D, and with it Q and H0.
+XMDP x1p outp sdm vss sg13_lv_nmos w=5u l=0.3u ng=1
+XMDN x1n outn sdm vss sg13_lv_nmos w=5u l=0.3u ng=1
+XTDM sdm vtail vss vss sg13_lv_nmos w=40u l=0.5u ng=8
 
-* NODE 2 DIODE AND CROSS-COUPLED LOADS
-XD2P lpp lpp vss vss sg13_lv_nmos w=21u l=0.3u ng=4
-XD2N lpn lpn vss vss sg13_lv_nmos w=21u l=0.3u ng=4
-XX2P lpp lpn vss vss sg13_lv_nmos w=25.7u l=0.3u ng=4
-XX2N lpn lpp vss vss sg13_lv_nmos w=25.7u l=0.3u ng=4
+* GM_F, NODE 1 TO NODE 2
+XMFP x2p outp sf vss sg13_lv_nmos w=70u l=0.3u ng=14
+XMFN x2n outn sf vss sg13_lv_nmos w=70u l=0.3u ng=14
+XTF sf vtail vss vss sg13_lv_nmos w=560u l=0.5u ng=112
 
-* LOADS AND CMFB
-Xnode1 vdd vss outp outn ibias vcasp ctl1 matis_biquad_node
-Xnode2 vdd vss lpp lpn ibias vcasp ctl2 matis_biquad_node
-Xcmfb1 vdd vss outp outn ctl1 ibias sense1 amp1 matis_biquad_cmfb
-Xcmfb2 vdd vss lpp lpn ctl2 ibias sense2 amp2 matis_biquad_cmfb
+* NMOS CASCODES, ONE FINGER FOR EVERY PAIR FINGER BELOW
+XK1P outp vcn x1p vss sg13_lv_nmos w=85u l=0.13u ng=17
+XK1N outn vcn x1n vss sg13_lv_nmos w=85u l=0.13u ng=17
+XK2P lpp vcn x2p vss sg13_lv_nmos w=70u l=0.13u ng=14
+XK2N lpn vcn x2n vss sg13_lv_nmos w=70u l=0.13u ng=14
 
-* NEUTRALISATION OF THE LOOP PAIRS
-XCNF1 outp lpn cap_cmim w=2.6u l=2.6u                     ; C_gd of a 35 um pair device
-XCNF2 outn lpp cap_cmim w=2.6u l=2.6u
-XCNB1 lpp outp cap_cmim w=2.6u l=2.6u
-XCNB2 lpn outn cap_cmim w=2.6u l=2.6u
+* LOADS
+Xl1p vdd outp ctl1 vcasp matis_biquad_load1
+Xl1n vdd outn ctl1 vcasp matis_biquad_load1
+Xl2p vdd lpp ctl2 vcasp matis_biquad_load2
+Xl2n vdd lpn ctl2 vcasp matis_biquad_load2
+
+* COMMON-MODE SENSE AND FEEDBACK
+* The capacitors make the sense point follow the common mode at every frequency.
+XRS1P outp sense1 vss rhigh w=0.5u l=110u b=0                ; 300 kOhm, 3 uS of damping a side
+XRS1N outn sense1 vss rhigh w=0.5u l=110u b=0
+XCS1P outp sense1 cap_cmim w=10u l=10u
+XCS1N outn sense1 cap_cmim w=10u l=10u
+XRS2P lpp sense2 vss rhigh w=0.5u l=110u b=0
+XRS2N lpn sense2 vss rhigh w=0.5u l=110u b=0
+XCS2P lpp sense2 cap_cmim w=10u l=10u
+XCS2N lpn sense2 cap_cmim w=10u l=10u
+Xcmfb1 vdd vss ctl1 vrefcm amp1 vtail matis_biquad_cmfb
+Xcmfb2 vdd vss ctl2 vrefcm amp2 vtail matis_biquad_cmfb
+
+* COMMON-MODE CONDUCTANCE
+* One finger a side on the sense point puts the node's common-mode pole near 80 MHz, far
+* above the CMFB crossover, and draws no differential current.
+XG1P x1p sense1 vss vss sg13_lv_nmos w=5u l=0.3u ng=1
+XG1N x1n sense1 vss vss sg13_lv_nmos w=5u l=0.3u ng=1
+XG2P x2p sense2 vss vss sg13_lv_nmos w=5u l=0.3u ng=1
+XG2N x2n sense2 vss vss sg13_lv_nmos w=5u l=0.3u ng=1
 
 * NODE 1 CAPACITORS
-XC1A outp outn cap_cmim w=20u l=20u                       ; floating halves, plates swapped
+XC1A outp outn cap_cmim w=20u l=20u                          ; floating halves, plates swapped
 XC1B outn outp cap_cmim w=20u l=20u
-XC1GP1 outp vss cap_cmim w=26u l=25u                      ; ground share for common mode
-XC1GP2 outp vss cap_cmim w=26u l=25u
-XC1GN1 outn vss cap_cmim w=26u l=25u
-XC1GN2 outn vss cap_cmim w=26u l=25u
+XC1GP1 outp vss cap_cmim w=26u l=23u                         ; ground share, C1/C2 near 1.4 sets Q
+XC1GP2 outp vss cap_cmim w=26u l=23u
+XC1GP3 outp vss cap_cmim w=26u l=23u
+XC1GN1 outn vss cap_cmim w=26u l=23u
+XC1GN2 outn vss cap_cmim w=26u l=23u
+XC1GN3 outn vss cap_cmim w=26u l=23u
 
 * NODE 2 CAPACITORS
 XC2A lpp lpn cap_cmim w=20u l=20u
 XC2B lpn lpp cap_cmim w=20u l=20u
-XC2GP1 lpp vss cap_cmim w=26u l=25u
-XC2GP2 lpp vss cap_cmim w=26u l=25u
-XC2GN1 lpn vss cap_cmim w=26u l=25u
-XC2GN2 lpn vss cap_cmim w=26u l=25u
+XC2GP1 lpp vss cap_cmim w=26u l=12u
+XC2GP2 lpp vss cap_cmim w=26u l=12u
+XC2GN1 lpn vss cap_cmim w=26u l=12u
+XC2GN2 lpn vss cap_cmim w=26u l=12u
 
 * WIRE LOADS
 XW1P outp vss cparasitic c=30f
