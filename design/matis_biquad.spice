@@ -121,20 +121,20 @@ XG2N x2n sense2 vss vss sg13_lv_nmos w=5u l=0.3u ng=1
 * NODE 1 CAPACITORS
 XC1A outp outn cap_cmim w=20u l=20u                          ; floating halves, plates swapped
 XC1B outn outp cap_cmim w=20u l=20u
-XC1GP1 outp vss cap_cmim w=26u l=23u                         ; ground share, C1/C2 near 1.4 sets Q
-XC1GP2 outp vss cap_cmim w=26u l=23u
-XC1GP3 outp vss cap_cmim w=26u l=23u
-XC1GN1 outn vss cap_cmim w=26u l=23u
-XC1GN2 outn vss cap_cmim w=26u l=23u
-XC1GN3 outn vss cap_cmim w=26u l=23u
+XC1GP1 outp vss cap_cmim w=26u l=20u                         ; ground share, C1/C2 near 1.4 sets Q
+XC1GP2 outp vss cap_cmim w=26u l=20u
+XC1GP3 outp vss cap_cmim w=26u l=20u
+XC1GN1 outn vss cap_cmim w=26u l=20u
+XC1GN2 outn vss cap_cmim w=26u l=20u
+XC1GN3 outn vss cap_cmim w=26u l=20u
 
 * NODE 2 CAPACITORS
 XC2A lpp lpn cap_cmim w=20u l=20u
 XC2B lpn lpp cap_cmim w=20u l=20u
-XC2GP1 lpp vss cap_cmim w=26u l=12u
-XC2GP2 lpp vss cap_cmim w=26u l=12u
-XC2GN1 lpn vss cap_cmim w=26u l=12u
-XC2GN2 lpn vss cap_cmim w=26u l=12u
+XC2GP1 lpp vss cap_cmim w=26u l=15.5u
+XC2GP2 lpp vss cap_cmim w=26u l=15.5u
+XC2GN1 lpn vss cap_cmim w=26u l=15.5u
+XC2GN2 lpn vss cap_cmim w=26u l=15.5u
 
 * WIRE LOADS
 XW1P outp vss cparasitic c=30f
