@@ -57,6 +57,9 @@ if {[regexp {Files with failing tests|Test files exiting with errors} $text] && 
 }
 puts "[expr {$passed + [llength $listed]}] cases, $passed passed, [llength $listed] listed misses"
 puts "$passed passed, [llength $unlisted] failed"
+
+# The log has been printed, so the test folder goes too.
+file delete -force $work
 if {$passed == 0 || [llength $unlisted] > 0} {
     exit 1
 }

@@ -47,3 +47,14 @@ proc writeRaw {path names columns {promised {}}} {
     }
     close $chan
 }
+
+# Scratch files and folders that a test file made in the test folder are removed before
+# it reports, so tcltest finds the folder as it was.
+set scratchBefore [glob -nocomplain -tails -directory [tcltest::configure -tmpdir] *]
+proc cleanScratch {} {
+    foreach name [glob -nocomplain -tails -directory [tcltest::configure -tmpdir] *] {
+        if {$name ni $::scratchBefore} {
+            file delete -force [file join [tcltest::configure -tmpdir] $name]
+        }
+    }
+}

@@ -50,4 +50,5 @@ test margin-no-gain {a loop gain below 1 has no crossover and fails} -body {
     matis::response::phase_margin $freqs $loop
 } -returnCodes error -match glob -result {*no crossover*}
 
+cleanScratch
 cleanupTests

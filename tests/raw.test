@@ -94,4 +94,5 @@ test raw-written-values {values written in binary come back exactly} -body {
     matis::raw::vector [lindex [matis::raw::read $path] 0] v(a)
 } -result {0.5 -1.25 3.0}
 
+cleanScratch
 cleanupTests

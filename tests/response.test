@@ -82,4 +82,5 @@ test response-outside {a gain outside the sweep is refused} -body {
     matis::response::gain_db $freqs [bandpass 200e6 23 1.0 $freqs] 260e6
 } -returnCodes error -match glob -result {*outside*}
 
+cleanScratch
 cleanupTests

@@ -53,4 +53,5 @@ test run-figure-nan {a figure that is not a number is not printed} -body {
     matis::run::figure gain_high_db nan
 } -returnCodes error -match glob -result {*not a number*}
 
+cleanScratch
 cleanupTests

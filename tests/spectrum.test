@@ -58,4 +58,5 @@ test spectrum-short-window {a window past the waveform's end fails} -body {
     matis::spectrum::harmonic $times $values 200e6 1 90e-9 10
 } -returnCodes error -match glob -result {*does not cover*}
 
+cleanScratch
 cleanupTests

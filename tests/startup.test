@@ -39,4 +39,5 @@ test startup-ripple {peak-to-peak of a 1 mV amplitude ring is 2 mV} -body {
     expr {abs([matis::startup::peak_to_peak $times $values 800e-9 1e-6] - 2e-3) < 1e-5}
 } -result 1
 
+cleanScratch
 cleanupTests

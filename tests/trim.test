@@ -31,4 +31,5 @@ test trim-peak-outside-window {a code whose peak lies outside the window fails t
     matis::trim::peaks [list $plot] {7} v(outp) v(outn) v(inp) v(inn)
 } -returnCodes error -match glob -result {*code 7*no peak*}
 
+cleanScratch
 cleanupTests

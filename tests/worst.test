@@ -33,4 +33,5 @@ test worst-empty {an empty list fails the pick} -body {
     matis::worst::smallest {}
 } -returnCodes error -match glob -result {*no value*}
 
+cleanScratch
 cleanupTests
