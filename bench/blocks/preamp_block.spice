@@ -3,8 +3,15 @@ MATIS preamplifier block gain, noise, input capacitance and operating point
 .include ../../design/matis_preamp.spice
 
 * SUPPLY, BIAS AND RANGE
+* Core P of the bias block feeds ibias, so the gain moves over the corners as it does in the chain.
+* The other two bias outputs are loaded with the input devices of the buffer and the biquad.
+.include ../../design/matis_bias.spice
 Vdd vdd 0 {vdd}
-Ibias ibias 0 100u
+Xbias vdd 0 0 0 0 0 0 ib_pre ib_buf ib_bq matis_bias
+Vib ib_pre ibias 0
+Vpre vdd vdd_pre 0
+XLB ib_buf ib_buf 0 0 sg13_lv_nmos w=10u l=1u ng=2
+XLQ ib_bq ib_bq 0 0 sg13_lv_nmos w=5u l=0.3u
 Vrange range_drive 0 {vdd}
 Rrange range_drive range 1k
 
@@ -15,7 +22,7 @@ Vinn drive_n 0 dc 0 ac 0.5 180
 Cinp drive_p inp 1
 Cinn drive_n inn 1
 
-XDUT vdd 0 inp inn outp outn range ibias matis_preamp
+XDUT vdd_pre 0 inp inn outp outn range ibias matis_preamp
 
 * BIQUAD INPUT LOAD
 Coutp outp 0 0.3p
@@ -23,7 +30,7 @@ Coutn outn 0 0.3p
 
 .control
 set units=degrees
-save outp outn inp inn vdd#branch vinp#branch xdut.level xdut.s1 xdut.d1p xdut.d1n xdut.g2p xdut.g2n xdut.d2p xdut.d2n xdut.g3p xdut.g3n
+save outp outn inp inn vpre#branch vib#branch vinp#branch xdut.level xdut.s1 xdut.d1p xdut.d1n xdut.g2p xdut.g2n xdut.d2p xdut.d2n xdut.g3p xdut.g3n
 save @n.xdut.xmt1.nsg13_lv_pmos[vds] @n.xdut.xmt1.nsg13_lv_pmos[vdss] @n.xdut.xmt1.nsg13_lv_pmos[ids] @n.xdut.xmt1.nsg13_lv_pmos[gm]
 save @n.xdut.xm1p.nsg13_lv_pmos[vds] @n.xdut.xm1p.nsg13_lv_pmos[vdss] @n.xdut.xm1p.nsg13_lv_pmos[ids] @n.xdut.xm1p.nsg13_lv_pmos[gm]
 save @n.xdut.xmt2.nsg13_lv_pmos[vds] @n.xdut.xmt2.nsg13_lv_pmos[vdss] @n.xdut.xmt2.nsg13_lv_pmos[ids] @n.xdut.xmt2.nsg13_lv_pmos[gm]
@@ -35,7 +42,8 @@ save @n.xdut.xm3p.nsg13_lv_pmos[vds] @n.xdut.xm3p.nsg13_lv_pmos[vdss] @n.xdut.xm
 
 * OPERATING POINT, HIGH RANGE
 op
-let supply_ma = -1e3*vdd#branch
+let supply_ma = 1e3*vpre#branch
+let ibias_ua = -1e6*vib#branch
 let v_in = v(inp)
 let v_level = v(xdut.level)
 let v_s1 = v(xdut.s1)
@@ -43,6 +51,7 @@ let v_d1 = v(xdut.d1p)
 let v_d2 = v(xdut.d2p)
 let v_out = v(outp)
 echo "supply_ma = $&supply_ma"
+echo "ibias_ua = $&ibias_ua"
 echo "v_in = $&v_in, v_level = $&v_level, v_s1 = $&v_s1, v_d1 = $&v_d1, v_d2 = $&v_d2, v_out = $&v_out"
 * vds and vdss of the PMOS devices are source-drain magnitudes.
 print @n.xdut.xmt1.nsg13_lv_pmos[vds] @n.xdut.xmt1.nsg13_lv_pmos[vdss] @n.xdut.xmt1.nsg13_lv_pmos[ids] @n.xdut.xmt1.nsg13_lv_pmos[gm]
@@ -97,7 +106,7 @@ echo "irn_nv = $&irn_nv"
 * OPERATING POINT, LOW RANGE
 alter vrange dc=0
 op
-let supply_ma = -1e3*vdd#branch
+let supply_ma = 1e3*vpre#branch
 let v_out = v(outp)
 echo "supply_low_ma = $&supply_ma"
 echo "v_out_low = $&v_out"
