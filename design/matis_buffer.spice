@@ -18,7 +18,7 @@ XCP1 inp gp cap_cmim w=28u l=28u                          ; 1.2 pF, 21x the gate
 XCN1 inn gn cap_cmim w=28u l=28u
 XCbp gp vss cparasitic c=20f                              ; bottom plates to substrate, estimate
 XCbn gn vss cparasitic c=20f
-* 100 kOhm with 1.2 pF re-biases the gates within 120 ns at power-up; node 1 sees 10 uS.
+* 100 kOhm, so node 1 sees about 10 uS.
 XRP gp vref vss rhigh w=0.5u l=34u b=0
 XRN gn vref vss rhigh w=0.5u l=34u b=0
 
@@ -29,6 +29,26 @@ XF2 vdd gn outn vss sg13_lv_nmos w=60u l=0.13u ng=12
 * SINKS, 10x
 XS1 outp ibias vss vss sg13_lv_nmos w=100u l=1u ng=20     ; long, its gds costs gain
 XS2 outn ibias vss vss sg13_lv_nmos w=100u l=1u ng=20
+
+* START-UP BOOST
+* The gates re-bias through 100 kOhm from 1.2 pF, too slowly for start-up at slow_cold. While
+* the output common mode sits more than about 20 mV below a replica follower's output, XU12 and
+* XU13 push up to 20 uA into the gates. At the operating point the injectors are off, so they add
+* no conductance or noise. A diode clamp across the resistors would not help, because the gate
+* error stays under 0.3 V, below a PMOS threshold at slow_cold.
+XU1 vdd vref replica vss sg13_lv_nmos w=2.5u l=0.13u      ; same density as XF1
+XU2 replica ibias vss vss sg13_lv_nmos w=4u l=1u          ; 40 uA
+XU3 tail pgb vdd vdd sg13_lv_pmos w=5u l=0.5u             ; 5 uA
+XU4 sense outp tail vdd sg13_lv_pmos w=4u l=1u            ; 4 um2 against offset
+XU5 sense outn tail vdd sg13_lv_pmos w=4u l=1u
+XU6 mirror replica tail vdd sg13_lv_pmos w=12u l=1u ng=3  ; 1.5x the sense pair, trips 13 mV below the replica
+XU7 mirror mirror vss vss sg13_lv_nmos w=2u l=1u          ; 1:1 mirror
+XU8 sense mirror vss vss sg13_lv_nmos w=2u l=1u
+XU9 boost sense limit vss sg13_lv_nmos w=0.5u l=2u        ; long, little leakage at fast_hot
+XU10 limit ibias vss vss sg13_lv_nmos w=2u l=1u           ; 20 uA ceiling
+XU11 boost boost vdd vdd sg13_lv_pmos w=0.5u l=0.5u         ; 1:1 to each injector
+XU12 gp boost vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+XU13 gn boost vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 
 * WIRE LOADS
 XCw1 inp vss cparasitic c=10f

@@ -43,6 +43,14 @@ echo "cgg_follower = $&cgg_follower"
 echo "gds_follower = $&gds_follower"
 echo "gds_sink = $&gds_sink"
 
+* START-UP BOOST, off at the operating point
+let boost_na = 1e9*@n.xbuf.xu12.nsg13_lv_pmos[ids]
+let replica_mv = 1e3*(out_cm - v(xbuf.replica))
+let sense_mv = 1e3*v(xbuf.sense)
+echo "boost_na = $&boost_na"
+echo "replica_mv = $&replica_mv"
+echo "sense_mv = $&sense_mv"
+
 ac lin 1 200e6 200e6
 let gain_pins_db = vdb(outp,outn) - vdb(inp,inn)
 let gain_source_db = vdb(outp,outn) - vdb(sp,sn)
