@@ -3,13 +3,13 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := $(wildcard bench/blocks/*.spice)
 
-.PHONY: all sim chain test unit signoff blocks clean
+.PHONY: all sim chain test unit signoff blocks crossings clean
 
 all: chain
 
 sim: build/sim/.spiceinit
 
-build/sim/.spiceinit: sim/corner.tcl
+build/sim/.spiceinit: sim/corner.tcl sim/config.tcl sim/crossings.toml signoff/matis.limits.toml
 	tclsh sim/corner.tcl build/sim
 
 # Main job: the chain at typical, transient and AC through the coil model
@@ -30,6 +30,11 @@ signoff:
 # Block benches, outside sign-off, at tt
 blocks: sim
 	@for deck in $(BLOCK_BENCHES); do echo "== $$deck"; SPICE_USERINIT_DIR=$(CURDIR)/build/sim ngspice -b $$deck 2>&1 | grep -E '^[a-z_0-9]+ *= ' || exit 1; done
+
+# Crossing corners, outside CI: block benches and chain benches, then doc/crossings.md.
+# CROSSINGS="-corner slow_hot -bench noise" narrows the run.
+crossings: sim
+	tclsh sim/crossings.tcl $(CROSSINGS)
 
 clean:
 	rm -rf build
