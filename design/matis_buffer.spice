@@ -46,8 +46,8 @@ XU7 mirror mirror vss vss sg13_lv_nmos w=2u l=1u          ; 1:1 mirror
 XU8 sense mirror vss vss sg13_lv_nmos w=2u l=1u
 XU9 boost sense limit vss sg13_lv_nmos w=0.5u l=2u        ; long, little leakage at fast_hot
 XU10 limit ibias vss vss sg13_lv_nmos w=2u l=1u           ; 20 uA ceiling
-XU11 boost boost vdd vdd sg13_lv_pmos w=0.5u l=0.5u         ; 1:1 to each injector
-XU12 gp boost vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+XU11 boost boost vdd vdd sg13_lv_pmos w=0.5u l=0.5u       ; 1:1 to each injector
+XU12 gp boost vdd vdd sg13_lv_pmos w=0.5u l=0.5u         ; small, its drain loads the gate side
 XU13 gn boost vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 
 * WIRE LOADS

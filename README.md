@@ -55,6 +55,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 `make blocks` runs the block benches in bench/blocks at tt outside sign-off. `.ci/run` installs the Debian packages it uses and runs `make test`.
 
+`make crossings` runs, outside CI, each block's shortest bench and the chain's ac, noise and tran benches at the four crossing corners of sim/crossings.toml, and writes doc/crossings.md. The chain benches go through `signoff sim sim/crossings.toml BENCH --corner NAME`, and the block benches through ngspice with the corner headers of sim/corner.tcl. `make crossings CROSSINGS="-corner slow_hot -bench noise"` narrows the run. A run that fails makes the target fail, and a figure outside its row is listed in the report.
+
 ## Layout of the repository
 
 | folder | content |
@@ -62,6 +64,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | design/ | the four blocks and matis_top |
 | bench/ | chain benches: coil model and fixture, ac, noise, tran, hd3, trim, cmfb, startup, bias_startup |
 | bench/blocks/ | block benches |
+| sim/ | corner headers for the block benches, the crossing corners and their runner |
 | tcl/matis/ | measurement package: raw reader, deck runner, trim search, response, spectrum, start-up, worst picks |
 | tests/ | tcltest suite, its cases in tests/cases and the planted fault in tests/faults |
 | signoff/ | the locked limits, the configuration and the pending list |
