@@ -32,9 +32,9 @@ XS2 outn ibias vss vss sg13_lv_nmos w=100u l=1u ng=20
 
 * START-UP BOOST
 * The gates re-bias through 100 kOhm from 1.2 pF, too slowly for start-up at slow_cold. While
-* the output common mode sits more than about 20 mV below a replica follower's output, XU12 and
-* XU13 push up to 20 uA into the gates. At the operating point the injectors are off, so they add
-* no conductance or noise. A diode clamp across the resistors would not help, because the gate
+* the output common mode sits more than about 20 mV under its operating point, XU12 and XU13 push
+* up to 20 uA into the gates. At the operating point the injectors are off, so they add no
+* conductance or noise. A diode clamp across the resistors would not help, because the gate
 * error stays under 0.3 V, below a PMOS threshold at slow_cold.
 XU1 vdd vref replica vss sg13_lv_nmos w=2.5u l=0.13u      ; same density as XF1
 XU2 replica ibias vss vss sg13_lv_nmos w=4u l=1u          ; 40 uA
