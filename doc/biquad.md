@@ -1,49 +1,74 @@
 # Biquad design notes
 
-The biquad is a pseudo-differential Gm-C Tow-Thomas bandpass. Its Q and its peak gain H0 are set by ratios of like NMOS devices that share one reference, and every other conductance on the two nodes is kept small and written down with its share of 1/Q.
+The biquad is a Gm-C Tow-Thomas bandpass built from tailed, cascoded NMOS pairs with cascoded PMOS loads. Its damping is one pair of unit fingers against fourteen, biased from the same tail reference, so the explicit damping is a ratio of like devices. What is left of 1/Q (the output conductance of the cascoded branches and the integrators' excess phase) is measured below, and it does not yet hold Q inside its window at every corner and bias.
 
-## Topology
+## Unit and ratios
 
-Every transconductor is built from one unit device U, an sg13_lv_nmos of 5 um by 0.3 um carrying I_U (100 uA at tt from core T). Core T's reference device is a replica of U at the same length and current density, so gm_U follows core T's resistor conductance and f0 follows 1/(R C).
+Every NMOS in the signal path is built from identical 5 um fingers, because the kit's threshold depends on finger width.
 
-| element | size | role |
+| finger | size | current | used in |
+|---|---|---|---|
+| unit | 5u/0.3u | 50 uA | pairs, replica, CMFB input |
+| tail | 5u/0.5u | 12.5 uA | every tail and the tail reference |
+| cascode | 5u/0.13u | 50 uA | NMOS cascodes and their replica |
+| PMOS load | 10u/0.5u | 9 uA | loads and cascode replica |
+
+I_U is 100 uA from core T into the tail reference (eight tail fingers). Core T's reference device is a replica of the unit finger at 10 uA/um.
+
+| element | fingers a side | role |
 |---|---|---|
-| gm_f | 7 U a side, node 1 to node 2 | forward integrator |
-| gm_fb | 7 U a side, node 2 to node 1, crossed | feedback integrator |
-| gm_in | 0.8 U a side, AC-coupled, gates re-biased to the replica | input, sets H0 |
-| damping | NMOS diode on each side of node 1, 0.28 U at unit density | explicit damping G_D = 0.28 gm_U |
-| common-mode device | 8 U a side on each node, gates on the node's sense point | common-mode conductance with no differential part |
-| NMOS cascodes | L = 0.13 um, one a side on each node | raise the output resistance of the gm and common-mode devices |
-| PMOS loads | cascoded, gates driven by the CMFB | node current |
-| sense network | rhigh from each side to the sense point, with cap_cmim across | common mode at every frequency |
-| node capacitors | cap_cmim, floating halves with swapped plates, plus a ground share | C_side |
+| gm_f, gm_fb | 14 | integrators, gm near 7.5 mS |
+| damping pair | 1 | G_D on node 1 |
+| gm_in | 2 | input, sets H0 |
+| common-mode conductance | 1 on each node | moves the node's common-mode pole above the CMFB crossover |
+| NMOS cascodes | 17 (node 1), 14 (node 2) | one for every pair finger below |
 
-With gm_f = gm_fb = gm and equal C_side on both nodes:
+With gm_f = gm_fb = gm and node capacitances C1 and C2:
 
-    f0 = gm / (2 pi C_side)
-    1/Q = (G_1 + G_2) / gm - 2 phi
-    H0 = gm_in / (G_1 + G_2)
+    f0 = gm / (2 pi sqrt(C1 C2))
+    1/Q = (G_D + G_u) / gm * sqrt(C2/C1) - 2 phi
+    H0 = gm_in / (G_D + G_u)
 
-G_1 and G_2 are the whole differential conductances of node 1 and node 2 (per side), and phi is the excess phase of each integrator at f0. G_1 = G_D + G_u1 and G_2 = G_u2, where G_u is the uncontrolled part.
+G_u is the whole uncontrolled differential conductance of both nodes and phi the excess phase of each integrator at f0. C1/C2 is a ratio of cap_cmim arrays (about 1.4) and is the final Q trim of the design.
+
+## Bias
+
+The pairs' common sources sit at I_U Rs (about 0.13 V) above ground because the common-mode reference is one unit V_GS above that drop. A cascode replica at cascode density over I_U Ry sets the NMOS cascode gates, and a PMOS diode at five times the load density sets the PMOS cascode gates, so the main load devices sit one overdrive from the supply. The stack under each node is tail, pair and cascode, and above it the two PMOS devices. At slow_cold with 1.35 times I_U these five devices share 1.08 V, which is where the design runs out of headroom.
 
 ## Common mode
 
-The cross-wired loop is positive feedback for common mode, so each node needs a common-mode conductance above gm at every frequency where the loop has gain. The common-mode devices give it. Their gates sit on the sense point, which carries (v_p + v_n)/2 at every frequency because the resistors and the capacitors of both sides are equal. A differential signal therefore draws no current from them, and a mismatch between the two common-mode devices only converts common mode into a differential current. The diode-and-cross-coupled loads of the first cut needed their two conductances to cancel, and their mismatch moved 1/Q by about 15 % per sigma. The slow CMFB compares the sense point with the replica level and drives the PMOS load gates. Half of each node's capacitance stays to ground.
+The tails remove most of the common-mode gain of the pairs, so the cross-wired loop cannot latch. The CMFB senses each node's common mode through rhigh resistors with cap_cmim across them and drives all load gates through a degenerated pair. The load gates are the dominant pole, and the one-finger common-mode conductance on the sense point puts the node pole well above the crossover.
 
-## Headroom
+| run | cmfb_pm_1 | cmfb_pm_2 |
+|---|---|---|
+| tt | 80.3 | 87.2 |
+| slow_cold | 79.9 | 59.7 |
+| fast_hot | 80.1 | 86.4 |
 
-The node sits at the replica's V_GS (0.52 V at tt, 0.59 V at slow_cold). A bias branch of a triode unit-type device under a diode-connected cascode-type device sets the cascode gates, so the gm devices' drains sit at V_GS of the cascode below that, about 0.26 V at tt, which tracks V_T and the overdrive over corners. The PMOS loads are wide and cascoded. At slow_cold and 1.35 times I_U, the node plus both PMOS saturation voltages must stay 50 mV under 1.08 V.
+Figures in degrees from `signoff sim signoff/matis.toml cmfb --corner tt,slow_cold,fast_hot`.
 
 ## Q budget
 
-1/Q is aimed at 0.040 (Q 25). The budget terms, per side, as shares of gm:
+The shares below come from `signoff sim signoff/matis_biquad.toml biquad_ac` at ib_scale 1, and from the same bench on a scratch copy with the damping pair doubled, which gives G_D/gm directly. G_u and phi were not separated in a committed bench. A single-integrator test deck gave 1.3 to 1.5 degrees of excess phase per integrator with the cascode, about 0.05 of 2 phi, which makes G_u/gm near 0.025.
 
-| term | source | share of 1/Q at tt | spread |
+| term | tt | slow_cold | fast_hot | set by |
+|---|---|---|---|---|
+| G_D/gm, damping pair | 0.0634 | 0.0635 | 0.0637 | one finger against fourteen |
+| G_u/gm - 2 phi, everything else | -0.0255 | -0.0230 | -0.0158 | cascode output conductance and excess phase |
+| sense resistors | below 0.0001 | below 0.0001 | 0.0004 | rhigh, 300 kOhm |
+| 1/Q | 0.0379 | 0.0405 | 0.0479 | |
+| Q | 26.4 | 24.7 | 20.9 | |
+
+The ratio term holds to 0.5 % over the corners. The remainder is two large terms of opposite sign, each about 60 % of 1/Q, and its spread (0.010 in 1/Q) is most of the window's (0.017).
+
+| ib_scale | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| G_D | damping diodes, ratio 0.28 U / 7 U | set for Q 25 | mismatch of a 1.4 um device |
-| G_u, NMOS | cascoded gm and common-mode devices | to be measured | V_DS and corners |
-| G_u, PMOS | cascoded loads | to be measured | corners |
-| resistors | sense rhigh, buffer re-bias, gm_in re-bias through its gate | a few percent | rhigh corners |
-| -2 phi | cascode pole, C_gd, gate resistance | to be measured | ratio of MOS to cap_cmim capacitance |
+| 0.75 | 25.9 | 26.5 | 21.0 |
+| 1 | 26.4 | 24.7 | 20.9 |
+| 1.35 | 24.2 | 17.7 | 19.3 |
 
-The budget is filled from biquad_ac runs of the biquad alone at the three corners and 0.75, 1 and 1.35 times I_U, with each term found by removing it in turn.
+Q of the biquad alone from `signoff sim signoff/matis_biquad.toml biquad_ac --corner tt,slow_cold,fast_hot --samples 0 --at ib_scale=0.75,1,1.35` (schematic). Over the ten mismatch samples at each point the spread is 1 to 3 Q units (sigma), and the row biquad_q misses at 22 of 90 values. The worst is slow_cold at 1.35 times I_U, where the pairs leave saturation.
+
+## Noise and gain
+
+H0 is about +9.9 dB at tt. With it the chain's input-referred noise is 1.40 nV/rtHz at tt, 1.44 at slow_cold and 1.42 at fast_hot (`signoff sim signoff/matis.toml noise`), so the biquad's share has fallen well below the preamplifier's. The biquad draws about 4 mA (its supply current in the biquad_ac operating point, less the buffer).
