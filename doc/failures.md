@@ -14,7 +14,7 @@ S1 and S2 reached only about 12.8 dB each instead of 14 and 16 dB. With a 0.43 V
 
 ## Low-range gain above 22 dB in the chain
 
-With the biquad at +4.9 dB peak gain the chain gave 23.5 dB in low range (ac bench, tt). S2's degeneration resistor was raised from 1.5 to 2.6 kOhm. Low range is now 20.0 dB at tt, and high range (39.8 dB) is unchanged.
+With the first biquad at +4.9 dB of peak gain the chain gave 23.5 dB in low range (ac bench, tt), and S2's degeneration resistor went from 1.5 to 2.6 kOhm. The new biquad gives about +9.9 dB, so the resistor went to 3.9 and then 4.4 kOhm (rsil, so it tracks the loads). Low range is 21.6 dB and high range 44.7 dB at tt (ac bench).
 
 ## Trim span and step (trim_step, attempt 1)
 
@@ -26,11 +26,27 @@ The first chain sweep gave 161.6 to 231.9 MHz with a largest step of 2.38 MHz. G
 
 ## Start-up settling held back by the buffer re-bias
 
-The start-up bench first never settled: the buffer's gates were re-biased through 200 kOhm from 2.35 pF, a 0.47 us time constant, and the output common mode was still 0.1 V low at 1 us. The coupling is now 1.2 pF (21 times the gate side) with 100 kOhm, so settle_ns is 404 ns at tt. At slow_cold it is 524 ns, still over 500 ns, and the row is open.
+The start-up bench first never settled: the buffer's gates were re-biased through 200 kOhm from 2.35 pF, and the output common mode was still 0.1 V low at 1 us. The coupling then became 1.2 pF with 100 kOhm, which gave 404 ns at tt and 524 ns at slow_cold, still over 500 ns. There rhigh measures 147 kOhm in series with the shared reference's 19 kOhm output resistance (256 ns).
+
+- Anti-parallel diode-connected PMOS across each re-bias resistor gave 525 ns. The gate error never exceeds 0.3 V, where such a diode carries 12 nA at slow_cold, and one wide enough to matter would leak about a thousand times more at fast_hot and damp node 1.
+- A vref replica five times stiffer gave 432 ns.
+
+Fix: a start-up boost in matis_buffer. A PMOS comparator compares the output common mode with a replica follower. While the outputs sit more than about 20 mV low, up to 20 uA are pushed into each gate. At the operating point the injectors carry 0.55 nA at tt and 13 nA at fast_hot and stay off over 25 mismatch samples at each corner. settle_ns became 87.9 ns at tt and 132.4 ns at slow_cold with the first-cut biquad (startup bench).
 
 ## Corners outside the trim's reach
 
 At slow_cold the top code peaks near 185 MHz and at fast_hot the bottom code peaks near 215 MHz, so every row that needs the peak at 200 MHz fails at those corners (gain_high 23.9 and 28.2 dB). This is the reach problem of DR-1, made wider by core T's current spread (I_BQ at code 16 is 71 uA at slow_cold and 148 uA at fast_hot against 100 uA at tt). The three recorded attempts of DR-1 belong to stage 2.
+
+## Biquad Q not a ratio (first cut)
+
+The first cut set its damping as the difference between cross-coupled negative conductance and the nodes' output conductance. In CI its chain Q was 23.3 at tt, 32.9 at slow_cold and 12.4 at fast_hot, and 16.6 to 29.6 over ten mismatch samples. The redesign below keeps the damping as a ratio of like devices and brings the uncontrolled conductance down, but the rows biquad_q, q_window and q_mismatch stay open after three attempts. Q figures are of the biquad alone (biquad_ac, or the same deck before it was committed) at tt, slow_cold and fast_hot and at 0.75, 1 and 1.35 times I_U.
+
+- Attempt 1, pseudo-differential pairs with NMOS cascodes, common-mode devices of 8 units a side with their gates on an RC-averaged sense point, and a diode for damping. Q was 27.1, 26.7, 24.4 (tt), 27.5, 24.4, 16.5 (slow_cold) and 20.9, 20.3, 18.8 (fast_hot). The node sits at the unit's V_GS, which leaves only V_T (0.24 V at fast_hot) for the pair's and the cascode's saturation voltages, and the common-mode devices doubled the branch current, its output conductance and the load noise (the review's BQ-2 and BQ-5). The cascode also adds 1.3 to 1.5 degrees of excess phase per integrator, so 2 phi is larger than 1/Q (BQ-3). PMOS load fingers of 30 um had 0.13 V more threshold than 10 um fingers, which ate the slow_cold headroom until the fingers were cut to 10 um.
+- Attempt 2, tailed pairs (no common-mode devices) with the CMFB trimming only an eighth of each load. The operating point at tt latched with node 1 at 1.18 V and node 2 at 0.14 V: a pair whose gates sit low carries no current, and a CMFB with limited authority cannot pull the other node down.
+- Attempt 3, tailed pairs with one tail finger a unit finger and a CMFB on the whole load. biquad_q was met on the schematic (18.8 to 26.0 over all 90 values), but the tails sat in triode, the cross-wired loop kept its common-mode gain, and the start-up run showed the node common mode swinging rail to rail with an 80 ns period at every corner. The CMFB loop had two integrator-like poles (the node and the load gates) and read 343 degrees of margin.
+- Present design: four tail fingers a unit finger at about 0.13 V, a one-finger common-mode conductance on each sense point, a degenerated CMFB pair and Q centred by C1/C2. The CMFB margins are 60 to 87 degrees and start-up is clean, but Q runs 17.7 to 26.5 nominal (slow_cold at 1.35 times I_U is the low end) and spreads by 1 to 3 units over the mismatch samples, so biquad_q misses at 22 of 90 values. Enlarging the bias replicas four times did not change that spread.
+
+Cause: the five stacked devices (tail, pair, cascode and two PMOS) do not fit in 1.08 V at 1.35 times I_U with margin, and the two uncontrolled terms (cascode output conductance and excess phase) are each about 60 % of 1/Q. Q tracks their difference, which moves with headroom.
 
 ## Bench facts met on the way
 
