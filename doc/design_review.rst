@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and the cases below were then carried into the circuits and benches. The last column names the run that covers each case; "stage 2" marks parts not built yet.
+The plan was reviewed before design work started, and the cases below were then carried into the circuits and benches. The first cut was reviewed again (FC), the changed plan once more (CR), and the biquad plan of the redesign by one more reviewer who saw only the requirements and that plan (BQ). The last column names the run that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +30,8 @@ The plan was reviewed before design work started, and the cases below were then 
    * - DR-4
      - A tailed NMOS pair under cascoded loads has no common-mode window at 1.08 V.
      - serious
-     - Pseudo-differential pairs with a replica reference. Each node's common-mode conductance (diode and cross-coupled loads) is about 1.2 gm, and a CMFB on the load gates.
-     - cmfb_pm_1 and cmfb_pm_2 (52.9 to 62.8 degrees), startup at tt and slow_cold
+     - First cut: pseudo-differential pairs. The redesign went back to tailed pairs after measuring the window: tails at 0.13 V with four fingers a unit, and the load headroom that leaves is the limit at slow_cold and 1.35 times I_U (CR-4).
+     - cmfb_pm_1 and cmfb_pm_2 (60 to 87 degrees), startup at every corner
    * - DR-5
      - A start-up row that a dead core or an undamped loop could pass.
      - serious
@@ -45,8 +45,8 @@ The plan was reviewed before design work started, and the cases below were then 
    * - DR-7
      - Q had no budget; output conductance and C_gd move it in opposite directions.
      - serious
-     - Damping set as g_d - g_x by simulation for Q 23, C_gd neutralised with cross-coupled capacitors, PMOS loads cascoded.
-     - passband and reject rows (met at tt); Q spread over mismatch 16.6 to 29.6 is open
+     - Replaced by the ratio damping of FC-1 and the measured Q budget of the biquad notes.
+     - passband and reject rows (met at tt), biquad_q and q_window (open)
    * - DR-8
      - gm follows the DAC conductance only approximately, so the code does not span 170 to 230 MHz evenly.
      - serious
@@ -65,10 +65,80 @@ The plan was reviewed before design work started, and the cases below were then 
    * - SR-1
      - The cross-wired loop can oscillate in common mode when each CMFB measured alone looks stable, if the common-mode capacitance is only parasitic and the CMFB is slower than gm/C.
      - serious
-     - Half of each node's capacitance goes to ground, and the diode and cross-coupled loads give the common-mode conductance at device speed. Margins are measured with the cross-wired loop closed, and the common-mode swing is checked at the end of the start-up run.
+     - Half of each node's capacitance goes to ground and the pairs are tailed, so the cross-wired loop has little common-mode gain. A tailed design with tails in triode did oscillate in common mode (doc/failures.md, attempt 3). Margins are measured with the cross-wired loop closed, and the common-mode swing is checked at the end of the start-up run.
      - cmfb (both loops, main loop closed) and the project row cm_quiet (at most 0.011 mVpp)
    * - SR-2
      - A 200 ns ramp can start a core whose start-up branch is missing, because parasitic coupling injects current.
      - serious
      - Each core has a DC start-up branch. The bias alone is ramped over 1 ms, with shunts that hold the zero state in simulation.
      - project row bias_startup_slow (100 % at every corner)
+   * - FC-1
+     - Q was not a ratio: the first cut's damping was the difference of a cross-coupled negative conductance and the output conductances. Chain Q 12.4 to 32.9 over corners, 16.6 to 29.6 over mismatch.
+     - serious
+     - Damping as one unit-finger pair against fourteen from the same tail reference, tailed cascoded pairs. The remaining terms are measured in the biquad notes; Q still moves 17.7 to 26.5 nominal and by 1 to 3 over mismatch.
+     - biquad_q (missed at 22 of 90 values), q_window, q_mismatch; three attempts in doc/failures.md
+   * - FC-2
+     - Pending reasons quoted figures that the benches did not print.
+     - minor
+     - Every reason quotes the last run's figure.
+     - signoff/pending as printed by CI
+   * - FC-3
+     - The tcltest suite left raw files and folders behind.
+     - minor
+     - Each test file removes its scratch files, and the runner removes its folder.
+     - tests/all.tcl output (no files reported)
+   * - CR-1
+     - The damping rule named node 1 only, while the other terms were five times the damping.
+     - serious
+     - 1/Q counts both nodes' conductance and the excess phase; the uncontrolled conductance came down by cascoding pairs and loads.
+     - biquad_q, doc/biquad.md Q budget
+   * - CR-2
+     - Mismatch of small diode and cross-coupled loads moves 1/Q by 15 % per sigma.
+     - serious
+     - No load pairs whose conductances cancel; the common-mode path (tails, sense-point device) has no differential conductance. The mismatch spread that remains (sigma 1 to 3 in Q) comes from the operating point at the edge of saturation.
+     - biquad_q (samples = 10), q_mismatch
+   * - CR-3
+     - The noise budget left out the loads and current sources.
+     - serious
+     - H0 raised to about +9.9 dB, so every noise conductance of the biquad counts less.
+     - noise_high: 1.40, 1.44 and 1.42 nV/rtHz
+   * - CR-4
+     - At slow_cold the first cut left saturation between 1 and 1.3 times its bias.
+     - serious
+     - Headroom rule at 1.35 times I_U. It is not met: at slow_cold and 1.35 times the pairs leave saturation and Q falls to 17.7.
+     - biquad_q at slow_cold, ib_scale 1.35
+   * - CR-5
+     - DR-1 gave up more than the arithmetic forces.
+     - serious
+     - Gain aimed at 43 and 21.5 dB at tt (44.7 and 21.6 reached), core T a replica of the unit finger.
+     - gain_high, function, reject rows, gain_low at fast_hot
+   * - BQ-1
+     - The plan's uncontrolled conductance and excess phase are each about as large as the damping, so Q is not a ratio.
+     - serious
+     - Confirmed. Common-mode devices removed from the signal nodes (tails instead); the remainder still spans 0.010 of 1/Q.
+     - biquad_q; attempts in doc/failures.md
+   * - BQ-2
+     - No NMOS headroom at fast_hot: the node at V_GS leaves only V_T for pair and cascode.
+     - serious
+     - Pair drains set by a cascode replica at cascode density; the margin stays thin at fast_hot, where Q is lowest.
+     - biquad_q at fast_hot
+   * - BQ-3
+     - Cascode excess phase is 0.9 to 1.3 degrees per integrator, 80 to 115 % of 1/Q, and spreads.
+     - serious
+     - Confirmed (1.3 to 1.5 degrees measured). Counted in the Q budget with the output conductance.
+     - doc/biquad.md Q budget
+   * - BQ-4
+     - A damping diode at V_DS = V_GS is not like the cascoded pairs.
+     - minor
+     - The damping is a tailed pair of unit fingers whose drains go through the node-1 cascodes, like the integrators.
+     - G_D/gm 0.0634 to 0.0637 over corners
+   * - BQ-5
+     - Noise conductance of 9.9 gm a side, most of it common-mode devices and PMOS loads.
+     - serious
+     - Common-mode devices removed, loads at lower current, H0 raised.
+     - noise_high
+   * - BQ-6
+     - The sense point does not follow the common mode at high frequency.
+     - minor
+     - cap_cmim across the sense resistors.
+     - cmfb_pm_1, cmfb_pm_2 (60 to 87 degrees)
