@@ -9,9 +9,10 @@ if {[llength $ops] != 2 || [llength $runs] != 2} {
 }
 
 # Design current floors, as the voltage across each core's resistor, refuse an operating
-# point that is itself the zero-current state (core P about 0.11 V, core T about 0.2 V at tt).
+# point that is itself the zero-current state (core P about 0.11 V at tt; core T 0.077 to 0.14 V
+# over the corners and codes, against a few millivolts when it is dead).
 set floorP 0.05
-set floorT 0.08
+set floorT 0.04
 
 proc value {plot name} {
     set v [lindex [matis::raw::vector $plot $name] 0]

@@ -1,3 +1,9 @@
+* ONE TRIM UNIT
+.subckt matis_bias_slice top gate vss
+XR top d vss rppd w=0.5u l=389.9u b=0                     ; 198 kOhm, Gu/G0 = 0.0117
+XS d gate vss vss sg13_lv_nmos w=0.7u l=0.13u             ; 1.0 kOhm, 0.5 % of the unit
+.ends matis_bias_slice
+
 .subckt matis_bias vdd vss trim4 trim3 trim2 trim1 trim0 ib_pre ib_buf ib_bq
 
 * CORE P
@@ -23,35 +29,90 @@ XP14 dpp pgp vdd vdd sg13_lv_pmos w=64u l=1u ng=16
 XP15 ib_buf vcp dpp vdd sg13_lv_pmos w=64u l=0.5u ng=16
 
 * CORE T
-XT1 ngt ngt vss vss sg13_lv_nmos w=3.6u l=2u ng=2         ; IC above 20, straightens f0 against the code
-XT2 pgt ngt srt vss sg13_lv_nmos w=14.4u l=2u ng=8        ; K = 4
-XT3 ngt pgt vdd vdd sg13_lv_pmos w=32u l=1u ng=8          ; wide, keeps XT2 out of triode at code 31
-XT4 pgt pgt vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+* XT1 replicates the biquad's unit transconductor at its current density, so the biquad's gm
+* follows the DAC conductance and f0 follows rppd and cap_cmim alone.
+XT1 ngt ngt vss vss sg13_lv_nmos w=5u l=0.3u              ; the unit, 100 uA at code 16
+XT2a dt2 ngt srt vss sg13_lv_nmos w=5u l=0.3u             ; two units at half the current, K = 4
+XT2b dt2 ngt srt vss sg13_lv_nmos w=5u l=0.3u
+XT6 pgt gct dt2 vss sg13_lv_nmos w=80u l=0.3u ng=16       ; weak inversion, saturated on 0.11 V at slow_cold
+
+* drain reference for XT2
+* XT2's drain is held 0.17 to 0.2 V below XT1's instead of one PMOS V_SG under the supply,
+* because DIBL at 0.3 um would otherwise move K with vdd and the code. RXT does not switch with
+* the code, so the drain rises slightly faster than XT1's over the code, which offsets part
+* of the biquad's own f0/gm droop. Keep V_DS of XT2 above 0.24 V, where DIBL turns steep.
+XT9 gct pgt vdd vdd sg13_lv_pmos w=64u l=1u ng=8          ; 25 uA, half of XT4
+XT7 gct gct rft vss sg13_lv_nmos w=160u l=0.3u ng=32      ; a quarter of XT6's density
+XT8 rft rft xrt vss sg13_lv_nmos w=20u l=0.3u ng=4        ; unit fingers at 1/16 of XT1's density
+XRXT xrt vss vss rppd w=2u l=39.3u b=0                    ; 5.1 kOhm, sets the drift over the code
+
+* PMOS mirror
+* Every branch is cascoded at one density, so XT3, XT4 and XT5 keep equal source-drain
+* voltages over the supply and the code.
+XT4 at4 pgt vdd vdd sg13_lv_pmos w=128u l=1u ng=16        ; 50 uA, wide for a low V_SG at slow_cold
+XT4C pgt pct at4 vdd sg13_lv_pmos w=96u l=0.5u ng=16
+XT3 at3 pgt vdd vdd sg13_lv_pmos w=256u l=1u ng=32        ; 100 uA into XT1
+XT3C ngt pct at3 vdd sg13_lv_pmos w=192u l=0.5u ng=32
+XTPC pct pct vdd vdd sg13_lv_pmos w=1u l=1u               ; leaves 0.18 to 0.29 V on the mirror devices
+XTPN pct ngt vss vss sg13_lv_nmos w=0.5u l=1u             ; a few uA
 
 * core T start-up
-XT11 pgt sut ngt vss sg13_lv_nmos w=1u l=0.5u
+XT11 pgt sut vss vss sg13_lv_nmos w=1u l=0.5u             ; pulls the PMOS gates down while sut is high
 XT12 sut vss vdd vdd sg13_lv_pmos w=0.15u l=10u           ; weak pull-up, 0.6 uA residual
-XT13 sut ngt vss vss sg13_lv_nmos w=1u l=1u
+XT13 sut ngt vss vss sg13_lv_nmos w=1u l=1u               ; sinks far more than the pull-up
+XT14 pct sut vss vss sg13_lv_nmos w=1u l=0.5u             ; cascodes fully on until the core runs
 
-* ib_bq source, 1.47x, sets f0 of code 16 near 200 MHz
-XT5 ib_bq pgt vdd vdd sg13_lv_pmos w=47u l=1u ng=10
+* ib_bq source, 1:1 with XT3
+* Its drain sits on the biquad's replica diode, at the level of XT3's drain on XT1.
+XT5 at5 pgt vdd vdd sg13_lv_pmos w=256u l=1u ng=32
+XT5C ib_bq pct at5 vdd sg13_lv_pmos w=192u l=0.5u ng=32
 
 * TRIM DAC
-* Every bit is a whole number of identical rppd units, each with its own switch
-* slice, so the weights stay binary whatever the switch resistance. Gu/G0 is 0.0124,
-* from a sweep of the whole chain: f0 grows a little slower than G, so the span needs it.
-XR0 srt dg0 vss rppd w=2u l=27.6u b=0                     ; G0, 3.6 kOhm with its switch, centres the span
-XS0 dg0 vdd vss vss sg13_lv_nmos w=31u l=0.13u ng=8       ; always on, Ron/R close to the units
-XR4 srt dg4 vss rppd w=0.5u l=568u b=0 m=16               ; 16 Gu
-XS4 dg4 trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16
-XR3 srt dg3 vss rppd w=0.5u l=568u b=0 m=8
-XS3 dg3 trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8
-XR2 srt dg2 vss rppd w=0.5u l=568u b=0 m=4
-XS2 dg2 trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4
-XR1 srt dg1 vss rppd w=0.5u l=568u b=0 m=2
-XS1 dg1 trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2
-XRU srt dgu vss rppd w=0.5u l=568u b=0                    ; unit, 290 kOhm with its switch
-XSU dgu trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u         ; 1.5 kOhm, 0.6 % of the unit
+* Every bit is a whole number of identical rppd units, each with its own switch slice, so the
+* weights stay binary whatever the switch resistance. Gu/G0 comes from a sweep of the whole chain.
+XR0 srt dg0 vss rppd w=2u l=17.72u b=0                    ; G0, 2.33 kOhm, centres the span
+XS0 dg0 vdd vss vss sg13_lv_nmos w=59u l=0.13u ng=16      ; always on, Ron/R as in the units
+
+* trim4, 16 units
+XU4_0 srt trim4 vss matis_bias_slice
+XU4_1 srt trim4 vss matis_bias_slice
+XU4_2 srt trim4 vss matis_bias_slice
+XU4_3 srt trim4 vss matis_bias_slice
+XU4_4 srt trim4 vss matis_bias_slice
+XU4_5 srt trim4 vss matis_bias_slice
+XU4_6 srt trim4 vss matis_bias_slice
+XU4_7 srt trim4 vss matis_bias_slice
+XU4_8 srt trim4 vss matis_bias_slice
+XU4_9 srt trim4 vss matis_bias_slice
+XU4_10 srt trim4 vss matis_bias_slice
+XU4_11 srt trim4 vss matis_bias_slice
+XU4_12 srt trim4 vss matis_bias_slice
+XU4_13 srt trim4 vss matis_bias_slice
+XU4_14 srt trim4 vss matis_bias_slice
+XU4_15 srt trim4 vss matis_bias_slice
+
+* trim3, 8 units
+XU3_0 srt trim3 vss matis_bias_slice
+XU3_1 srt trim3 vss matis_bias_slice
+XU3_2 srt trim3 vss matis_bias_slice
+XU3_3 srt trim3 vss matis_bias_slice
+XU3_4 srt trim3 vss matis_bias_slice
+XU3_5 srt trim3 vss matis_bias_slice
+XU3_6 srt trim3 vss matis_bias_slice
+XU3_7 srt trim3 vss matis_bias_slice
+
+* trim2, 4 units
+XU2_0 srt trim2 vss matis_bias_slice
+XU2_1 srt trim2 vss matis_bias_slice
+XU2_2 srt trim2 vss matis_bias_slice
+XU2_3 srt trim2 vss matis_bias_slice
+
+* trim1, 2 units
+XU1_0 srt trim1 vss matis_bias_slice
+XU1_1 srt trim1 vss matis_bias_slice
+
+* trim0, 1 unit
+XU0_0 srt trim0 vss matis_bias_slice
 
 * WIRE LOADS
 XCw1 srt vss cparasitic c=50f                             ; across the resistor array

@@ -65,7 +65,7 @@ while code < 32
   let ibuf[code] = i(vbuf)
   let isup[code] = -i(vdd)
   let gmid1[code] = @n.xbias.xt1.nsg13_lv_nmos[gm]/@n.xbias.xt1.nsg13_lv_nmos[ids]
-  let gmid2[code] = @n.xbias.xt2.nsg13_lv_nmos[gm]/@n.xbias.xt2.nsg13_lv_nmos[ids]
+  let gmid2[code] = @n.xbias.xt2a.nsg13_lv_nmos[gm]/@n.xbias.xt2a.nsg13_lv_nmos[ids]
   if code = 16
     let startup[0] = @n.xbias.xp11.nsg13_lv_nmos[ids]
     let startup[1] = @n.xbias.xt11.nsg13_lv_nmos[ids]
