@@ -41,6 +41,8 @@ XT6 pgt gct dt2 vss sg13_lv_nmos w=80u l=0.3u ng=16       ; weak inversion, satu
 * because DIBL at 0.3 um would otherwise move K with vdd and the code. RXT does not switch with
 * the code, so the drain rises slightly faster than XT1's over the code, which offsets part
 * of the biquad's own f0/gm droop. Keep V_DS of XT2 above 0.24 V, where DIBL turns steep.
+* The gap widens by 38 mV from 0 to 70 C (XT8 sits in weak inversion), which alone moves f0
+* at a fixed code by about -300 ppm/K.
 XT9 gct pgt vdd vdd sg13_lv_pmos w=64u l=1u ng=8          ; 25 uA, half of XT4
 XT7 gct gct rft vss sg13_lv_nmos w=160u l=0.3u ng=32      ; a quarter of XT6's density
 XT8 rft rft xrt vss sg13_lv_nmos w=20u l=0.3u ng=4        ; unit fingers at 1/16 of XT1's density
