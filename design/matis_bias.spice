@@ -1,6 +1,6 @@
 * ONE TRIM UNIT
 .subckt matis_bias_slice top gate vss
-XR top d vss rppd w=0.5u l=389.9u b=0                     ; 198 kOhm, Gu/G0 = 0.0117
+XR top d vss rppd w=0.5u l=382u b=0                       ; 195 kOhm, Gu/G0 = 0.0097
 XS d gate vss vss sg13_lv_nmos w=0.7u l=0.13u             ; 1.0 kOhm, 0.5 % of the unit
 .ends matis_bias_slice
 
@@ -31,9 +31,9 @@ XP15 ib_buf vcp dpp vdd sg13_lv_pmos w=64u l=0.5u ng=16
 * CORE T
 * XT1 replicates the biquad's unit transconductor at its current density, so the biquad's gm
 * follows the DAC conductance and f0 follows rppd and cap_cmim alone.
-XT1 ngt ngt vss vss sg13_lv_nmos w=5u l=0.3u              ; the unit, 100 uA at code 16
-XT2a dt2 ngt srt vss sg13_lv_nmos w=5u l=0.3u             ; two units at half the current, K = 4
-XT2b dt2 ngt srt vss sg13_lv_nmos w=5u l=0.3u
+XT1 ngt ngt vss vss sg13_lv_nmos w=10u l=0.3u ng=2        ; the unit, two fingers at 100 uA at code 16
+XT2a dt2 ngt srt vss sg13_lv_nmos w=10u l=0.3u ng=2       ; two units at half the current, K = 4
+XT2b dt2 ngt srt vss sg13_lv_nmos w=10u l=0.3u ng=2
 XT6 pgt gct dt2 vss sg13_lv_nmos w=80u l=0.3u ng=16       ; weak inversion, saturated on 0.11 V at slow_cold
 
 * drain reference for XT2
@@ -45,7 +45,7 @@ XT6 pgt gct dt2 vss sg13_lv_nmos w=80u l=0.3u ng=16       ; weak inversion, satu
 * at a fixed code by about -300 ppm/K.
 XT9 gct pgt vdd vdd sg13_lv_pmos w=64u l=1u ng=8          ; 25 uA, half of XT4
 XT7 gct gct rft vss sg13_lv_nmos w=160u l=0.3u ng=32      ; a quarter of XT6's density
-XT8 rft rft xrt vss sg13_lv_nmos w=20u l=0.3u ng=4        ; unit fingers at 1/16 of XT1's density
+XT8 rft rft xrt vss sg13_lv_nmos w=40u l=0.3u ng=8        ; unit fingers at 1/16 of XT1's density
 XRXT xrt vss vss rppd w=2u l=39.3u b=0                    ; 5.1 kOhm, sets the drift over the code
 
 * PMOS mirror
@@ -65,15 +65,15 @@ XT13 sut ngt vss vss sg13_lv_nmos w=1u l=1u               ; sinks far more than 
 XT14 pct sut vss vss sg13_lv_nmos w=1u l=0.5u             ; cascodes fully on until the core runs
 
 * ib_bq source, 1:1 with XT3
-* Its drain sits on the biquad's replica diode, at the level of XT3's drain on XT1.
+* Its drain sits on the biquad's tail reference, near the level of XT3's drain on XT1.
 XT5 at5 pgt vdd vdd sg13_lv_pmos w=256u l=1u ng=32
 XT5C ib_bq pct at5 vdd sg13_lv_pmos w=192u l=0.5u ng=32
 
 * TRIM DAC
 * Every bit is a whole number of identical rppd units, each with its own switch slice, so the
 * weights stay binary whatever the switch resistance. Gu/G0 comes from a sweep of the whole chain.
-XR0 srt dg0 vss rppd w=2u l=17.72u b=0                    ; G0, 2.33 kOhm, centres the span
-XS0 dg0 vdd vss vss sg13_lv_nmos w=59u l=0.13u ng=16      ; always on, Ron/R as in the units
+XR0 srt dg0 vss rppd w=2u l=14.23u b=0                    ; G0, 1.9 kOhm with its switch, centres the span
+XS0 dg0 vdd vss vss sg13_lv_nmos w=77u l=0.13u ng=21      ; always on, Ron/R as in the units
 
 * trim4, 16 units
 XU4_0 srt trim4 vss matis_bias_slice
