@@ -4,9 +4,9 @@ MATIS biquad alone, bandpass response and Q
 .param ib_scale=1
 
 * SUPPLY AND BIAS
-* The biquad's design current is 100 uA from core T and the buffer's 100 uA from core P.
+* The biquad's design current is 80 uA from core T (code 16 at tt) and the buffer's 100 uA from core P.
 Vdd vdd 0 {vdd}
-Ibq vdd ib_bq {100u*ib_scale}
+Ibq vdd ib_bq {80u*ib_scale}
 Ibuf vdd ib_buf 100u
 
 * PREAMPLIFIER OUTPUT

@@ -34,7 +34,8 @@ XPB ctl da vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
 .subckt matis_biquad_core vdd vss inp inn outp outn vtail sense1 amp1 sense2 amp2
 
 * TAIL REFERENCE
-XTD vtail vtail vss vss sg13_lv_nmos w=40u l=0.5u ng=8      ; ibias from core T, two tail fingers
+XTC vtail vrefcm td vss sg13_lv_nmos w=10u l=0.3u ng=2
+XTD td vtail vss vss sg13_lv_nmos w=40u l=0.5u ng=8
 
 * BIAS BRANCHES AT I_U
 XTM1 pm vtail vss vss sg13_lv_nmos w=40u l=0.5u ng=8
