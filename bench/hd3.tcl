@@ -40,11 +40,16 @@ proc level {name amplitude} {
 
 # DRIVE LEVEL
 # The first drive comes from the small-signal gain. Compression lowers the fundamental, so
-# one secant step through the origin and the first point sets the drive for 100 mVpp.
+# a secant step through the origin and the first point sets the second drive, and a third
+# through the first two points follows when the second lands more than 2 % off 100 mVpp.
 set first [expr {$target / 2e3 / $gain}]
 lassign [level hd3_first $first] pp1
 set second [expr {$first * $target / $pp1}]
 lassign [level hd3_second $second] pp2 hd3
+if {abs($pp2 - $target) > 0.02 * $target && $pp2 != $pp1} {
+    set third [expr {$second + ($target - $pp2) * ($second - $first) / ($pp2 - $pp1)}]
+    lassign [level hd3_third $third] pp2 hd3
+}
 
 matis::run::figure hd3_dbc $hd3
 matis::run::figure out_mvpp $pp2

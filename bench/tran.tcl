@@ -28,9 +28,9 @@ foreach plot [matis::raw::read [file join [matis::run::folder] tran_ac.raw]] ran
 set f 200e6
 set start 320e-9
 set cycles 16
-set text [matis::chain::netlist "MATIS tran at code $code" "dc 0 sin(0 {emf_amp} 200e6)" [list code $code emf_amp 40u]]
+set text [matis::chain::netlist "MATIS tran at code $code" "dc 0 sin(0 {emf_amp} 200e6)" [list code $code emf_amp 12u]]
 append text ".control\n"
-foreach {range level amplitude} {high 1 40u low 0 400u} {
+foreach {range level amplitude} {high 1 12u low 0 180u} {
     append text "alterparam range_high=$level\nalterparam emf_amp=$amplitude\nreset\n"
     append text "tran 20p 400n 0 20p\nlinearize v(inp) v(inn) v(outp) v(outn) i(Vdd)\n"
     append text "write tran_$range.raw v(inp) v(inn) v(outp) v(outn) i(Vdd)\n"
