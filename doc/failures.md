@@ -16,13 +16,19 @@ S1 and S2 reached only about 12.8 dB each instead of 14 and 16 dB. With a 0.43 V
 
 With the first biquad at +4.9 dB of peak gain the chain gave 23.5 dB in low range (ac bench, tt), and S2's degeneration resistor went from 1.5 to 2.6 kOhm. The new biquad gives about +9.9 dB, so the resistor went to 3.9 and then 4.4 kOhm (rsil, so it tracks the loads). Low range is 21.6 dB and high range 44.7 dB at tt (ac bench).
 
-## Trim span and step (trim_step, attempt 1)
+## Trim span and step (trim_step)
 
-The first chain sweep gave 161.6 to 231.9 MHz with a largest step of 2.38 MHz. Gu was reduced and G0 re-centred, which gave 169.3 to 228.5 MHz. The steps then fell from 2.06 to 1.86 MHz along the code, because f0 grows as about G^0.88 (the biquad's devices are in moderate inversion and core T's output device was at IC 3 to 6).
+The first chain sweep gave 161.6 to 231.9 MHz with a largest step of 2.38 MHz. The steps fall along the code because f0 grows slower than the DAC conductance.
 
-- Core T's devices were narrowed to 0.6 of their width (higher IC), which straightened the law to steps of 1.98 falling to 1.81 MHz.
-- Narrowing to 0.5 and to 0.33 of the width was tried as well. Both compressed the top codes (steps from 2.26 down to 1.82 MHz, and from 2.34 down to 0.90 MHz), so the 0.6 sizing was kept.
-- With Gu and G0 re-centred the span is 168.9 to 230.3 MHz and the largest step 2.05 MHz (trim bench, tt). The span and the step cannot both be met while the steps vary by 8 % along the code, so trim_step stays open as attempt 1.
+- Attempt 1 (first cut): core T narrowed for a straighter law, Gu and G0 re-centred. 168.9 to 230.3 MHz, largest step 2.05 MHz.
+- Attempt 2: core T's reference device became a replica of the biquad's unit, with XT2's drain held by a cascode from a ground-referenced level and every PMOS branch cascoded, so that core T's gm is linear in the code within 0.1 % (bias_op block bench). On the first-cut biquad the trim bench gave 169.8 to 230.3 MHz and 1.995 MHz, so the row was met. Variants tried on the way (plain cascode reference, K = 6, stronger drain drift, core P current into XT1) straightened the law by less than 1 %.
+- Attempt 3: the same core re-centred on the new biquad (design current 80 uA, G0 2.1 kOhm, unit 192 kOhm). 169.8 to 230.3 MHz with a largest step of 2.045 MHz (trim bench, tt). The new biquad's f0/gm falls by about 3.5 % over the span (its MOS capacitance and the pairs' moderate inversion), so the steps run from 2.05 down to about 1.85 MHz, and the span the two end rows need cannot be had with every step under 2.0 MHz.
+
+trim_step stays open. A node capacitance dominated by cap_cmim would straighten the law.
+
+## Core T did not start at slow_cold on a 200 ns ramp
+
+With the cascoded mirror the old start-up branch lifted ngt to about 0.3 V during the ramp, the sensing device then turned the start-up off before the loop held itself, and ib_bq reached only 1.3 uA after 1 us at slow_cold. XT11 now pulls the PMOS gates to ground and XT14 the cascode gate while the start-up node is high. The start-up bench's dead-core floor for core T moved from 0.08 to 0.04 V, because the replica core sits at 0.077 V across its resistor at slow_cold and code 0, against a few millivolts when it is dead.
 
 ## Start-up settling held back by the buffer re-bias
 
@@ -33,9 +39,35 @@ The start-up bench first never settled: the buffer's gates were re-biased throug
 
 Fix: a start-up boost in matis_buffer. A PMOS comparator compares the output common mode with a replica follower. While the outputs sit more than about 20 mV low, up to 20 uA are pushed into each gate. At the operating point the injectors carry 0.55 nA at tt and 13 nA at fast_hot and stay off over 25 mismatch samples at each corner. settle_ns became 87.9 ns at tt and 132.4 ns at slow_cold with the first-cut biquad (startup bench).
 
-## Corners outside the trim's reach
+## Corners outside the trim's reach (DR-1)
 
-At slow_cold the top code peaks near 185 MHz and at fast_hot the bottom code peaks near 215 MHz, so every row that needs the peak at 200 MHz fails at those corners (gain_high 23.9 and 28.2 dB). This is the reach problem of DR-1, made wider by core T's current spread (I_BQ at code 16 is 71 uA at slow_cold and 148 uA at fast_hot against 100 uA at tt). The three recorded attempts of DR-1 belong to stage 2.
+At slow_cold the top code could not reach 200 MHz, and at fast_hot the bottom code stayed above it. Peaks below are code 0 / code 31 in MHz from the trim deck at each corner, and row figures from the ac bench. Attempts 1 to 3 were made on the first-cut biquad with the replica core, the last row is the present design.
+
+| design | tt | slow_cold | fast_hot | largest step at tt |
+|---|---|---|---|---|
+| first cut | 168.9 / 230.3 | 130.5 / 178.4 | 218.3 / 291.2 | 2.051 |
+| replica core | 169.8 / 230.3 | 141.3 / 191.1 | 203.3 / 274.3 | 1.995 |
+| attempt 1, widest span the tt rows allow | 169.95 / 230.5 | 141.4 / 191.3 | 203.5 / 274.6 | 1.998 |
+| attempt 2, K = 6 | 169.95 / 230.3 | 141.6 / 191.5 | 202.9 / 273.4 | 1.998 |
+| attempt 3, G0 in 17 series segments | 169.8 / 230.2 | 143.5 / 193.0 | 200.6 / 271.7 | 1.992 |
+| new biquad, tail reference at the tails' V_DS | 169.8 / 230.3 | 140.5 / 186.9 | 204.8 / 280.1 | 2.045 |
+
+| design | corner | gain_high | gain_low | drop 197.5 / 202.5 | rej 170 / 230 | Q |
+|---|---|---|---|---|---|---|
+| replica core | slow_cold | 31.36 | 11.81 | 6.10 / 10.24 | 15.78 / 20.18 | 26.3 |
+| replica core | fast_hot | 35.05 | 15.38 | 1.79 / 0.04 | 13.00 / 10.29 | 12.4 |
+| attempt 3 | slow_cold | 33.05 | 13.51 | 3.74 / 8.45 | 16.12 / 19.33 | 25.3 |
+| attempt 3 | fast_hot | 35.69 | 16.01 | 0.58 / 0.24 | 12.34 / 11.13 | 12.3 |
+| new biquad | slow_cold | 32.13 | 9.09 | 9.27 / 12.29 | 13.50 / 20.60 | 24.6 |
+| new biquad | fast_hot | 41.11 | 18.21 | 5.25 / 0.90 | 17.86 / 14.16 | 21.2 |
+
+- Attempt 1 gains 0.2 MHz: the step profile, not the centring, limits the span.
+- Attempt 2 bent the law slightly more and moved the peaks by well under 1 MHz.
+- Attempt 3 drew G0 as 17 segments, so that the end resistance, which the model holds at its nominal value in every res corner, carries a quarter of G0. It gains 1.9 MHz at slow_cold and improves both passive-against-transistor crossings, but it rests on that model property and gives G0 a temperature coefficient of about -110 ppm/K against +170 ppm/K for the units, so it was not kept.
+- A variant that pushed XT2 towards triode reached 199.0 MHz at fast_hot only by compressing gm there. The crossings got worse, so it does not count as an attempt.
+- The first cut of the new biquad reached only 128.9 / 176.4 MHz at slow_cold and 219.3 / 292.3 MHz at fast_hot, because its tail reference ran at V_DS = V_GS while the tails run near 0.13 V, and the ratio error moved with the corner. The reference now sits at the tails' own V_DS behind a unit device on the common-mode reference, which also raised the current 16 %, so the design current came down to 80 uA.
+
+The arithmetic of DR-1 stands: with code 0 at or below 170 MHz and steps of at most 2 MHz the top code cannot exceed about 232 MHz at tt, which is about 192 MHz at slow_cold. gain_high, function and the 170 MHz rejection at slow_cold, the 197.5 MHz passband rows at both corners and low range at slow_cold stay open.
 
 ## Biquad Q not a ratio (first cut)
 
