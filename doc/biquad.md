@@ -69,6 +69,10 @@ The ratio term holds to 0.5 % over the corners. The remainder is two large terms
 
 Q of the biquad alone from `signoff sim signoff/matis_biquad.toml biquad_ac --corner tt,slow_cold,fast_hot --samples 0 --at ib_scale=0.75,1,1.35` (schematic). Over the ten mismatch samples at each point the spread is 1 to 3 Q units (sigma), and the row biquad_q misses at 22 of 90 values. The worst is slow_cold at 1.35 times I_U, where the pairs leave saturation.
 
+## Large signal
+
+The pairs' gm compresses with the differential swing at their gates. At 75 mVpp at the chain's output the peak moves down by about 1 % and the gain at 200 MHz drops by 1.5 dB (transient bench at tt, before its drive was set back to 40 mVpp). HD3 at 100 mVpp in low range is -54 dBc.
+
 ## Noise and gain
 
 H0 is about +9.9 dB at tt. With it the chain's input-referred noise is 1.40 nV/rtHz at tt, 1.44 at slow_cold and 1.42 at fast_hot (`signoff sim signoff/matis.toml noise`), so the biquad's share has fallen well below the preamplifier's. The biquad draws about 4 mA (its supply current in the biquad_ac operating point, less the buffer).

@@ -80,6 +80,12 @@ The first cut set its damping as the difference between cross-coupled negative c
 
 Cause: the five stacked devices (tail, pair, cascode and two PMOS) do not fit in 1.08 V at 1.35 times I_U with margin, and the two uncontrolled terms (cascode output conductance and excess phase) are each about 60 % of 1/Q. Q tracks their difference, which moves with headroom.
 
+## Biquad peak moves with the signal level
+
+With the tailed pairs the chain's transient at tt gave 43.3 dB and a phase 32 degrees from the AC phase at 75 mVpp output, and the transient bench refused it. At 10 mVpp it agreed with AC within 0.2 dB. The pairs run near 10 uA/um, so a differential swing of 46 mV at their gates already compresses gm by a few percent and lowers f0 by about 1 %, which on the skirt of a Q of 26 costs gain at 200 MHz. HD3 stays low (-54 dBc at 100 mVpp in low range), because the effect is a shift of the peak, not clipping.
+
+Fix: none in the circuit yet. The transient bench drives the EMF for about 40 mVpp again (12 uV high, 180 uV low), as its comment intends, and the HD3 bench takes a third secant step on the drive when the second lands more than 2 % off 100 mVpp. The large-signal shift is listed in the biquad notes.
+
 ## Bench facts met on the way
 
 - The bias cores leave their zero-current state on their own in simulation, because PSP's subthreshold current gives each core a loop gain of K at zero current. The bias start-up bench therefore puts 10 MOhm shunts on the core diode nodes, so that only the start-up branch can start a core on a 1 ms ramp.
