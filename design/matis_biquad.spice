@@ -1,12 +1,13 @@
 * MATIS Gm-C Tow-Thomas bandpass biquad
 
-* Every NMOS in the signal path is built from identical 5 um fingers. A unit finger is
-* 5u/0.3u at 50 uA (I_U = 100 uA is two fingers), a tail finger is 5u/0.5u at 50 uA and a
-* cascode finger is 5u/0.13u at 50 uA. gm, damping and H0 are finger counts.
+* Every NMOS in the signal path is built from identical 5 um fingers, because the kit's
+* threshold moves with finger width. At the design current (I_U = 80 uA from core T) a unit
+* finger is 5u/0.3u at 40 uA, a tail finger 5u/0.5u at 10 uA and a cascode finger 5u/0.13u
+* at 40 uA. gm, damping and H0 are finger counts.
 
 * CASCODED PMOS LOADS, ONE SIDE
 * Fingers stay at 10 um, because wider PMOS fingers fall into another model bin with
-* 0.13 V more threshold. Both loads run near 9 uA a finger, like the cascode replica.
+* 0.13 V more threshold. Both loads run near 7 uA a finger.
 .subckt matis_biquad_load1 vdd out ctl vcasp
 XMP x ctl vdd vdd sg13_lv_pmos w=960u l=0.5u ng=96       ; node 1, vsd_sat near 0.13 V
 XMPC out vcasp x vdd sg13_lv_pmos w=960u l=0.5u ng=96
@@ -25,7 +26,7 @@ XMPC out vcasp x vdd sg13_lv_pmos w=800u l=0.5u ng=80
 XMA da amp_in sa vss sg13_lv_nmos w=10u l=0.3u ng=2         ; one unit a side
 XMB ctl vrefcm sb vss sg13_lv_nmos w=10u l=0.3u ng=2
 XRD sa sb vss rppd w=1u l=280u b=0                         ; 76 kOhm, sets the loop gain
-XTA sa vtail vss vss sg13_lv_nmos w=20u l=0.5u ng=4          ; 50 uA a side
+XTA sa vtail vss vss sg13_lv_nmos w=20u l=0.5u ng=4          ; 40 uA a side
 XTB sb vtail vss vss sg13_lv_nmos w=20u l=0.5u ng=4
 XPA da da vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4            ; wide, keeps the input pair saturated at 1.08 V
 XPB ctl da vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
@@ -34,8 +35,10 @@ XPB ctl da vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
 .subckt matis_biquad_core vdd vss inp inn outp outn vtail sense1 amp1 sense2 amp2
 
 * TAIL REFERENCE
+* ibias from core T. The reference fingers sit at the tails' own V_DS, held by a unit on the
+* common-mode reference, so the tails copy I_U with no length-modulation error.
 XTC vtail vrefcm td vss sg13_lv_nmos w=10u l=0.3u ng=2
-XTD td vtail vss vss sg13_lv_nmos w=40u l=0.5u ng=8
+XTD td vtail vss vss sg13_lv_nmos w=40u l=0.5u ng=8          ; eight tail fingers
 
 * BIAS BRANCHES AT I_U
 XTM1 pm vtail vss vss sg13_lv_nmos w=40u l=0.5u ng=8
@@ -45,12 +48,12 @@ XPM3 vcn pm vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
 XTM2 vcasp vtail vss vss sg13_lv_nmos w=40u l=0.5u ng=8
 
 * Common-mode reference
-* One unit's V_GS above I_U Rs, so every pair's common source (and its tail) sits near 0.16 V.
+* One unit's V_GS above I_U Rs, so every pair's common source (and its tail) sits near 0.13 V.
 XMR vrefcm vrefcm sr vss sg13_lv_nmos w=10u l=0.3u ng=2
-XRS sr vss vss rppd w=1u l=4.7u b=0                          ; 1.3 kOhm
+XRS sr vss vss rppd w=1u l=4.7u b=0                          ; 1.4 kOhm
 
 * NMOS cascode gate
-* A cascode replica at cascode density over I_U Ry puts every pair's drain near 0.41 V.
+* A cascode replica at cascode density over I_U Ry puts every pair's drain near 0.35 V.
 XMRC vcn vcn yr vss sg13_lv_nmos w=10u l=0.13u ng=2
 XRY yr vss vss rppd w=1u l=14u b=0                           ; 3.9 kOhm
 
@@ -66,12 +69,12 @@ XRIP gip vrefcm vss rhigh w=0.5u l=73u b=0                   ; 200 kOhm
 XRIN gin vrefcm vss rhigh w=0.5u l=73u b=0
 
 * GM_IN, CROSSED FOR A NON-INVERTING PEAK
-XMIP x1n gip sin vss sg13_lv_nmos w=10u l=0.3u ng=2          ; H0 = gm_in/(G_1 + G_2), about +11 dB
+XMIP x1n gip sin vss sg13_lv_nmos w=10u l=0.3u ng=2          ; H0 = gm_in/(G_1 + G_2), about +10 dB
 XMIN x1p gin sin vss sg13_lv_nmos w=10u l=0.3u ng=2
 XTIN sin vtail vss vss sg13_lv_nmos w=80u l=0.5u ng=16
 
 * GM_FB, NODE 2 TO NODE 1, CROSSED
-XMBP x1n lpp sfb vss sg13_lv_nmos w=70u l=0.3u ng=14         ; 14 fingers, gm near 7.5 mS
+XMBP x1n lpp sfb vss sg13_lv_nmos w=70u l=0.3u ng=14         ; 14 fingers, gm near 6.5 mS
 XMBN x1p lpn sfb vss sg13_lv_nmos w=70u l=0.3u ng=14
 XTFB sfb vtail vss vss sg13_lv_nmos w=560u l=0.5u ng=112
 
@@ -112,8 +115,8 @@ Xcmfb1 vdd vss ctl1 vrefcm amp1 vtail matis_biquad_cmfb
 Xcmfb2 vdd vss ctl2 vrefcm amp2 vtail matis_biquad_cmfb
 
 * COMMON-MODE CONDUCTANCE
-* One finger a side on the sense point puts the node's common-mode pole near 80 MHz, far
-* above the CMFB crossover, and draws no differential current.
+* One finger a side on the sense point puts the node's common-mode pole well above the
+* CMFB crossover and draws no differential current.
 XG1P x1p sense1 vss vss sg13_lv_nmos w=5u l=0.3u ng=1
 XG1N x1n sense1 vss vss sg13_lv_nmos w=5u l=0.3u ng=1
 XG2P x2p sense2 vss vss sg13_lv_nmos w=5u l=0.3u ng=1
