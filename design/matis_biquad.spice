@@ -136,11 +136,6 @@ XC2GP2 lpp vss cap_cmim w=26u l=12u
 XC2GN1 lpn vss cap_cmim w=26u l=12u
 XC2GN2 lpn vss cap_cmim w=26u l=12u
 
-* WIRE LOADS
-XW1P outp vss cparasitic c=30f
-XW1N outn vss cparasitic c=30f
-XW2P lpp vss cparasitic c=30f
-XW2N lpn vss cparasitic c=30f
 .ends matis_biquad_core
 
 .subckt matis_biquad vdd vss inp inn outp outn ibias
