@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := $(wildcard bench/blocks/*.spice)
 
-.PHONY: all sim chain test unit signoff blocks clean
+.PHONY: all sim chain test unit signoff blocks layout clean
 
 all: chain
 
@@ -30,6 +30,14 @@ signoff:
 # Block benches, outside sign-off, at tt
 blocks: sim
 	@for deck in $(BLOCK_BENCHES); do echo "== $$deck"; SPICE_USERINIT_DIR=$(CURDIR)/build/sim ngspice -b $$deck 2>&1 | grep -E '^[a-z_0-9]+ *= ' || exit 1; done
+
+# Drawn biquad: Magic draws it from the kit's generators, KLayout adds the resistor marks
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/matis_biquad.gds
+
+build/layout/matis_biquad.gds: layout/matis_biquad.tcl layout/resistor_marks.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/matis_biquad.tcl </dev/null
 
 clean:
 	rm -rf build
