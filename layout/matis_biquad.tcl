@@ -60,7 +60,7 @@ proc length_tag {value} {
     return [string map {. p} [format %g $value]]
 }
 
-proc mos_cell {kind length fingers} {
+proc mos_cell {kind length fingers {drain_via 100} {source_via 100}} {
     if {$kind eq "n"} {
         set generator sg13_lv_nmos
         set width 5
@@ -72,9 +72,21 @@ proc mos_cell {kind length fingers} {
     # 0.15 um from their taller source and drain stripes. Short fingers need the joined bar,
     # as their separate Metal1 pads come too close.
     set joined [expr {$length < 0.42 && $fingers > 1}]
-    set name ${kind}mos_l[length_tag $length]_f$fingers
+    set tag [string map {+ b - t} ${drain_via}_$source_via]
+    set name ${kind}mos_l[length_tag $length]_f${fingers}_v$tag
     return [generated $generator $name [list w $width l $length nf $fingers guard 0 \
-        doports 0 conn_gates $joined]]
+        doports 0 conn_gates $joined viadrn $drain_via viasrc $source_via]]
+}
+
+# Source and drain Metal2 stripes reach only the half of the finger that holds their
+# track, so the stripes of the two nets do not run side by side over the whole finger.
+proc stripe_cover {offset} {
+    if {$offset < 0} {
+        return +45
+    } elseif {$offset > 0} {
+        return -45
+    }
+    return 100
 }
 
 proc cap_cell {width length} {
@@ -232,14 +244,14 @@ row c6b n 54 {x1p t0 x2p t1 vss t2 x2n t3 x1n t4} {
         {xg1p 1 0.3 x1p cm1 vss top1} {xg2p 1 0.3 x2p cm2 vss bot1}
         {xg2n 1 0.3 x2n cm2 vss bot1} {xg1n 1 0.3 x1n cm1 vss top1}}}
 }
-row c7 n 63 {lpp t0 x2p t1 x2n t3 lpn t4} {
+row c7 n 63 {lpp t0 x2n t1 x2p t3 lpn t4} {
     {centre 0 {
         {xk2p 7 0.13 lpp vcn x2p top1} {xk2n 7 0.13 lpn vcn x2n top1}
         {xk2n 7 0.13 lpn vcn x2n top1} {xk2p 7 0.13 lpp vcn x2p top1}}}
 }
 # Seventeen fingers a side: two ABBA groups of four, and the odd finger of each side
 # side by side on the centre line.
-row c8 n 72 {outp t0 x1p t1 x1n t3 outn t4} {
+row c8 n 72 {outp t0 x1n t1 x1p t3 outn t4} {
     {centre 0 {
         {xk1p 4 0.13 outp vcn x1p top1} {xk1n 4 0.13 outn vcn x1n top1}
         {xk1n 4 0.13 outn vcn x1n top1} {xk1p 4 0.13 outp vcn x1p top1}
@@ -253,7 +265,7 @@ row c8 n 72 {outp t0 x1p t1 x1n t3 outn t4} {
 set p_row_pitch 14.0
 set pmos_rows {p1 p2 p3 p4 p5 p6 p7 p8}
 
-row p1 p 86 {outp t0 xl1p t1 xl1n t3 outn t4 da1 t1 vdd t2 ctl1 t3} {
+row p1 p 86 {outp t0 xl1n t1 xl1p t3 outn t4 da1 t1 vdd t2 ctl1 t3} {
     {centre 0 {
         {xl1p.xmpc 24 0.5 outp vcasp xl1p top1} {xl1n.xmpc 24 0.5 outn vcasp xl1n top1}
         {xl1n.xmpc 24 0.5 outn vcasp xl1n top1} {xl1p.xmpc 24 0.5 outp vcasp xl1p top1}}}
@@ -261,7 +273,7 @@ row p1 p 86 {outp t0 xl1p t1 xl1n t3 outn t4 da1 t1 vdd t2 ctl1 t3} {
         {cmfb1.xpa 2 0.5 da1 da1 vdd top1} {cmfb1.xpb 2 0.5 ctl1 da1 vdd top1}
         {cmfb1.xpb 2 0.5 ctl1 da1 vdd top1} {cmfb1.xpa 2 0.5 da1 da1 vdd top1}}}
 }
-row p2 p 100 {outp t0 xl1p t1 xl1n t3 outn t4 da2 t1 vdd t2 ctl2 t3} {
+row p2 p 100 {outp t0 xl1n t1 xl1p t3 outn t4 da2 t1 vdd t2 ctl2 t3} {
     {centre 0 {
         {xl1n.xmpc 24 0.5 outn vcasp xl1n top1} {xl1p.xmpc 24 0.5 outp vcasp xl1p top1}
         {xl1p.xmpc 24 0.5 outp vcasp xl1p top1} {xl1n.xmpc 24 0.5 outn vcasp xl1n top1}}}
@@ -292,12 +304,12 @@ row p6 p 156 {xl2p t1 vdd t2 xl2n t3} {
         {xl2n.xmp 20 0.5 xl2n ctl2 vdd top1} {xl2p.xmp 20 0.5 xl2p ctl2 vdd top1}
         {xl2p.xmp 20 0.5 xl2p ctl2 vdd top1} {xl2n.xmp 20 0.5 xl2n ctl2 vdd top1}}}
 }
-row p7 p 170 {lpp t0 xl2p t1 xl2n t3 lpn t4} {
+row p7 p 170 {lpp t0 xl2n t1 xl2p t3 lpn t4} {
     {centre 0 {
         {xl2p.xmpc 20 0.5 lpp vcasp xl2p top1} {xl2n.xmpc 20 0.5 lpn vcasp xl2n top1}
         {xl2n.xmpc 20 0.5 lpn vcasp xl2n top1} {xl2p.xmpc 20 0.5 lpp vcasp xl2p top1}}}
 }
-row p8 p 184 {lpp t0 xl2p t1 xl2n t3 lpn t4} {
+row p8 p 184 {lpp t0 xl2n t1 xl2p t3 lpn t4} {
     {centre 0 {
         {xl2n.xmpc 20 0.5 lpn vcasp xl2n top1} {xl2p.xmpc 20 0.5 lpp vcasp xl2p top1}
         {xl2p.xmpc 20 0.5 lpp vcasp xl2p top1} {xl2n.xmpc 20 0.5 lpn vcasp xl2n top1}}}
@@ -363,14 +375,18 @@ foreach piece $pieces {
     lassign $piece row kind device fingers length drain gate source gate_slot centre y
     set step [pitch $length]
     set left [expr {$centre - $fingers * $step / 2.0}]
-    place [mos_cell $kind $length $fingers] $centre $y
     set sd_slots [dict get $row_sd $row]
-    for {set contact 0} {$contact <= $fingers} {incr contact} {
-        set x [expr {$left + $contact * $step}]
-        set net [expr {$contact % 2 ? $source : $drain}]
+    foreach net [list $drain $source] {
         if {![dict exists $sd_slots $net]} {
             fail "row $row has no slot for $net ($device)"
         }
+    }
+    set drain_offset $slot_y($kind,[dict get $sd_slots $drain])
+    set source_offset $slot_y($kind,[dict get $sd_slots $source])
+    place [mos_cell $kind $length $fingers [stripe_cover $drain_offset] [stripe_cover $source_offset]] $centre $y
+    for {set contact 0} {$contact <= $fingers} {incr contact} {
+        set x [expr {$left + $contact * $step}]
+        set net [expr {$contact % 2 ? $source : $drain}]
         set slot [dict get $sd_slots $net]
         add_to_segment $row $slot $net $x
         lappend via2_points [list $x [expr {$y + $slot_y($kind,$slot)}]]
