@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := $(wildcard bench/blocks/*.spice)
 
-.PHONY: all sim chain test unit signoff blocks layout clean
+.PHONY: all sim chain test unit signoff blocks layout picture clean
 
 all: chain
 
@@ -23,7 +23,7 @@ test: unit signoff
 unit: sim
 	tclsh tests/all.tcl
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -32,12 +32,16 @@ blocks: sim
 	@for deck in $(BLOCK_BENCHES); do echo "== $$deck"; SPICE_USERINIT_DIR=$(CURDIR)/build/sim ngspice -b $$deck 2>&1 | grep -E '^[a-z_0-9]+ *= ' || exit 1; done
 
 # Drawn biquad: Magic draws it from the kit's generators, KLayout adds the resistor marks
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/matis_biquad.gds
 
 build/layout/matis_biquad.gds: layout/matis_biquad.tcl layout/resistor_marks.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/matis_biquad.tcl </dev/null
+
+picture: build/layout/matis_biquad.gds
+	klayout -zz -r layout/picture.py -rd input=$< -rd output=doc/layout_matis_biquad.png
 
 clean:
 	rm -rf build

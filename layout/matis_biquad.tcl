@@ -1,6 +1,3 @@
-# Run from the repository root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/matis_biquad.tcl
-
 set root [pwd]
 set out_dir $root/build/layout
 set top matis_biquad

@@ -1,5 +1,4 @@
-# Generated doc/layout_matis_biquad.png from build/layout/matis_biquad.gds.
-# Run as: klayout -zz -r layout/picture.py -rd input=build/layout/matis_biquad.gds -rd output=doc/layout_matis_biquad.png
+# This script generated doc/layout_matis_biquad.png (make picture).
 import os
 import pya
 

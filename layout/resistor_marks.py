@@ -1,6 +1,3 @@
-# Adds the resistor marker layers that Magic leaves out of its GDS: EXTBlock (111/0) over
-# every rppd and rhigh, and nSD (7/0) over every rhigh, both drawn as the bar's pSD.
-# Run as: klayout -b -r layout/resistor_marks.py -rd input=IN.gds -rd output=OUT.gds
 import pya
 
 PSD, POLYRES = (14, 0), (128, 0)
@@ -11,6 +8,8 @@ layout.read(input)
 psd, polyres = layout.layer(*PSD), layout.layer(*POLYRES)
 extblock, nsd = layout.layer(*EXTBLOCK), layout.layer(*NSD)
 
+# Magic's GDS has no EXTBlock over rppd and rhigh bars, and no nSD over rhigh, so neither
+# the deck nor the extraction sees a resistor. Both are drawn here as the bar's pSD.
 marked = 0
 for cell in layout.each_cell():
     kind = cell.name.split("_")[0]
