@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := $(wildcard bench/blocks/*.spice)
 
-.PHONY: all sim chain test unit signoff blocks crossings clean
+.PHONY: all sim chain test unit signoff blocks crossings layout picture clean
 
 all: chain
 
@@ -23,7 +23,7 @@ test: unit signoff
 unit: sim
 	tclsh tests/all.tcl
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -35,6 +35,18 @@ blocks: sim
 # CROSSINGS="-corner slow_hot -bench noise" narrows the run.
 crossings: sim
 	tclsh sim/crossings.tcl $(CROSSINGS)
+
+# Drawn biquad: Magic draws it from the kit's generators, KLayout adds the resistor marks
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/matis_biquad.gds
+
+build/layout/matis_biquad.gds: layout/matis_biquad.tcl layout/resistor_marks.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/matis_biquad.tcl </dev/null
+
+picture: build/layout/matis_biquad.gds
+	klayout -zz -r layout/picture.py -rd input=$< -rd output=doc/layout_matis_biquad.png
 
 clean:
 	rm -rf build
