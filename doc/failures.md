@@ -86,6 +86,12 @@ With the tailed pairs the chain's transient at tt gave 43.3 dB and a phase 32 de
 
 Fix: none in the circuit yet. The transient bench drives the EMF for about 40 mVpp again (12 uV high, 180 uV low), as its comment intends, and the HD3 bench takes a third secant step on the drive when the second lands more than 2 % off 100 mVpp. The large-signal shift is listed in the biquad notes.
 
+## Q rose by 40 % on the extracted biquad
+
+The first drawn biquad (DRC clean, LVS matched) gave Q 41.8 at tt on its extracted netlist against 29.5 on the schematic without wire loads (biquad_ac at ib_scale 1). Removing groups of extracted capacitors showed the cause: capacitance across the NMOS cascodes (drain to source) and on their source nodes adds excess phase to both integrators. With all wiring capacitance removed the extracted Q was 30.1. Drawing the source and drain stripes over only half of each finger halved the worst coupling (outp to the cascode source, 129 to 63 fF) and brought tt from 59 to 41.8.
+
+Fix: C1/C2 re-sized on the extracted netlist (node-1 ground units 26 by 12.5 um, node-2 units 26 by 25.5 um), which gives Q 17.6 to 26.7 over the three corners and 0.75 to 1.35 times I_U on the extracted netlist with the tail reference of the present schematic. The wiring capacitance also lowered f0 by about 3 %, which the trim takes up.
+
 ## Bench facts met on the way
 
 - The bias cores leave their zero-current state on their own in simulation, because PSP's subthreshold current gives each core a loop gain of K at zero current. The bias start-up bench therefore puts 10 MOhm shunts on the core diode nodes, so that only the start-up branch can start a core on a 1 ms ramp.
