@@ -40,6 +40,21 @@ proc generated {generator name parameters} {
     } message]} {
         fail "$generator check refused {$parameters}: $message"
     }
+
+    # The kit's checks clamp an out-of-range size (a cap_cmim side over 30 um, say) with only
+    # a note on stderr, so every requested value is compared with what the check returned.
+    dict for {key wanted} $parameters {
+        set got [dict get $values $key]
+        if {[string is double -strict $wanted] && [string is double -strict $got]} {
+            set changed [expr {abs($got - $wanted) > 1e-6}]
+        } else {
+            set changed [expr {$got ne $wanted}]
+        }
+        if {$changed} {
+            fail "$generator check changed $key from $wanted to $got in {$parameters}"
+        }
+    }
+
     cellname create $name
     pushstack $name
     if {[catch {sg13g2::${generator}_draw $values} message]} {
@@ -190,11 +205,12 @@ proc row {name kind y sd_slots groups} {
 set n_row_pitch 9.0
 set nmos_rows {c1 c2 c3 c4 c5 c6a c6b c7 c8}
 
-row c1 n 0 {sf t1 sfb t3 vss t2 vtail t4} {
+# The tail reference XTD and its drain device XTC sit side by side, joined on the td track.
+row c1 n 0 {sf t1 sfb t3 vss t2 vtail t4 td t0} {
     {centre 0 {
         {xtf 28 0.5 sf vtail vss top1} {xtfb 28 0.5 sfb vtail vss top1}
         {xtfb 28 0.5 sfb vtail vss top1} {xtf 28 0.5 sf vtail vss top1}}}
-    {right -69 {{xtd 8 0.5 vtail vtail vss top1}}}
+    {right -69 {{xtd 8 0.5 td vtail vss top1} {xtc 2 0.3 vtail vrefcm td bot1}}}
 }
 row c2 n 9 {sf t1 sfb t3 vss t2 pm t0 vcasp t4} {
     {centre 0 {
@@ -330,7 +346,7 @@ set spines {
     {vtail -52.5 {c1 c2 c3}}
     {vcn -54 {c5 c7 c8 p3}}
     {vcasp -55.5 {c2 p1 p2 p3 p7 p8}}
-    {vrefcm -57 {c4 c5 p3}}
+    {vrefcm -57 {c1 c4 c5 p3}}
     {cm1 -58.5 {c4 c6b}}
     {cm2 -60 {c4 c6b}}
     {ctl1 -61.5 {c4 p1 p3 p4}}
@@ -652,15 +668,19 @@ bottom_pick_up cm2 -60 $y
 bottom_pick_up cm2 60 $y
 set cursor [expr {$y + $half}]
 
-# Node-2 ground capacitors, two 26 by 12 um units a side, drawn 12 wide and 26 high.
-set half 13.6
-set y [expr {$cursor + $cap_channel + $half - 1.5}]
-foreach x {-27 27} {cap_piece 12 26 $x $y}
-foreach x {-9 9} {cap_piece 12 26 $x $y}
-top_strap lpp [expr {$y + 4}] {-27 27} -18
-top_strap lpn [expr {$y - 4}] {-9 9} 18
-lappend ground_lines $y
-set cursor [expr {$y + $half}]
+# Node-2 ground capacitors, two 26 by 25.5 um units a side. Four such units in one ABBA
+# row would not fit between the outp and outn columns, so the row is folded in two: lpp
+# and lpn in the lower row, lpn and lpp in the upper one. The lpp and lpn stacks sit in the
+# wide gap between the two columns of units.
+set half 13.35
+foreach x_lpp {-35 35} {
+    set y [expr {$cursor + $cap_channel + $half - 1.5}]
+    foreach x {-35 35} {cap_piece 26 25.5 $x $y}
+    top_strap lpp [expr {$y + 4}] [list $x_lpp] -18
+    top_strap lpn [expr {$y - 4}] [list [expr {-$x_lpp}]] 18
+    lappend ground_lines $y
+    set cursor [expr {$y + $half}]
+}
 
 # Node-2 floating capacitors: XC2A (lpp over lpn) and XC2B (lpn over lpp), two halves each.
 set half 10.6
@@ -705,14 +725,14 @@ bottom_pick_up cm1 -58.5 $y
 bottom_pick_up cm1 58.5 $y
 set cursor [expr {$y + $half}]
 
-# Node-1 ground capacitors, three 26 by 23 um units a side on a three by three grid with
+# Node-1 ground capacitors, three 26 by 12.5 um units a side on a three by three grid with
 # one empty place in each row. The units of each side sum to the grid centre in x and y.
-set half 12.1
+set half 6.85
 foreach grid_row {{-36 outp 0 outn} {-36 outn 36 outp} {0 outp 36 outn}} {
     lassign $grid_row x_one net_one x_two net_two
     set y [expr {$cursor + $cap_channel + $half - 1.5}]
-    cap_piece 26 23 $x_one $y
-    cap_piece 26 23 $x_two $y
+    cap_piece 26 12.5 $x_one $y
+    cap_piece 26 12.5 $x_two $y
     if {$net_one eq "outp"} {
         top_strap outp [expr {$y + 4}] [list $x_one] -54
         top_strap outn [expr {$y - 4}] [list $x_two] 54
