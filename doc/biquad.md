@@ -8,16 +8,16 @@ Every NMOS in the signal path is built from identical 5 um fingers, because the 
 
 | finger | size | current | used in |
 |---|---|---|---|
-| unit | 5u/0.3u | 50 uA | pairs, replica, CMFB input |
-| tail | 5u/0.5u | 12.5 uA | every tail and the tail reference |
-| cascode | 5u/0.13u | 50 uA | NMOS cascodes and their replica |
-| PMOS load | 10u/0.5u | 9 uA | loads and cascode replica |
+| unit | 5u/0.3u | 40 uA | pairs, replica, CMFB input |
+| tail | 5u/0.5u | 10 uA | every tail and the tail reference |
+| cascode | 5u/0.13u | 40 uA | NMOS cascodes and their replica |
+| PMOS load | 10u/0.5u | 7 uA | loads and cascode replica |
 
-I_U is 100 uA from core T into the tail reference (eight tail fingers). Core T's reference device is a replica of the unit finger at 10 uA/um.
+I_U is 80 uA from core T at code 16 into the tail reference (eight tail fingers), which sits at the tails' own V_DS behind a unit device on the common-mode reference. Core T's reference device is a replica of two unit fingers at I_U, 8 uA/um.
 
 | element | fingers a side | role |
 |---|---|---|
-| gm_f, gm_fb | 14 | integrators, gm near 7.5 mS |
+| gm_f, gm_fb | 14 | integrators, gm near 6.5 mS |
 | damping pair | 1 | G_D on node 1 |
 | gm_in | 2 | input, sets H0 |
 | common-mode conductance | 1 on each node | moves the node's common-mode pole above the CMFB crossover |
