@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := $(wildcard bench/blocks/*.spice)
 
-.PHONY: all sim chain test unit signoff blocks crossings layout picture clean
+.PHONY: all sim chain test unit signoff blocks crossings layout extracted picture clean
 
 all: chain
 
@@ -13,7 +13,7 @@ build/sim/.spiceinit: sim/corner.tcl sim/config.tcl sim/crossings.toml signoff/m
 	tclsh sim/corner.tcl build/sim
 
 # Main job: the chain at typical, transient and AC through the coil model
-chain: sim
+chain: sim extracted
 	signoff sim signoff/matis.toml tran --corner tt
 	signoff sim signoff/matis.toml ac --corner tt
 
@@ -23,7 +23,7 @@ test: unit signoff
 unit: sim
 	tclsh tests/all.tcl
 
-signoff: layout
+signoff: layout extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -44,6 +44,13 @@ layout: build/layout/matis_biquad.gds
 
 build/layout/matis_biquad.gds: layout/matis_biquad.tcl layout/resistor_marks.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/matis_biquad.tcl </dev/null
+
+# The chain's netlist of the drawn biquad: Magic's extraction, fingers folded
+extracted: build/extracted/matis_biquad.folded.spice
+
+build/extracted/matis_biquad.folded.spice: build/layout/matis_biquad.gds design/matis_biquad.spice layout/merge_fingers.tcl
+	signoff extract signoff/matis_biquad.toml matis_biquad
+	tclsh layout/merge_fingers.tcl build/extracted/matis_biquad.spice $@
 
 picture: build/layout/matis_biquad.gds
 	klayout -zz -r layout/picture.py -rd input=$< -rd output=doc/layout_matis_biquad.png

@@ -5,7 +5,36 @@ package require matis
 set chan [open [file join [file dirname [info script]] cmfb.spice]]
 set lines [split [read $chan] \n]
 close $chan
-matis::run::deck cmfb "[lindex $lines 0]\n[matis::run::preamble][join [lrange $lines 1 end] \n]" cmfb.raw
+
+# SCHEMATIC CORE
+# The loop can only be opened inside the biquad's core, which the drawn cell does not bring
+# out, so the core and its sub-circuits come from the schematic while the other blocks come
+# from signoff. The schematic's own matis_biquad wrapper is left out, so it cannot clash
+# with the extracted cell of that name.
+set chan [open [file join [file dirname [info script]] .. design matis_biquad.spice]]
+set core {}
+set skip 0
+foreach line [split [read $chan] \n] {
+    if {[regexp -nocase {^\.subckt\s+matis_biquad\s} $line]} {
+        set skip 1
+    }
+    if {!$skip} {
+        lappend core $line
+    }
+    if {$skip && [regexp -nocase {^\.ends} $line]} {
+        set skip 0
+    }
+}
+close $chan
+if {![regexp -nocase {\.subckt\s+matis_biquad_core\s} [join $core \n]]} {
+    error "design/matis_biquad.spice holds no matis_biquad_core"
+}
+set path [file join [matis::run::folder] biquad_core.spice]
+set chan [open $path w]
+puts $chan [join $core \n]
+close $chan
+
+matis::run::deck cmfb "[lindex $lines 0]\n[matis::run::preamble].include $path\n[join [lrange $lines 1 end] \n]" cmfb.raw
 
 set plots [matis::raw::read [file join [matis::run::folder] cmfb.raw]]
 if {[llength $plots] != 6} {

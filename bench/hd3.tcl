@@ -3,7 +3,7 @@ package require matis
 
 set code [matis::chain::search]
 set f 200e6
-set start 320e-9
+set start 240e-9
 set cycles 16
 set target 100.0
 
@@ -22,7 +22,7 @@ proc level {name amplitude} {
     global code f start cycles
     set text [matis::chain::netlist "MATIS hd3 $name at code $code" "dc 0 sin(0 {emf_amp} 200e6)" \
                   [list code $code range_high 0 emf_amp $amplitude]]
-    append text ".control\ntran 10p 400n 0 10p\nlinearize v(outp) v(outn)\nwrite $name.raw v(outp) v(outn)\n.endc\n.end\n"
+    append text ".control\ntran 20p 320n 0 20p\nlinearize v(outp) v(outn)\nwrite $name.raw v(outp) v(outn)\n.endc\n.end\n"
     matis::run::deck $name $text $name.raw
     set plot [lindex [matis::raw::read [file join [matis::run::folder] $name.raw]] 0]
     set times [matis::raw::axis $plot]

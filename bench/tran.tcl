@@ -23,16 +23,16 @@ foreach plot [matis::raw::read [file join [matis::run::folder] tran_ac.raw]] ran
 
 # 200 MHZ THROUGH THE COIL
 # The EMF keeps the output near 40 mVpp in each range, well inside the linear region.
-# 400 ns covers the tank's and the biquad's settling (about 19 and 37 ns time constants);
-# the last 80 ns (16 periods) are measured.
+# The tank and the biquad settle with about 19 and 41 ns time constants, so 240 ns is six of
+# the slower one, and the 80 ns (16 periods) after it are measured.
 set f 200e6
-set start 320e-9
+set start 240e-9
 set cycles 16
 set text [matis::chain::netlist "MATIS tran at code $code" "dc 0 sin(0 {emf_amp} 200e6)" [list code $code emf_amp 12u]]
 append text ".control\n"
 foreach {range level amplitude} {high 1 12u low 0 180u} {
     append text "alterparam range_high=$level\nalterparam emf_amp=$amplitude\nreset\n"
-    append text "tran 20p 400n 0 20p\nlinearize v(inp) v(inn) v(outp) v(outn) i(Vdd)\n"
+    append text "tran 25p 320n 0 25p\nlinearize v(inp) v(inn) v(outp) v(outn) i(Vdd)\n"
     append text "write tran_$range.raw v(inp) v(inn) v(outp) v(outn) i(Vdd)\n"
 }
 append text ".endc\n.end\n"

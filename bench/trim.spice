@@ -12,7 +12,7 @@ let code = 0
 while code < 32
   alterparam code = $&code
   reset
-  ac lin 401 120e6 320e6
+  ac lin 201 120e6 320e6
   write trim.raw v(inp) v(inn) v(outp) v(outn)
   let code = code + 1
 end

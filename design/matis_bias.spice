@@ -1,6 +1,6 @@
 * ONE TRIM UNIT
 .subckt matis_bias_slice top gate vss
-XR top d vss rppd w=0.5u l=360u b=0                       ; 184 kOhm, Gu/G0 = 0.011
+XR top d vss rppd w=0.5u l=358u b=0                       ; 184 kOhm, Gu/G0 = 0.011
 XS d gate vss vss sg13_lv_nmos w=0.7u l=0.13u             ; 1.0 kOhm, 0.5 % of the unit
 .ends matis_bias_slice
 

@@ -125,20 +125,20 @@ XG2N x2n sense2 vss vss sg13_lv_nmos w=5u l=0.3u ng=1
 * NODE 1 CAPACITORS
 XC1A outp outn cap_cmim w=20u l=20u                          ; floating halves, plates swapped
 XC1B outn outp cap_cmim w=20u l=20u
-XC1GP1 outp vss cap_cmim w=26u l=12.5u                         ; ground share, C1/C2 sets Q on the extracted layout
-XC1GP2 outp vss cap_cmim w=26u l=12.5u
-XC1GP3 outp vss cap_cmim w=26u l=12.5u
-XC1GN1 outn vss cap_cmim w=26u l=12.5u
-XC1GN2 outn vss cap_cmim w=26u l=12.5u
-XC1GN3 outn vss cap_cmim w=26u l=12.5u
+XC1GP1 outp vss cap_cmim w=26u l=11u                         ; ground share, C1/C2 sets Q on the extracted layout
+XC1GP2 outp vss cap_cmim w=26u l=11u
+XC1GP3 outp vss cap_cmim w=26u l=11u
+XC1GN1 outn vss cap_cmim w=26u l=11u
+XC1GN2 outn vss cap_cmim w=26u l=11u
+XC1GN3 outn vss cap_cmim w=26u l=11u
 
 * NODE 2 CAPACITORS
 XC2A lpp lpn cap_cmim w=20u l=20u
 XC2B lpn lpp cap_cmim w=20u l=20u
-XC2GP1 lpp vss cap_cmim w=26u l=25.5u
-XC2GP2 lpp vss cap_cmim w=26u l=25.5u
-XC2GN1 lpn vss cap_cmim w=26u l=25.5u
-XC2GN2 lpn vss cap_cmim w=26u l=25.5u
+XC2GP1 lpp vss cap_cmim w=26u l=28u
+XC2GP2 lpp vss cap_cmim w=26u l=28u
+XC2GN1 lpn vss cap_cmim w=26u l=28u
+XC2GN2 lpn vss cap_cmim w=26u l=28u
 
 .ends matis_biquad_core
 

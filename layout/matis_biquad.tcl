@@ -668,14 +668,14 @@ bottom_pick_up cm2 -60 $y
 bottom_pick_up cm2 60 $y
 set cursor [expr {$y + $half}]
 
-# Node-2 ground capacitors, two 26 by 25.5 um units a side. Four such units in one ABBA
+# Node-2 ground capacitors, two 26 by 28 um units a side. Four such units in one ABBA
 # row would not fit between the outp and outn columns, so the row is folded in two: lpp
 # and lpn in the lower row, lpn and lpp in the upper one. The lpp and lpn stacks sit in the
 # wide gap between the two columns of units.
 set half 13.35
 foreach x_lpp {-35 35} {
     set y [expr {$cursor + $cap_channel + $half - 1.5}]
-    foreach x {-35 35} {cap_piece 26 25.5 $x $y}
+    foreach x {-35 35} {cap_piece 26 28 $x $y}
     top_strap lpp [expr {$y + 4}] [list $x_lpp] -18
     top_strap lpn [expr {$y - 4}] [list [expr {-$x_lpp}]] 18
     lappend ground_lines $y
@@ -725,14 +725,14 @@ bottom_pick_up cm1 -58.5 $y
 bottom_pick_up cm1 58.5 $y
 set cursor [expr {$y + $half}]
 
-# Node-1 ground capacitors, three 26 by 12.5 um units a side on a three by three grid with
+# Node-1 ground capacitors, three 26 by 11 um units a side on a three by three grid with
 # one empty place in each row. The units of each side sum to the grid centre in x and y.
 set half 6.85
 foreach grid_row {{-36 outp 0 outn} {-36 outn 36 outp} {0 outp 36 outn}} {
     lassign $grid_row x_one net_one x_two net_two
     set y [expr {$cursor + $cap_channel + $half - 1.5}]
-    cap_piece 26 12.5 $x_one $y
-    cap_piece 26 12.5 $x_two $y
+    cap_piece 26 11 $x_one $y
+    cap_piece 26 11 $x_two $y
     if {$net_one eq "outp"} {
         top_strap outp [expr {$y + 4}] [list $x_one] -54
         top_strap outn [expr {$y - 4}] [list $x_two] 54

@@ -3,9 +3,9 @@
 namespace eval ::matis::chain {
     variable target 200e6
     # search window and step of the trim search
-    variable searchStart 100e6
-    variable searchStop 350e6
-    variable searchPoints 251
+    variable searchStart 110e6
+    variable searchStop 330e6
+    variable searchPoints 111
 }
 
 # The deck's netlist part: corner, cells, top level, coil fixture and the EMF source.
