@@ -16,7 +16,11 @@ proc ::matis::chain::netlist {title emf {params {}}} {
     foreach {name value} $params {
         append text ".param $name=$value\n"
     }
-    append text ".options method=gear reltol=1e-4\n"
+    # rshunt puts 1 pS from every node to ground: with the folded biquad's device order the
+    # operating point met a singular matrix inside gmin stepping (at tt, on a node of the
+    # CMFB's rppd string), which the benches refuse. 1 pS is under 1e-6 of the conductance of
+    # the largest resistor in the chain (an rhigh of about 200 kOhm, 5 uS).
+    append text ".options method=gear reltol=1e-4 rshunt=1e12\n"
     return $text
 }
 
