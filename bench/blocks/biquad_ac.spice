@@ -2,7 +2,7 @@ MATIS biquad block AC, operating point and noise at tt
 .include ../../build/sim/tt.spice
 .include ../../design/matis_biquad.spice
 
-.param ibq=100u
+.param ibq=80u
 
 * SUPPLY AND BIAS
 VDD vdd 0 1.2
@@ -24,24 +24,25 @@ RLP outp vss 200k
 RLN outn vss 200k
 
 .control
-save v(outp) v(outn) v(xdut.xcore.lpp) v(xdut.xcore.lpn) v(ib) i(VDD) v(xdut.xcore.ctl1) v(xdut.xcore.ctl2) v(xdut.xcore.vcasp) v(xdut.xcore.xnode1.xlp.x)
+save v(outp) v(outn) v(xdut.xcore.lpp) v(xdut.xcore.lpn) v(ib) i(VDD) v(xdut.xcore.ctl1) v(xdut.xcore.ctl2) v(xdut.xcore.vcasp) v(xdut.xcore.vcn) v(xdut.xcore.vrefcm)
 
 * OPERATING POINT
+* cm1_err_mv and cm2_err_mv: each node's common mode against the CMFB's reference vrefcm
 op
-let cm1_err_mv = 1000*((v(outp) + v(outn))/2 - v(ib))
-let cm2_err_mv = 1000*((v(xdut.xcore.lpp) + v(xdut.xcore.lpn))/2 - v(ib))
+let cm1_err_mv = 1000*((v(outp) + v(outn))/2 - v(xdut.xcore.vrefcm))
+let cm2_err_mv = 1000*((v(xdut.xcore.lpp) + v(xdut.xcore.lpn))/2 - v(xdut.xcore.vrefcm))
 let idd_ma = -1000*i(VDD)
 echo "vref_v = $&v(ib)"
 echo "cm1_err_mv = $&cm1_err_mv"
 echo "cm2_err_mv = $&cm2_err_mv"
 echo "ctl1_v = $&v(xdut.xcore.ctl1)"
 echo "vcasp_v = $&v(xdut.xcore.vcasp)"
-echo "x_v = $&v(xdut.xcore.xnode1.xlp.x)"
+echo "vcn_v = $&v(xdut.xcore.vcn)"
 echo "idd_ma = $&idd_ma"
 
-* RESPONSE AND F0 VERSUS IBQ
-foreach scale 1.0 0.7 1.3
-  let ib_now = $scale*100e-6
+* RESPONSE AND F0 VERSUS IBQ (design current 80 uA)
+foreach scale 1.0 0.75 1.35
+  let ib_now = $scale*80e-6
   alterparam ibq = $&ib_now
   reset
   ac lin 801 120e6 280e6
@@ -60,7 +61,7 @@ foreach scale 1.0 0.7 1.3
 end
 
 * NOISE AT 200 MHZ
-alterparam ibq = 100e-6
+alterparam ibq = 80e-6
 reset
 ac lin 1 200e6 200e6
 let g200 = mag(v(outp) - v(outn))

@@ -5,7 +5,7 @@ MATIS biquad power-up and kick transient at tt
 * SUPPLY RAMP AND BIAS
 VDD vdd 0 pwl(0 0 200n 1.2)
 VSS vss 0 0
-IBQ vdd ib pwl(0 0 200n 100u)
+IBQ vdd ib pwl(0 0 200n 80u)
 
 * PREAMPLIFIER STAND-IN WITH A 1 NS DIFFERENTIAL KICK AT 400 NS
 VIP sp 0 pwl(0 0 200n 0.4 400n 0.4 400.1n 0.41 401n 0.41 401.1n 0.4)
@@ -20,13 +20,13 @@ CLN outn vss 0.15p
 .options method=gear reltol=1e-4
 
 .control
-save v(outp) v(outn) v(xdut.xcore.lpp) v(xdut.xcore.lpn) v(ib) i(VDD)
+save v(outp) v(outn) v(xdut.xcore.lpp) v(xdut.xcore.lpn) v(ib) v(xdut.xcore.vrefcm) i(VDD)
 tran 0.1n 1000n
 let vd1 = v(outp) - v(outn)
 let cm1 = (v(outp) + v(outn))/2
 let cm2 = (v(xdut.xcore.lpp) + v(xdut.xcore.lpn))/2
-let err1 = cm1 - v(ib)
-let err2 = cm2 - v(ib)
+let err1 = cm1 - v(xdut.xcore.vrefcm)
+let err2 = cm2 - v(xdut.xcore.vrefcm)
 meas tran kick_peak_mv max vd1 from=400n to=420n
 meas tran ring_450_mvpp pp vd1 from=440n to=460n
 meas tran ring_600_mvpp pp vd1 from=590n to=610n
