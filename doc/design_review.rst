@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and the cases below were then carried into the circuits and benches. The first cut was reviewed again (FC), the changed plan once more (CR), and the biquad plan of the redesign by one more reviewer who saw only the requirements and that plan (BQ). The last column names the run that covers each case.
+The plan was reviewed before design work started, and the cases below were then carried into the circuits and benches. The first cut was reviewed again (FC), the changed plan once more (CR), the biquad plan of the redesign by one more reviewer who saw only the requirements and that plan (BQ), and the crossing corners' runs were read as one more review (XC). The last column names the run that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +16,22 @@ The plan was reviewed before design work started, and the cases below were then 
      - rppd and cap_cmim corners move R C by 0.82 to 1.20, while 32 codes of at most 2 MHz reach only 0.85 to 1.16 of 200 MHz. The peak cannot reach 200 MHz at slow_cold and fast_hot.
      - serious
      - None within the specification. Rows and corners stay, and three attempts are to be recorded before the rows there are declared out of reach.
-     - ac and tran rows at slow_cold and fast_hot (failing, listed in signoff/pending); attempts in stage 2
+     - ac and tran rows at slow_cold and fast_hot (failing, listed in signoff/pending): code 31 peaks at 186.6 MHz at slow_cold and code 0 at 203.9 MHz at fast_hot on the extracted biquad; three attempts in doc/failures.md
    * - DR-2
      - The gain plan had no losses. S1's pole, three coupling dividers, the trim residual and node-1 damping leave about 32.6 dB against 34.
      - serious
      - Loss line of 2 dB, H0 raised to +4 dB, coupling capacitors at least 20 times the next input.
-     - gain_high and function_tt: 39.8 and 39.2 dB at tt
+     - gain_high and function_tt: 45.15 and 45.0 dB at tt (extracted biquad)
    * - DR-3
      - S3 at 0.4 V fed NMOS gates that need 0.7 V, and the biquad node fed the follower below threshold.
      - serious
      - AC coupling and rhigh re-bias at both interfaces.
-     - function_tt, gain_low (20.0 dB at tt), common modes in startup
+     - function_tt, gain_low (21.49 dB at tt), common modes in startup
    * - DR-4
      - A tailed NMOS pair under cascoded loads has no common-mode window at 1.08 V.
      - serious
      - First cut: pseudo-differential pairs. The redesign went back to tailed pairs after measuring the window: tails at 0.13 V with four fingers a unit, and the load headroom that leaves is the limit at slow_cold and 1.35 times I_U (CR-4).
-     - cmfb_pm_1 and cmfb_pm_2 (60 to 87 degrees), startup at every corner
+     - cmfb_pm_1 and cmfb_pm_2 (83.3 to 83.9 degrees, schematic core), startup at every corner
    * - DR-5
      - A start-up row that a dead core or an undamped loop could pass.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed before design work started, and the cases below were then 
      - The biquad noise formula was low by 2.1 in power, and the PMOS 1.85 noise factor was missing.
      - serious
      - Formula corrected, S1 at 44 mS per device.
-     - noise_high: 1.80 to 1.87 nV/rtHz over the three corners
+     - noise_high: 1.38 to 1.43 nV/rtHz over the three corners (extracted biquad)
    * - DR-7
      - Q had no budget; output conductance and C_gd move it in opposite directions.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work started, and the cases below were then 
      - gm follows the DAC conductance only approximately, so the code does not span 170 to 230 MHz evenly.
      - serious
      - Gu and G0 from a sweep of the whole chain, core T narrowed for a straighter law.
-     - trim_low and trim_high met; trim_step 2.05 MHz, open
+     - trim_low and trim_high met (169.6 and 230.3 MHz at tt); trim_step 2.085 MHz, open
    * - DR-9
      - The unity-gain range pair would need its source above the supply.
      - minor
@@ -61,12 +61,12 @@ The plan was reviewed before design work started, and the cases below were then 
      - A compressive cubic lowers the fundamental, so a drive set from AC gain misses 100 mVpp.
      - minor
      - One secant step on the drive level.
-     - hd3_level (99.1 to 99.9 mVpp) and hd3_low
+     - hd3_level (99.4 to 99.7 mVpp) and hd3_low (-58.1 to -55.0 dBc)
    * - SR-1
      - The cross-wired loop can oscillate in common mode when each CMFB measured alone looks stable, if the common-mode capacitance is only parasitic and the CMFB is slower than gm/C.
      - serious
      - Half of each node's capacitance goes to ground and the pairs are tailed, so the cross-wired loop has little common-mode gain. A tailed design with tails in triode did oscillate in common mode (doc/failures.md, attempt 3). Margins are measured with the cross-wired loop closed, and the common-mode swing is checked at the end of the start-up run.
-     - cmfb (both loops, main loop closed) and the project row cm_quiet (at most 0.011 mVpp)
+     - cmfb (both loops, main loop closed, schematic core) and the project row cm_quiet on the extracted biquad (at most 0.042 mVpp)
    * - SR-2
      - A 200 ns ramp can start a core whose start-up branch is missing, because parasitic coupling injects current.
      - serious
@@ -75,8 +75,8 @@ The plan was reviewed before design work started, and the cases below were then 
    * - FC-1
      - Q was not a ratio: the first cut's damping was the difference of a cross-coupled negative conductance and the output conductances. Chain Q 12.4 to 32.9 over corners, 16.6 to 29.6 over mismatch.
      - serious
-     - Damping as one unit-finger pair against fourteen from the same tail reference, tailed cascoded pairs. The remaining terms are measured in the biquad notes; Q still moves 17.7 to 26.5 nominal and by 1 to 3 over mismatch.
-     - biquad_q (missed at 22 of 90 values), q_window, q_mismatch; three attempts in doc/failures.md
+     - Damping as one unit-finger pair against fourteen from the same tail reference, tailed cascoded pairs. The remaining terms are measured in the biquad notes; on the extracted biquad Q moves 16.6 to 24.4 nominal over corners and bias, and by about 1 sigma over mismatch.
+     - q_window (19.9 to 24.4) and q_mismatch (20.2 to 26.4) met; biquad_q open at slow_cold with 1.35 times I_U (16.6) and under mismatch at fast_hot; three attempts in doc/failures.md
    * - FC-2
      - Pending reasons quoted figures that the benches did not print.
      - minor
@@ -100,17 +100,17 @@ The plan was reviewed before design work started, and the cases below were then 
    * - CR-3
      - The noise budget left out the loads and current sources.
      - serious
-     - H0 raised to about +9.9 dB, so every noise conductance of the biquad counts less.
-     - noise_high: 1.40, 1.44 and 1.42 nV/rtHz
+     - H0 raised to +10.3 dB (extracted, tt), so every noise conductance of the biquad counts less.
+     - noise_high: 1.38, 1.43 and 1.40 nV/rtHz (extracted biquad)
    * - CR-4
      - At slow_cold the first cut left saturation between 1 and 1.3 times its bias.
      - serious
-     - Headroom rule at 1.35 times I_U. It is not met: at slow_cold and 1.35 times the pairs leave saturation and Q falls to 17.7.
+     - Headroom rule at 1.35 times I_U. It is not met: at slow_cold and 1.35 times the pairs leave saturation and Q falls to 16.6 (extracted).
      - biquad_q at slow_cold, ib_scale 1.35
    * - CR-5
      - DR-1 gave up more than the arithmetic forces.
      - serious
-     - Gain aimed at 43 and 21.5 dB at tt (44.7 and 21.6 reached), core T a replica of the unit finger.
+     - Gain aimed at 43 and 21.5 dB at tt (45.15 and 21.49 reached with the extracted biquad), core T a replica of the unit finger.
      - gain_high, function, reject rows, gain_low at fast_hot
    * - BQ-1
      - The plan's uncontrolled conductance and excess phase are each about as large as the damping, so Q is not a ratio.
@@ -141,4 +141,14 @@ The plan was reviewed before design work started, and the cases below were then 
      - The sense point does not follow the common mode at high frequency.
      - minor
      - cap_cmim across the sense resistors.
-     - cmfb_pm_1, cmfb_pm_2 (60 to 87 degrees)
+     - cmfb_pm_1, cmfb_pm_2 (83.3 to 83.9 degrees, schematic core)
+   * - XC-1
+     - Crossing corners: slow transistors at 70 C with high R and C leave the peak at 165.9 MHz with Q 13.6, and the passive-against-transistor crossings give Q 29.3 (ss, R and C low) and 14.4 (ff, R and C high).
+     - serious
+     - None yet. Core T's current does not follow the biquad's gm over temperature at the slow corner, and Q moves with the trim code. Listed in signoff/pending.
+     - doc/crossings.md (`make crossings`); pending rows crossings:slow_hot, crossings:slow_cold_rc_low, crossings:fast_hot_rc_high
+   * - XC-2
+     - Crossing corners: low range above 22 dB at fast_hot_low_supply (22.27 dB) and slow_cold_rc_low (22.2 dB), with 22.0 dB at tt.
+     - minor
+     - S2's degeneration from 4.4 to 4.8 kOhm, low range at 21.49 dB at tt.
+     - gain_low and function_low; doc/crossings.md (21.98 and 21.74 dB)

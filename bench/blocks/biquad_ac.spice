@@ -45,7 +45,7 @@ foreach scale 1.0 0.75 1.35
   let ib_now = $scale*80e-6
   alterparam ibq = $&ib_now
   reset
-  ac lin 801 120e6 280e6
+  ac lin 1001 100e6 350e6
   let gain = vdb(outp, outn)
   meas ac peak_db max gain
   let edge = peak_db - 3.0103

@@ -13,61 +13,82 @@ MATIS is the receive channel of an MRI microspectroscopy chip on IHP SG13G2. It 
 | block | ports | content |
 |---|---|---|
 | matis_preamp | vdd vss inp inn outp outn range ibias | three PMOS pairs with rsil loads, range pin steering S2 to a degenerated pair |
-| matis_biquad | vdd vss inp inn outp outn ibias | pseudo-differential Gm-C bandpass, diode and cross-coupled node loads, CMFB per node |
-| matis_bias | vdd vss trim4 trim3 trim2 trim1 trim0 ib_pre ib_buf ib_bq | two beta-multiplier cores with start-up, rppd conductance DAC on core T |
-| matis_buffer | vdd vss inp inn outp outn ibias | NMOS source followers into 0.5 pF per side |
+| matis_biquad | vdd vss inp inn outp outn ibias | Gm-C Tow-Thomas bandpass of tailed, cascoded NMOS pairs with cascoded PMOS loads, damping pair, CMFB per node; drawn in Magic |
+| matis_bias | vdd vss trim4 trim3 trim2 trim1 trim0 ib_pre ib_buf ib_bq | two beta-multiplier cores with start-up, rppd conductance DAC on core T, whose reference device is a replica of the biquad's unit |
+| matis_buffer | vdd vss inp inn outp outn ibias | NMOS source followers into 0.5 pF per side, with a start-up boost on their re-bias |
 
-The biquad's nodes carry NMOS diode and cross-coupled loads. Their sum gives each node a common-mode conductance of about 1.2 gm at device speed, which keeps the cross-wired loop stable for common mode, and their difference sets the damping for Q 23.
+The biquad's transconductors are all built from one 5 um NMOS finger at one current density. Its damping is one finger against the integrators' fourteen, biased from the same tail reference, so Q and H0 are ratios of like devices; doc/biquad.md gives the sizes, the Q budget and what is left of 1/Q. The biquad is drawn (layout/matis_biquad.tcl, picture in doc/layout_matis_biquad.png), and the chain simulates its extracted netlist.
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone (`signoff run signoff/matis.toml`, verdict SIGNOFF OPEN), on the schematic netlists with estimated wire loads. No figure comes from an extracted layout or from the model yet. Gain is taken from the preamplifier's differential input to the buffer output, after the trim search at each corner.
+The figures below come from `signoff sim signoff/matis.toml BENCH --corner CORNER` (and `signoff/matis_biquad.toml biquad_ac`), one bench at one corner a run, at commit b1b5f9e; the low-range rows (gain_low, function_low, the low-range rejection and hd3_low) were run again after S2's degeneration resistor went from 4.4 to 4.8 kOhm (doc/failures.md, "Low-range gain above 22 dB in the chain"), which moved no high-range figure. `.ci/run` repeats every run. The source column says which netlist each figure comes from: "extracted" is the chain with the drawn biquad's extracted netlist and the schematics of the other three blocks. No figure comes from the model yet. Gain is taken from the preamplifier's differential input to the buffer output, after the trim search at each corner.
 
-| row | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| function (tran, high range) | at least 34 dB | 39.2 | 23.9 | 28.2 |
-| function_low (tran) | 16 to 22 dB | 19.5 | 4.4 | 8.5 |
-| gain_high (ac) | at least 34 dB | 39.8 | 23.9 | 28.2 |
-| gain_low (ac) | 16 to 22 dB | 20.0 | 4.4 | 8.5 |
-| gain_high over 10 mismatch samples | at least 34 dB | 37.3 to 41.6 | | |
-| noise_high | at most 2 nV/rtHz | 1.80 | 1.87 | 1.80 |
-| drop at 197.5 / 202.5 MHz, high range | at most 3 dB | 0.74 / 1.87 | 16.8 / 18.7 | 8.5 / 6.4 |
-| rejection at 170 / 230 MHz, high range | at least 14 dB | 17.3 / 16.8 | 10.4 / 25.0 | 15.8 / 4.4 |
-| hd3_low at 100 mVpp, low range | at most -35 dBc | -68.1 | -64.6 | -67.7 |
-| power | at most 25 mW | 22.2 | | |
-| trim span / largest step | 170 to 230 MHz / 2 MHz | 168.9 to 230.3 / 2.05 | | |
-| CMFB phase margin, node 1 / node 2 | at least 45 deg | 54.8 / 52.9 | 62.8 / 58.7 | 59.7 / 58.5 |
-| start-up settling | at most 500 ns | 404 | 524 | 275 |
-| idle swing after the kick | at most 1 mVpp | 0.006 | 0.40 | 0.0001 |
+| row | limit | tt | slow_cold | fast_hot | source |
+|---|---|---|---|---|---|
+| trimmed code | | 15 | 31 | 0 | extracted |
+| peak of the response (ac f_peak_mhz) | | 200.2 MHz | 186.6 MHz | 203.9 MHz | extracted |
+| chain Q (q_window) | 18.5 to 27 | 24.4 | 21.7 | 19.9 | extracted |
+| function (tran, high range) | at least 34 dB | 45.0 | 32.9 | 43.0 | extracted |
+| function_low (tran) | 16 to 22 dB | 21.4 | 9.3 | 19.6 | extracted |
+| gain_high (ac) | at least 34 dB | 45.2 | 33.0 | 42.6 | extracted |
+| gain_low (ac) | 16 to 22 dB | 21.5 | 9.4 | 19.2 | extracted |
+| gain_high over 10 mismatch samples | at least 34 dB | 44.3 to 46.1 | | | extracted, folded |
+| q_mismatch, 10 samples | 18.5 to 27 | 20.2 to 26.4 | | | extracted, folded |
+| noise_high | at most 2 nV/rtHz | 1.38 | 1.43 | 1.40 | extracted |
+| drop at 197.5 / 202.5 MHz, high range | at most 3 dB | 1.63 / 1.14 | 8.55 / 11.43 | 4.12 / 0.30 | extracted |
+| rejection at 170 / 230 MHz, high range | at least 14 dB | 17.98 / 16.93 | 12.30 / 19.59 | 17.13 / 13.99 | extracted |
+| rejection at 170 / 230 MHz, low range | at least 14 dB | 17.93 / 16.98 | 12.27 / 19.67 | 17.07 / 14.04 | extracted |
+| hd3_low at 100 mVpp, low range | at most -35 dBc | -58.1 | -55.0 | -56.7 | extracted |
+| power | at most 25 mW | 18.9 | 13.8 | 24.9 | extracted |
+| trim span / largest step | 170 to 230 MHz / 2 MHz | 169.6 to 230.3 / 2.085 | 140.7 to 186.6 | 203.9 to 279.5 | extracted |
+| CMFB phase margin, node 1 / node 2 | at least 45 deg | 83.8 / 83.4 | 83.9 / 83.3 | 83.8 / 83.7 | schematic core |
+| start-up settling | at most 500 ns | 138.9 | 190.4 | 123.5 | extracted |
+| idle swing / common-mode swing after the kick | 1 / 2 mVpp | 0.014 / 0.009 | 0.026 / 0.042 | 0.002 / 0.002 | extracted |
+| bias start-up on a 1 ms ramp | at least 90 % | 100 | 100 | 100 | schematic (matis_bias alone) |
+| biquad_q, biquad alone at 0.75, 1, 1.35 times the design current | 18.5 to 27 | 23.2 to 24.4 | 16.6 to 24.0 | 18.9 to 20.0 | extracted, flat |
+| biquad_q over 10 mismatch samples at each current | 18.5 to 27 | 21.1 to 25.8 | | | extracted, flat |
+| matis_biquad DRC / LVS | zero / match | 0 / match | | | drawn layout |
+| matis_biquad area | | 98,119 um2 | | | drawn layout (signoff) |
 
-The typical corner meets every row but trim_step. At slow_cold and fast_hot the trim cannot bring the peak to 200 MHz (the review's DR-1), so the gain, passband and rejection rows fail there. Every open row is listed with its figure in signoff/pending, which CI prints. The model rows are not built yet.
+"folded" means the extracted netlist with each device's fingers folded into m=N, which the chain simulates for speed: its nominal figures equal the flat netlist's, and its mismatch spread is wider (doc/biquad.md, "Extracted netlist"). "flat" is Magic's netlist as extracted. The CMFB margins come from the biquad's schematic core, because the loop can only be opened inside the core; the start-up bench's common-mode swing checks the extracted biquad's closed loop.
 
-The CI run took 172 s of wall time on 8 cores. Run alone at tt with `signoff sim` (four at a time), the benches took: trim 10 s, ac 24 s (with the 10 mismatch samples), cmfb 4 s, bias_startup 2 s, noise 14 s, startup 29 s, tran 88 s and hd3 115 s.
+At tt every row is met but trim_step (2.085 MHz against 2). At slow_cold and fast_hot the trim cannot bring the peak to 200 MHz (the review's DR-1): code 31 peaks at 186.6 MHz at slow_cold and code 0 at 203.9 MHz at fast_hot, so gain, function, passband and 170 MHz rejection miss at slow_cold, and the 197.5 MHz passband and the 230 MHz rejection in high range (by 0.01 dB) at fast_hot. biquad_q misses at slow_cold with 1.35 times the design current, where the stacked devices leave saturation. Every open row is listed with its figure in signoff/pending, which CI prints, and doc/failures.md records the three attempts behind each. The crossing corners are in doc/crossings.md: noise is met at all four, and at three of them gain, passband or rejection rows miss because Q leaves its window or the peak stays at 165.9 MHz (slow transistors at 70 C); those misses are listed in signoff/pending too.
+
+Run alone at tt on one thread each, the chain benches took: noise 62 s, trim 70 s, startup 112 s, ac 158 s (with its 10 mismatch samples on four threads), tran 172 s and hd3 295 s. The flat extracted netlist is about seven times slower, which put the tran and hd3 benches over signoff's 30 minutes in the CI run before the fold.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and Tcl 8.6 with tcllib. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice 45, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and Tcl 8.6 with tcllib. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | command | what it does |
 |---|---|
 | `make chain` | the main job: the chain at tt, transient and AC through the coil model, printing its figures |
-| `make test` | the tests: the tcltest suite of the measurement package, then `signoff run` on every configuration in signoff/ |
+| `make test` | the tests: the tcltest suite, then `signoff run` on every configuration in signoff/ (the chain, signoff/matis.toml, and the drawn biquad, signoff/matis_biquad.toml) |
 
-`make blocks` runs the block benches in bench/blocks at tt outside sign-off. `.ci/run` installs the Debian packages it uses and runs `make test`.
+`.ci/run` installs the Debian packages it uses and runs `make test`. Other targets:
 
-`make crossings` runs, outside CI, each block's shortest bench and the chain's ac, noise and tran benches at the four crossing corners of sim/crossings.toml, and writes doc/crossings.md. The chain benches go through `signoff sim sim/crossings.toml BENCH --corner NAME`, and the block benches through ngspice with the corner headers of sim/corner.tcl. `make crossings CROSSINGS="-corner slow_hot -bench noise"` narrows the run. A run that fails makes the target fail, and a figure outside its row is listed in the report.
+| command | what it does |
+|---|---|
+| `make layout` | draws the biquad in Magic from the kit's generators (layout/matis_biquad.tcl) and adds the resistor marks in KLayout; writes build/layout/matis_biquad.gds |
+| `make extracted` | signoff's extraction of the drawn biquad, then its fingers folded into m=N (layout/merge_fingers.tcl) for the chain; writes build/extracted/ |
+| `make picture` | the layout picture doc/layout_matis_biquad.png |
+| `make blocks` | the block benches in bench/blocks at tt, outside sign-off, on the schematics |
+| `make crossings` | outside CI, each block's shortest bench and the chain's ac, noise and tran benches at the four crossing corners of sim/crossings.toml; writes doc/crossings.md |
+
+`make crossings` sends the chain benches through `signoff sim sim/crossings.toml BENCH --corner NAME` (with the extracted biquad, as in CI) and the block benches through ngspice with the corner headers of sim/corner.tcl (schematics). `make crossings CROSSINGS="-corner slow_hot -bench noise"` narrows the run. A run that fails makes the target fail, and a figure outside its row is listed in the report.
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
 | design/ | the four blocks and matis_top |
-| bench/ | chain benches: coil model and fixture, ac, noise, tran, hd3, trim, cmfb, startup, bias_startup |
+| layout/ | the biquad's Magic script, the resistor marks, the finger fold and the picture script |
+| bench/ | chain benches: coil model and fixture, ac, noise, tran, hd3, trim, cmfb, startup, bias_startup; biquad_ac for the biquad alone |
 | bench/blocks/ | block benches |
 | sim/ | corner headers for the block benches, the crossing corners and their runner |
 | tcl/matis/ | measurement package: raw reader, deck runner, trim search, response, spectrum, start-up, worst picks |
-| tests/ | tcltest suite, its cases in tests/cases and the planted fault in tests/faults |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review table and design failures |
+| tests/ | tcltest suite, its cases in tests/cases and the planted faults in tests/faults |
+| signoff/ | the locked limits, the two configurations and the pending list |
+| doc/ | biquad notes, crossing corners, design review table, design failures and the layout picture |
 
-The planted fault (tests/faults/msb_half_units.patch) draws the trim DAC's MSB branch with half its units, which trim_high catches.
+The planted faults are patches that the sign-off applies to a copy: tests/faults/msb_half_units.patch draws the trim DAC's MSB branch with half its units, which trim_high catches, and tests/faults/gm_f_gate_on_outn.patch straps one gate of the drawn gm_f pair to the wrong node in layout/matis_biquad.tcl, which LVS catches.

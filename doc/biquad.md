@@ -1,6 +1,6 @@
 # Biquad design notes
 
-The biquad is a Gm-C Tow-Thomas bandpass built from tailed, cascoded NMOS pairs with cascoded PMOS loads. Its damping is one pair of unit fingers against fourteen, biased from the same tail reference, so the explicit damping is a ratio of like devices. What is left of 1/Q (the output conductance of the cascoded branches and the integrators' excess phase) is measured below, and it does not yet hold Q inside its window at every corner and bias.
+The biquad is a Gm-C Tow-Thomas bandpass built from tailed, cascoded NMOS pairs with cascoded PMOS loads. Its damping is one pair of unit fingers against fourteen, biased from the same tail reference, so the explicit damping is a ratio of like devices. What is left of 1/Q (the output conductance of the cascoded branches and the integrators' excess phase) is measured below. On the drawn biquad's extracted netlist it holds Q inside its window at tt over the bias span and the mismatch samples, but not at slow_cold with 1.35 times the design current, nor under mismatch at fast_hot.
 
 ## Unit and ratios
 
@@ -41,13 +41,15 @@ The tails remove most of the common-mode gain of the pairs, so the cross-wired l
 
 | run | cmfb_pm_1 | cmfb_pm_2 |
 |---|---|---|
-| tt | 80.3 | 87.2 |
-| slow_cold | 79.9 | 59.7 |
-| fast_hot | 80.1 | 86.4 |
+| tt | 83.79 | 83.38 |
+| slow_cold | 83.93 | 83.26 |
+| fast_hot | 83.79 | 83.72 |
 
-Figures in degrees from `signoff sim signoff/matis.toml cmfb --corner tt,slow_cold,fast_hot`.
+Figures in degrees from `signoff sim signoff/matis.toml cmfb --corner CORNER`, one corner a run, at commit b1b5f9e. The loop can only be opened inside the core, which the drawn cell does not bring out, so this bench takes the biquad's core from the schematic (without wiring capacitance) and the other blocks from signoff. The closed loop of the extracted biquad is checked by the start-up bench's cm_quiet row: 0.009, 0.042 and 0.002 mVpp of common-mode swing at tt, slow_cold and fast_hot.
 
 ## Q budget
+
+The first table is from the schematic, before the layout; the second is the present design on its extracted netlist, where the wiring capacitance adds excess phase and C1/C2 was re-set (doc/failures.md, "Q rose by 40 % on the extracted biquad").
 
 The shares below come from `signoff sim signoff/matis_biquad.toml biquad_ac` at ib_scale 1, and from the same bench on a scratch copy with the damping pair doubled, which gives G_D/gm directly. G_u and phi were not separated in a committed bench. A single-integrator test deck gave 1.3 to 1.5 degrees of excess phase per integrator with the cascode, about 0.05 of 2 phi, which makes G_u/gm near 0.025.
 
@@ -69,10 +71,22 @@ The ratio term holds to 0.5 % over the corners. The remainder is two large terms
 
 Q of the biquad alone from `signoff sim signoff/matis_biquad.toml biquad_ac --corner tt,slow_cold,fast_hot --samples 0 --at ib_scale=0.75,1,1.35` (schematic). Over the ten mismatch samples at each point the spread is 1 to 3 Q units (sigma), and the row biquad_q misses at 22 of 90 values. The worst is slow_cold at 1.35 times I_U, where the pairs leave saturation.
 
+| ib_scale | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 0.75 | 23.8 | 24.0 | 19.3 |
+| 1 | 24.4 | 22.1 | 20.0 |
+| 1.35 | 23.2 | 16.6 | 18.9 |
+
+Q of the drawn biquad's extracted netlist (flat, as Magic gives it) from `signoff sim signoff/matis_biquad.toml biquad_ac --corner CORNER --samples 0 --at ib_scale=0.75,1,1.35`, one corner a run, at commit b1b5f9e. Over the ten mismatch samples Q runs 21.1 to 25.8 at tt, 13.4 to 25.9 at slow_cold and 14.1 to 20.2 at fast_hot (the same bench with its samples at each corner). signoff judges the samples at tt, where they hold; slow_cold at 1.35 times I_U misses nominally. f0 at ib_scale 1 is 195.6, 183.5 and 196.4 MHz, and H0 +10.3, +9.5 and +8.4 dB.
+
+## Extracted netlist
+
+signoff extracts the drawn biquad flat, with every gate finger a device: 1,158 MOS instances. The chain simulates it with the fingers of each device folded back into one instance with m=N (layout/merge_fingers.tcl, `make extracted`), which keeps every wiring capacitor and gives the same nominal figures (Q 24.436 and f0 195.63 MHz at tt both ways) about seven times faster. Under mismatch a folded instance draws one w and l sample for all its fingers, so the chain's mismatch rows see a wider Q spread than the flat netlist (22.0 to 26.4 against 22.7 to 25.8 at tt over the same ten seeds). biquad_q is judged on the flat netlist.
+
 ## Large signal
 
-The pairs' gm compresses with the differential swing at their gates. At 75 mVpp at the chain's output the peak moves down by about 1 % and the gain at 200 MHz drops by 1.5 dB (transient bench at tt, before its drive was set back to 40 mVpp). HD3 at 100 mVpp in low range is -54 dBc.
+The pairs' gm compresses with the differential swing at their gates. At 75 mVpp at the chain's output the peak moves down by about 1 % and the gain at 200 MHz drops by 1.5 dB (transient bench at tt, before its drive was set back to 40 mVpp). HD3 at 100 mVpp in low range is -58.1 dBc at tt, -55.0 at slow_cold and -56.7 at fast_hot (hd3 bench, extracted biquad in the chain, S2's degeneration at 4.8 kOhm).
 
 ## Noise and gain
 
-H0 is about +9.9 dB at tt. With it the chain's input-referred noise is 1.40 nV/rtHz at tt, 1.44 at slow_cold and 1.42 at fast_hot (`signoff sim signoff/matis.toml noise`), so the biquad's share has fallen well below the preamplifier's. The biquad draws about 4 mA (its supply current in the biquad_ac operating point, less the buffer).
+H0 is +10.3 dB at tt on the extracted netlist. With it the chain's input-referred noise is 1.384 nV/rtHz at tt, 1.425 at slow_cold and 1.402 at fast_hot (`signoff sim signoff/matis.toml noise --corner CORNER`, extracted biquad, commit b1b5f9e), so the biquad's share has fallen well below the preamplifier's. The biquad draws 4.0 mA at tt (idd_ma of bench/blocks/biquad_ac.spice, schematic, which has no buffer).

@@ -14,7 +14,7 @@ S1 and S2 reached only about 12.8 dB each instead of 14 and 16 dB. With a 0.43 V
 
 ## Low-range gain above 22 dB in the chain
 
-With the first biquad at +4.9 dB of peak gain the chain gave 23.5 dB in low range (ac bench, tt), and S2's degeneration resistor went from 1.5 to 2.6 kOhm. The new biquad gives about +9.9 dB, so the resistor went to 3.9 and then 4.4 kOhm (rsil, so it tracks the loads). Low range is 21.6 dB and high range 44.7 dB at tt (ac bench).
+With the first biquad at +4.9 dB of peak gain the chain gave 23.5 dB in low range (ac bench, tt), and S2's degeneration resistor went from 1.5 to 2.6 kOhm. The new biquad gives about +9.9 dB, so the resistor went to 3.9 and then 4.4 kOhm (rsil, so it tracks the loads). Low range is 21.6 dB and high range 44.7 dB at tt (ac bench). With the drawn biquad's extracted netlist (H0 +10.3 dB) the chain gave 22.0 dB at tt, and the crossing corners 22.27 dB (fast_hot_low_supply) and 22.2 dB (slow_cold_rc_low), over the row's 22. The resistor went to 4.8 kOhm (l = 360 um), which gives 21.49 dB at tt (`signoff sim signoff/matis.toml ac --corner tt --samples 0`).
 
 ## Trim span and step (trim_step)
 
@@ -23,6 +23,8 @@ The first chain sweep gave 161.6 to 231.9 MHz with a largest step of 2.38 MHz. T
 - Attempt 1 (first cut): core T narrowed for a straighter law, Gu and G0 re-centred. 168.9 to 230.3 MHz, largest step 2.05 MHz.
 - Attempt 2: core T's reference device became a replica of the biquad's unit, with XT2's drain held by a cascode from a ground-referenced level and every PMOS branch cascoded, so that core T's gm is linear in the code within 0.1 % (bias_op block bench). On the first-cut biquad the trim bench gave 169.8 to 230.3 MHz and 1.995 MHz, so the row was met. Variants tried on the way (plain cascode reference, K = 6, stronger drain drift, core P current into XT1) straightened the law by less than 1 %.
 - Attempt 3: the same core re-centred on the new biquad (design current 80 uA, G0 2.1 kOhm, unit 192 kOhm). 169.8 to 230.3 MHz with a largest step of 2.045 MHz (trim bench, tt). The new biquad's f0/gm falls by about 3.5 % over the span (its MOS capacitance and the pairs' moderate inversion), so the steps run from 2.05 down to about 1.85 MHz, and the span the two end rows need cannot be had with every step under 2.0 MHz.
+
+On the drawn biquad's extracted netlist, with the DAC's unit re-cut (XR l = 358 um) to re-centre the span, the trim bench gives 169.6 to 230.3 MHz with a largest step of 2.085 MHz at tt: the wiring capacitance adds to the MOS share of the node capacitance, which bends the law a little more.
 
 trim_step stays open. A node capacitance dominated by cap_cmim would straighten the law.
 
@@ -37,11 +39,11 @@ The start-up bench first never settled: the buffer's gates were re-biased throug
 - Anti-parallel diode-connected PMOS across each re-bias resistor gave 525 ns. The gate error never exceeds 0.3 V, where such a diode carries 12 nA at slow_cold, and one wide enough to matter would leak about a thousand times more at fast_hot and damp node 1.
 - A vref replica five times stiffer gave 432 ns.
 
-Fix: a start-up boost in matis_buffer. A PMOS comparator compares the output common mode with a replica follower. While the outputs sit more than about 20 mV low, up to 20 uA are pushed into each gate. At the operating point the injectors carry 0.55 nA at tt and 13 nA at fast_hot and stay off over 25 mismatch samples at each corner. settle_ns became 87.9 ns at tt and 132.4 ns at slow_cold with the first-cut biquad (startup bench).
+Fix: a start-up boost in matis_buffer. A PMOS comparator compares the output common mode with a replica follower. While the outputs sit more than about 20 mV low, up to 20 uA are pushed into each gate. At the operating point the injectors carry 0.55 nA at tt and 13 nA at fast_hot and stay off over 25 mismatch samples at each corner. settle_ns became 87.9 ns at tt and 132.4 ns at slow_cold with the first-cut biquad (startup bench). With the present biquad extracted in the chain it is 138.9 ns at tt, 190.4 ns at slow_cold and 123.5 ns at fast_hot (startup bench, one corner each, commit b1b5f9e).
 
 ## Corners outside the trim's reach (DR-1)
 
-At slow_cold the top code could not reach 200 MHz, and at fast_hot the bottom code stayed above it. Peaks below are code 0 / code 31 in MHz from the trim deck at each corner, and row figures from the ac bench. Attempts 1 to 3 were made on the first-cut biquad with the replica core, the last row is the present design.
+At slow_cold the top code could not reach 200 MHz, and at fast_hot the bottom code stayed above it. Peaks below are code 0 / code 31 in MHz from the trim deck at each corner, and row figures from the ac bench. Attempts 1 to 3 were made on the first-cut biquad with the replica core; the last rows are the present design, first on its schematic and then with the drawn biquad's extracted netlist in the chain (`signoff sim signoff/matis.toml trim` and `ac`, one corner each, at commit b1b5f9e).
 
 | design | tt | slow_cold | fast_hot | largest step at tt |
 |---|---|---|---|---|
@@ -51,6 +53,7 @@ At slow_cold the top code could not reach 200 MHz, and at fast_hot the bottom co
 | attempt 2, K = 6 | 169.95 / 230.3 | 141.6 / 191.5 | 202.9 / 273.4 | 1.998 |
 | attempt 3, G0 in 17 series segments | 169.8 / 230.2 | 143.5 / 193.0 | 200.6 / 271.7 | 1.992 |
 | new biquad, tail reference at the tails' V_DS | 169.8 / 230.3 | 140.5 / 186.9 | 204.8 / 280.1 | 2.045 |
+| drawn biquad, extracted, trim re-centred | 169.6 / 230.3 | 140.7 / 186.6 | 203.9 / 279.5 | 2.085 |
 
 | design | corner | gain_high | gain_low | drop 197.5 / 202.5 | rej 170 / 230 | Q |
 |---|---|---|---|---|---|---|
@@ -60,6 +63,8 @@ At slow_cold the top code could not reach 200 MHz, and at fast_hot the bottom co
 | attempt 3 | fast_hot | 35.69 | 16.01 | 0.58 / 0.24 | 12.34 / 11.13 | 12.3 |
 | new biquad | slow_cold | 32.13 | 9.09 | 9.27 / 12.29 | 13.50 / 20.60 | 24.6 |
 | new biquad | fast_hot | 41.11 | 18.21 | 5.25 / 0.90 | 17.86 / 14.16 | 21.2 |
+| drawn biquad, extracted | slow_cold | 32.95 | 9.90 | 8.55 / 11.43 | 12.30 / 19.59 | 21.7 |
+| drawn biquad, extracted | fast_hot | 42.60 | 19.70 | 4.12 / 0.30 | 17.13 / 13.99 | 19.9 |
 
 - Attempt 1 gains 0.2 MHz: the step profile, not the centring, limits the span.
 - Attempt 2 bent the law slightly more and moved the peaks by well under 1 MHz.
@@ -67,7 +72,7 @@ At slow_cold the top code could not reach 200 MHz, and at fast_hot the bottom co
 - A variant that pushed XT2 towards triode reached 199.0 MHz at fast_hot only by compressing gm there. The crossings got worse, so it does not count as an attempt.
 - The first cut of the new biquad reached only 128.9 / 176.4 MHz at slow_cold and 219.3 / 292.3 MHz at fast_hot, because its tail reference ran at V_DS = V_GS while the tails run near 0.13 V, and the ratio error moved with the corner. The reference now sits at the tails' own V_DS behind a unit device on the common-mode reference, which also raised the current 16 %, so the design current came down to 80 uA.
 
-The arithmetic of DR-1 stands: with code 0 at or below 170 MHz and steps of at most 2 MHz the top code cannot exceed about 232 MHz at tt, which is about 192 MHz at slow_cold. gain_high, function and the 170 MHz rejection at slow_cold, the 197.5 MHz passband rows at both corners and low range at slow_cold stay open.
+The arithmetic of DR-1 stands: with code 0 at or below 170 MHz and steps of at most 2 MHz the top code cannot exceed about 232 MHz at tt, which is about 192 MHz at slow_cold. gain_high, function and the 170 MHz rejection at slow_cold, the passband rows at slow_cold and the 197.5 MHz ones at fast_hot, and low range at slow_cold stay open. On the extracted biquad the 230 MHz rejection in high range at fast_hot also misses, by 0.01 dB (13.99 dB): code 0 peaks at 203.9 MHz there and Q is 19.9, the low end of the Q budget.
 
 ## Biquad Q not a ratio (first cut)
 
@@ -76,7 +81,7 @@ The first cut set its damping as the difference between cross-coupled negative c
 - Attempt 1, pseudo-differential pairs with NMOS cascodes, common-mode devices of 8 units a side with their gates on an RC-averaged sense point, and a diode for damping. Q was 27.1, 26.7, 24.4 (tt), 27.5, 24.4, 16.5 (slow_cold) and 20.9, 20.3, 18.8 (fast_hot). The node sits at the unit's V_GS, which leaves only V_T (0.24 V at fast_hot) for the pair's and the cascode's saturation voltages, and the common-mode devices doubled the branch current, its output conductance and the load noise (the review's BQ-2 and BQ-5). The cascode also adds 1.3 to 1.5 degrees of excess phase per integrator, so 2 phi is larger than 1/Q (BQ-3). PMOS load fingers of 30 um had 0.13 V more threshold than 10 um fingers, which ate the slow_cold headroom until the fingers were cut to 10 um.
 - Attempt 2, tailed pairs (no common-mode devices) with the CMFB trimming only an eighth of each load. The operating point at tt latched with node 1 at 1.18 V and node 2 at 0.14 V: a pair whose gates sit low carries no current, and a CMFB with limited authority cannot pull the other node down.
 - Attempt 3, tailed pairs with one tail finger a unit finger and a CMFB on the whole load. biquad_q was met on the schematic (18.8 to 26.0 over all 90 values), but the tails sat in triode, the cross-wired loop kept its common-mode gain, and the start-up run showed the node common mode swinging rail to rail with an 80 ns period at every corner. The CMFB loop had two integrator-like poles (the node and the load gates) and read 343 degrees of margin.
-- Present design: four tail fingers a unit finger at about 0.13 V, a one-finger common-mode conductance on each sense point, a degenerated CMFB pair and Q centred by C1/C2. The CMFB margins are 60 to 87 degrees and start-up is clean, but Q runs 17.7 to 26.5 nominal (slow_cold at 1.35 times I_U is the low end) and spreads by 1 to 3 units over the mismatch samples, so biquad_q misses at 22 of 90 values. Enlarging the bias replicas four times did not change that spread.
+- Present design: four tail fingers a unit finger at about 0.13 V, a one-finger common-mode conductance on each sense point, a degenerated CMFB pair and Q centred by C1/C2. The CMFB margins are 60 to 87 degrees and start-up is clean, but Q runs 17.7 to 26.5 nominal (slow_cold at 1.35 times I_U is the low end) and spreads by 1 to 3 units over the mismatch samples, so biquad_q misses at 22 of 90 values. Enlarging the bias replicas four times did not change that spread. On the drawn biquad's extracted netlist, with C1/C2 set there, biquad_q holds at tt (23.2 to 24.4 nominal, 21.1 to 25.8 over the samples) and misses at slow_cold with 1.35 times I_U (16.6) and under mismatch at fast_hot (14.1 to 20.2 against 18.9 to 20.0 nominal). The chain's q_window (24.4 at tt, 21.7 at slow_cold, 19.9 at fast_hot) and q_mismatch (20.2 to 26.4 at tt) are met there.
 
 Cause: the five stacked devices (tail, pair, cascode and two PMOS) do not fit in 1.08 V at 1.35 times I_U with margin, and the two uncontrolled terms (cascode output conductance and excess phase) are each about 60 % of 1/Q. Q tracks their difference, which moves with headroom.
 
@@ -90,7 +95,27 @@ Fix: none in the circuit yet. The transient bench drives the EMF for about 40 mV
 
 The first drawn biquad (DRC clean, LVS matched) gave Q 41.8 at tt on its extracted netlist against 29.5 on the schematic without wire loads (biquad_ac at ib_scale 1). Removing groups of extracted capacitors showed the cause: capacitance across the NMOS cascodes (drain to source) and on their source nodes adds excess phase to both integrators. With all wiring capacitance removed the extracted Q was 30.1. Drawing the source and drain stripes over only half of each finger halved the worst coupling (outp to the cascode source, 129 to 63 fF) and brought tt from 59 to 41.8.
 
-Fix: C1/C2 re-sized on the extracted netlist (node-1 ground units 26 by 12.5 um, node-2 units 26 by 25.5 um), which gives Q 17.6 to 26.7 over the three corners and 0.75 to 1.35 times I_U on the extracted netlist with the tail reference of the present schematic. The wiring capacitance also lowered f0 by about 3 %, which the trim takes up.
+Fix: C1/C2 re-sized on the extracted netlist. The first re-size (node-1 ground units 26 by 12.5 um, node-2 units 26 by 25.5 um) gave Q 17.6 to 26.7 over the three corners and 0.75 to 1.35 times I_U, and 21.9 to 28.6 over the mismatch samples at tt, 4 of 30 over 27. The present one (node 1: three units of 26 by 11 um a side, node 2: two of 26 by 28 um) lowers Q by about 6 %: 23.2 to 24.4 at tt, 16.6 to 24.0 at slow_cold and 18.9 to 20.0 at fast_hot over 0.75 to 1.35 times I_U, and 21.1 to 25.8 over the ten samples at tt (`signoff sim signoff/matis_biquad.toml biquad_ac`, one corner each, commit b1b5f9e). The wiring capacitance also lowered f0 by about 3 %, which the trim takes up.
+
+## Crossing corners outside the Q window and the trim's reach
+
+`make crossings` on the present design (doc/crossings.md) meets noise everywhere and most rows at fast_hot_low_supply, but misses at three of the four crossings. Nothing was changed for them yet; the rows are listed in signoff/pending.
+
+- slow_hot (ss, 70 C, 1.08 V, R and C high): code 31 peaks at 165.9 MHz with Q 13.6, so gain (24.7 dB high, 1.5 dB low), passband and the 170 MHz rejection (1.6 dB) all miss. The biquad alone at a fixed 80 uA has f0 167.1 MHz there against 198.9 MHz at slow_cold (bench/blocks/biquad_ac.spice, schematic), while core T's code-31 current rises only from 83.1 to 102.9 uA (bench/blocks/bias_op.spice). At 70 C the biquad needs more current for the same f0 than core T gives, and with that current at 1.08 V its Q falls.
+- slow_cold_rc_low (ss, 0 C, 1.08 V, R and C low): code 3 peaks at 201.0 MHz with Q 29.3, and the 197.5 MHz drop is 3.12 dB.
+- fast_hot_rc_high (ff, 70 C, 1.32 V, R and C high): code 30 peaks at 200.5 MHz with Q 14.4, and the rejection rows miss by up to 1.5 dB. The biquad alone at 80 uA gives Q 14.2 there.
+
+The two passive-against-transistor crossings show that Q moves with the trim code (that is, with the bias current and f0 at which the biquad runs), which the Q budget's spread over 0.75 to 1.35 times I_U at the CI corners does not cover. The low-range gain had also passed 22 dB at fast_hot_low_supply and slow_cold_rc_low (22.27 and 22.2 dB); that one was mended with S2's degeneration ("Low-range gain above 22 dB in the chain") and is 21.98 and 21.74 dB now.
+
+## CI over its time with the extracted biquad in the chain
+
+Once the chain simulated the drawn biquad, the CI run on record took 3771 s and failed: the tran and hd3 benches had not finished after signoff's 30 minutes at tt, and the cmfb bench could not open its loop in the extracted cell. Magic extracts every gate finger as its own device, so the biquad's netlist held 1,158 MOS instances against about 100 in the schematic, and each chain run was eight to ten times slower.
+
+- Shorter transients (tran 25 ps steps to 320 ns, hd3 20 ps to 320 ns, both measured after 240 ns), a coarser trim search (111 points from 110 to 330 MHz) and 201 points in the trim deck cut the runs by about half, not enough.
+- A merge of each group of fingers into one wide device changed Q by about 18 % under PSP, and was dropped.
+- Fix: layout/merge_fingers.tcl folds only exactly parallel fingers (same nets, sizes, areas and perimeters) into one instance with m=N, which is the same circuit for ngspice, and copies the wiring capacitors unchanged. `make extracted` runs signoff's extraction and the fold, and signoff/matis.toml gives the result as the biquad's `extracted` netlist; signoff/matis_biquad.toml keeps Magic's flat netlist for biquad_q. At tt both give Q 24.436 and f0 195.63 MHz nominal, and the 30 biquad_ac runs took 41 s folded against 298 s flat on one thread (runs build/bq_fold and build/bq_flat, commit b1b5f9e). At tt the chain's tran bench then took 172 s and hd3 295 s.
+- Under mismatch a folded instance draws one w and l sample for its N fingers (the kit scales only the threshold and mobility terms by m), so the folded netlist spreads Q more than the flat one: 22.0 to 26.4 against 22.7 to 25.8 at tt and ib_scale 1 over the same ten seeds. The chain's q_mismatch is therefore judged on the wider spread.
+- The folded netlist met a singular matrix inside gmin stepping at tt on a node of the CMFB's rppd string, which the benches refuse. The chain's decks now carry rshunt=1e12 (1 pS a node). Put in the configuration's [spice] options instead, it made the bias start-up bench stop with a time step too small at tt, so it stays in the decks that hold the biquad.
 
 ## Bench facts met on the way
 
