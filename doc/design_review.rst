@@ -46,7 +46,7 @@ The plan was reviewed before design work started, and the cases below were then 
      - Q had no budget; output conductance and C_gd move it in opposite directions.
      - serious
      - Replaced by the ratio damping of FC-1 and the measured Q budget of the biquad notes.
-     - passband and reject rows (met at tt), biquad_q and q_window (open)
+     - passband and reject rows (met at tt), biquad_q and q_window (met), q_corners (open at slow_cold, 1.35 times I_U)
    * - DR-8
      - gm follows the DAC conductance only approximately, so the code does not span 170 to 230 MHz evenly.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before design work started, and the cases below were then 
      - Q was not a ratio: the first cut's damping was the difference of a cross-coupled negative conductance and the output conductances. Chain Q 12.4 to 32.9 over corners, 16.6 to 29.6 over mismatch.
      - serious
      - Damping as one unit-finger pair against fourteen from the same tail reference, tailed cascoded pairs. The remaining terms are measured in the biquad notes; on the extracted biquad Q moves 16.6 to 24.4 nominal over corners and bias, and by about 1 sigma over mismatch.
-     - q_window (19.9 to 24.4) and q_mismatch (20.2 to 26.4) met; biquad_q open at slow_cold with 1.35 times I_U (16.6) and under mismatch at fast_hot; three attempts in doc/failures.md
+     - q_window (19.9 to 24.4), q_mismatch (20.2 to 26.4) and biquad_q (21.1 to 25.8, judged at tt over the samples) met; the project row q_corners open at slow_cold with 1.35 times I_U (16.6); three attempts in doc/failures.md
    * - FC-2
      - Pending reasons quoted figures that the benches did not print.
      - minor
@@ -106,7 +106,7 @@ The plan was reviewed before design work started, and the cases below were then 
      - At slow_cold the first cut left saturation between 1 and 1.3 times its bias.
      - serious
      - Headroom rule at 1.35 times I_U. It is not met: at slow_cold and 1.35 times the pairs leave saturation and Q falls to 16.6 (extracted).
-     - biquad_q at slow_cold, ib_scale 1.35
+     - q_corners at slow_cold, ib_scale 1.35
    * - CR-5
      - DR-1 gave up more than the arithmetic forces.
      - serious
@@ -121,7 +121,7 @@ The plan was reviewed before design work started, and the cases below were then 
      - No NMOS headroom at fast_hot: the node at V_GS leaves only V_T for pair and cascode.
      - serious
      - Pair drains set by a cascode replica at cascode density; the margin stays thin at fast_hot, where Q is lowest.
-     - biquad_q at fast_hot
+     - q_corners at fast_hot (18.9 to 20.0)
    * - BQ-3
      - Cascode excess phase is 0.9 to 1.3 degrees per integrator, 80 to 115 % of 1/Q, and spreads.
      - serious

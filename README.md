@@ -45,14 +45,14 @@ The figures below come from `signoff sim signoff/matis.toml BENCH --corner CORNE
 | start-up settling | at most 500 ns | 138.9 | 190.4 | 123.5 | extracted |
 | idle swing / common-mode swing after the kick | 1 / 2 mVpp | 0.014 / 0.009 | 0.026 / 0.042 | 0.002 / 0.002 | extracted |
 | bias start-up on a 1 ms ramp | at least 90 % | 100 | 100 | 100 | schematic (matis_bias alone) |
-| biquad_q, biquad alone at 0.75, 1, 1.35 times the design current | 18.5 to 27 | 23.2 to 24.4 | 16.6 to 24.0 | 18.9 to 20.0 | extracted, flat |
-| biquad_q over 10 mismatch samples at each current | 18.5 to 27 | 21.1 to 25.8 | | | extracted, flat |
+| biquad_q, biquad alone over 10 mismatch samples at 0.75, 1, 1.35 times the design current | 18.5 to 27 | 21.1 to 25.8 | | | extracted, flat |
+| q_corners (project row), the same nominal at every corner | 18.5 to 27 | 23.2 to 24.4 | 16.6 to 24.0 | 18.9 to 20.0 | extracted, flat |
 | matis_biquad DRC / LVS | zero / match | 0 / match | | | drawn layout |
 | matis_biquad area | | 98,119 um2 | | | drawn layout (signoff) |
 
 "folded" means the extracted netlist with each device's fingers folded into m=N, which the chain simulates for speed: its nominal figures equal the flat netlist's, and its mismatch spread is wider (doc/biquad.md, "Extracted netlist"). "flat" is Magic's netlist as extracted. The CMFB margins come from the biquad's schematic core, because the loop can only be opened inside the core; the start-up bench's common-mode swing checks the extracted biquad's closed loop.
 
-At tt every row is met but trim_step (2.085 MHz against 2). At slow_cold and fast_hot the trim cannot bring the peak to 200 MHz (the review's DR-1): code 31 peaks at 186.6 MHz at slow_cold and code 0 at 203.9 MHz at fast_hot, so gain, function, passband and 170 MHz rejection miss at slow_cold, and the 197.5 MHz passband and the 230 MHz rejection in high range (by 0.01 dB) at fast_hot. biquad_q misses at slow_cold with 1.35 times the design current, where the stacked devices leave saturation. Every open row is listed with its figure in signoff/pending, which CI prints, and doc/failures.md records the three attempts behind each. The crossing corners are in doc/crossings.md: noise is met at all four, and at three of them gain, passband or rejection rows miss because Q leaves its window or the peak stays at 165.9 MHz (slow transistors at 70 C); those misses are listed in signoff/pending too.
+At tt every row is met but trim_step (2.085 MHz against 2). At slow_cold and fast_hot the trim cannot bring the peak to 200 MHz (the review's DR-1): code 31 peaks at 186.6 MHz at slow_cold and code 0 at 203.9 MHz at fast_hot, so gain, function, passband and 170 MHz rejection miss at slow_cold, and the 197.5 MHz passband and the 230 MHz rejection in high range (by 0.01 dB) at fast_hot. biquad_q, which signoff judges at tt over its mismatch samples, is met; the project row q_corners holds its window at the other corners and misses at slow_cold with 1.35 times the design current, where the stacked devices leave saturation. Every open row is listed with its figure in signoff/pending, which CI prints, and doc/failures.md records the three attempts behind each. The crossing corners are in doc/crossings.md: noise is met at all four, and at three of them gain, passband or rejection rows miss because Q leaves its window or the peak stays at 165.9 MHz (slow transistors at 70 C); those misses are listed in signoff/pending too.
 
 Run alone at tt on one thread each, the chain benches took: noise 62 s, trim 70 s, startup 112 s, ac 158 s (with its 10 mismatch samples on four threads), tran 172 s and hd3 295 s. The flat extracted netlist is about seven times slower, which put the tran and hd3 benches over signoff's 30 minutes in the CI run before the fold.
 

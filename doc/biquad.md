@@ -77,7 +77,7 @@ Q of the biquad alone from `signoff sim signoff/matis_biquad.toml biquad_ac --co
 | 1 | 24.4 | 22.1 | 20.0 |
 | 1.35 | 23.2 | 16.6 | 18.9 |
 
-Q of the drawn biquad's extracted netlist (flat, as Magic gives it) from `signoff sim signoff/matis_biquad.toml biquad_ac --corner CORNER --samples 0 --at ib_scale=0.75,1,1.35`, one corner a run, at commit b1b5f9e. Over the ten mismatch samples Q runs 21.1 to 25.8 at tt, 13.4 to 25.9 at slow_cold and 14.1 to 20.2 at fast_hot (the same bench with its samples at each corner). signoff judges the samples at tt, where they hold; slow_cold at 1.35 times I_U misses nominally. f0 at ib_scale 1 is 195.6, 183.5 and 196.4 MHz, and H0 +10.3, +9.5 and +8.4 dB.
+Q of the drawn biquad's extracted netlist (flat, as Magic gives it) from `signoff sim signoff/matis_biquad.toml biquad_ac --corner CORNER --samples 0 --at ib_scale=0.75,1,1.35`, one corner a run, at commit b1b5f9e. Over the ten mismatch samples Q runs 21.1 to 25.8 at tt, 13.4 to 25.9 at slow_cold and 14.1 to 20.2 at fast_hot (the same bench with its samples at each corner). signoff judges biquad_q's samples at tt, where they hold; the project row q_corners holds the window nominally at every corner, and misses at slow_cold with 1.35 times I_U. f0 at ib_scale 1 is 195.6, 183.5 and 196.4 MHz, and H0 +10.3, +9.5 and +8.4 dB.
 
 ## Extracted netlist
 
