@@ -1,9 +1,10 @@
 MATIS biquad CMFB loop gain
-* The channel as matis_top wires it, with the biquad's core instantiated directly so that one
-* CMFB loop can be opened at its amplifier gate. bench/cmfb.tcl runs it with the corner and
-* the cells. The other CMFB loop and the cross-wired
-* main loop stay closed. At the break, 1 kH keeps the loop closed at DC and the test source
-* comes in through 1 F; the amplifier gate is the only load on the sense node.
+* The channel as matis_top wires it, with the biquad as matis_biquad_open, the cell that
+* signoff gives with its sense points and CMFB amplifier gates brought out as ports, so that
+* one CMFB loop can be opened at its amplifier gate. bench/cmfb.tcl writes that cell and runs
+* this deck with the corner and the cells. The other CMFB loop and the cross-wired main loop
+* stay closed. At the break, 1 kH keeps the loop closed at DC and the test source comes in
+* through 1 F; the amplifier's input devices are the only load on the amp side.
 
 * SUPPLY AND PINS
 .param code=16
@@ -32,7 +33,7 @@ Ctune inp inn 3.927p
 * CHANNEL
 Xbias vdd 0 trim4 trim3 trim2 trim1 trim0 ib_pre ib_buf ib_bq matis_bias
 Xpre vdd 0 inp inn pre_p pre_n range ib_pre matis_preamp
-Xbq vdd 0 pre_p pre_n bq_p bq_n ib_bq sense1 amp1 sense2 amp2 matis_biquad_core
+Xbq vdd 0 pre_p pre_n bq_p bq_n ib_bq sense1 amp1 sense2 amp2 matis_biquad_open
 Xbuf vdd 0 bq_p bq_n outp outn ib_buf matis_buffer
 XCw1 pre_p 0 cparasitic c=15f
 XCw2 pre_n 0 cparasitic c=15f

@@ -2,6 +2,10 @@ lappend auto_path [file join [file dirname [info script]] .. tcl]
 package require matis
 
 set code [matis::chain::search]
+# The chain settles with Q/(pi f0), about 39 ns at Q 24.4, so 240 ns is six time constants,
+# and 16 periods after it are analysed. With 20 ps steps to 320 ns this bench gave -58.13 dBc
+# at tt; with 10 ps steps to 400 ns and the analysis from 320 ns it gave -58.77 dBc (same
+# netlist and code, run by a copy of this bench), so the shorter run reads 0.6 dB high.
 set f 200e6
 set start 240e-9
 set cycles 16

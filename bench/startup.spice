@@ -7,7 +7,7 @@ Vemf emf inn pwl(0 0 400n 0 400.1n 2m 401n 2m 401.1n 0)
 * rshunt puts 1 pS from every node to ground. With the folded biquad's device order the
 * operating point met a singular matrix inside gmin stepping (at tt, on a node of the CMFB's
 * rppd string), which the benches refuse. 1 pS is under 1e-6 of the conductance of the
-* largest resistor in the chain (an rhigh of about 200 kOhm, 5 uS).
+* largest resistor in the chain (the preamplifier's 600 kOhm rhigh re-bias, 1.7 uS).
 .options method=gear reltol=1e-4 rshunt=1e12
 
 * For each of codes 0 and 31: the operating point at the full supply, which gives the

@@ -23,8 +23,10 @@ foreach plot [matis::raw::read [file join [matis::run::folder] tran_ac.raw]] ran
 
 # 200 MHZ THROUGH THE COIL
 # The EMF keeps the output near 40 mVpp in each range, well inside the linear region.
-# The tank and the biquad settle with about 19 and 41 ns time constants, so 240 ns is six of
-# the slower one, and the 80 ns (16 periods) after it are measured.
+# The tank and the biquad settle with about 19 ns and Q/(pi f0), 39 ns at Q 24.4, so 240 ns is
+# six of the slower one, and the 80 ns (16 periods) after it are measured. At tt this bench
+# gave 45.01 and 21.35 dB; 20 ps steps to 400 ns, measured from 320 ns, gave 45.02 and 21.36 dB
+# (same netlist and code, run by a copy of this bench).
 set f 200e6
 set start 240e-9
 set cycles 16

@@ -6,10 +6,12 @@ Vemf emf inn dc 0 ac 1
 * rshunt puts 1 pS from every node to ground. With the folded biquad's device order the
 * operating point met a singular matrix inside gmin stepping (at tt, on a node of the CMFB's
 * rppd string), which the benches refuse. 1 pS is under 1e-6 of the conductance of the
-* largest resistor in the chain (an rhigh of about 200 kOhm, 5 uS).
+* largest resistor in the chain (the preamplifier's 600 kOhm rhigh re-bias, 1.7 uS).
 .options method=gear reltol=1e-4 rshunt=1e12
 
 * Every code in one session, one high-range AC plot a code in trim.raw, in code order.
+* 201 points (1 MHz apart) with the peak interpolated: at tt the largest step reads 2.085 MHz,
+* and 2.082 MHz with 801 points (a copy of this deck, same netlist).
 .control
 set appendwrite
 let code = 0

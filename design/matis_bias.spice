@@ -1,6 +1,6 @@
 * ONE TRIM UNIT
 .subckt matis_bias_slice top gate vss
-XR top d vss rppd w=0.5u l=358u b=0                       ; 184 kOhm, Gu/G0 = 0.011
+XR top d vss rppd w=0.5u l=358u b=0                       ; 183 kOhm, Gu/G0 = 0.011; l puts codes 0 and 31 at 169.6 and 230.3 MHz at tt with the extracted biquad
 XS d gate vss vss sg13_lv_nmos w=0.7u l=0.13u             ; 1.0 kOhm, 0.5 % of the unit
 .ends matis_bias_slice
 

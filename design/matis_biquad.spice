@@ -123,9 +123,14 @@ XG2P x2p sense2 vss vss sg13_lv_nmos w=5u l=0.3u ng=1
 XG2N x2n sense2 vss vss sg13_lv_nmos w=5u l=0.3u ng=1
 
 * NODE 1 CAPACITORS
-XC1A outp outn cap_cmim w=20u l=20u                          ; floating halves, plates swapped
+* cap_cmim is 1.5 fF/um2 and 40 aF/um of edge. The floating pair (1.21 pF) counts twice
+* a side for the differential mode, 2.41 pF; the ground share gives the common mode its
+* capacitance (the review's SR-1). C1 is 3.71 pF a side and C2 4.60 pF in cap_cmim (ratio 0.81), before the
+* devices' and wiring capacitance; C1/C2 was set on the extracted netlist for Q 24.4 at tt
+* (biquad_ac), and sqrt(C1 C2) with gm sets f0.
+XC1A outp outn cap_cmim w=20u l=20u                          ; 0.60 pF, floating halves, plates swapped
 XC1B outn outp cap_cmim w=20u l=20u
-XC1GP1 outp vss cap_cmim w=26u l=11u                         ; ground share, C1/C2 sets Q on the extracted layout
+XC1GP1 outp vss cap_cmim w=26u l=11u                         ; 0.43 pF, three a side: ground share of C1
 XC1GP2 outp vss cap_cmim w=26u l=11u
 XC1GP3 outp vss cap_cmim w=26u l=11u
 XC1GN1 outn vss cap_cmim w=26u l=11u
@@ -133,9 +138,9 @@ XC1GN2 outn vss cap_cmim w=26u l=11u
 XC1GN3 outn vss cap_cmim w=26u l=11u
 
 * NODE 2 CAPACITORS
-XC2A lpp lpn cap_cmim w=20u l=20u
+XC2A lpp lpn cap_cmim w=20u l=20u                            ; 0.60 pF, floating halves, plates swapped
 XC2B lpn lpp cap_cmim w=20u l=20u
-XC2GP1 lpp vss cap_cmim w=26u l=28u
+XC2GP1 lpp vss cap_cmim w=26u l=28u                          ; 1.10 pF, two a side: ground share of C2, units at most 30 by 30 um
 XC2GP2 lpp vss cap_cmim w=26u l=28u
 XC2GN1 lpn vss cap_cmim w=26u l=28u
 XC2GN2 lpn vss cap_cmim w=26u l=28u

@@ -92,7 +92,7 @@ XMT2RP s2rp bias_range vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24   ; 6x unit, 0.6
 XMT2RN s2rn bias_range vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24
 XM2RP d2n g2p s2rp s2rp sg13_lv_pmos w=60u l=0.13u ng=6      ; small input load, tail still saturated
 XM2RN d2p g2n s2rn s2rn sg13_lv_pmos w=60u l=0.13u ng=6
-XRS2 s2rp s2rn vss rsil w=0.5u l=360u b=0                    ; 4.8 kOhm, low-range S2 gain near -11 dB, chain near 21.5 dB at tt
+XRS2 s2rp s2rn vss rsil w=0.5u l=360u b=0                    ; 4.8 kOhm, sets low range: chain 21.49 dB at tt (ac bench), aimed at 21.5
 
 * Miller neutralisation
 XMC2P d2p g2p d2p d2p sg13_lv_pmos w=125u l=0.13u ng=25      ; half width, matches the pair overlap

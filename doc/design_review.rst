@@ -31,7 +31,7 @@ The plan was reviewed before design work started, and the cases below were then 
      - A tailed NMOS pair under cascoded loads has no common-mode window at 1.08 V.
      - serious
      - First cut: pseudo-differential pairs. The redesign went back to tailed pairs after measuring the window: tails at 0.13 V with four fingers a unit, and the load headroom that leaves is the limit at slow_cold and 1.35 times I_U (CR-4).
-     - cmfb_pm_1 and cmfb_pm_2 (83.3 to 83.9 degrees, schematic core), startup at every corner
+     - cmfb_pm_1 and cmfb_pm_2 (68.0 to 85.1 degrees, extracted), startup at every corner
    * - DR-5
      - A start-up row that a dead core or an undamped loop could pass.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before design work started, and the cases below were then 
      - The cross-wired loop can oscillate in common mode when each CMFB measured alone looks stable, if the common-mode capacitance is only parasitic and the CMFB is slower than gm/C.
      - serious
      - Half of each node's capacitance goes to ground and the pairs are tailed, so the cross-wired loop has little common-mode gain. A tailed design with tails in triode did oscillate in common mode (doc/failures.md, attempt 3). Margins are measured with the cross-wired loop closed, and the common-mode swing is checked at the end of the start-up run.
-     - cmfb (both loops, main loop closed, schematic core) and the project row cm_quiet on the extracted biquad (at most 0.042 mVpp)
+     - cmfb (both loops, main loop closed, extracted) and the project row cm_quiet on the extracted biquad (at most 0.042 mVpp)
    * - SR-2
      - A 200 ns ramp can start a core whose start-up branch is missing, because parasitic coupling injects current.
      - serious
@@ -141,7 +141,7 @@ The plan was reviewed before design work started, and the cases below were then 
      - The sense point does not follow the common mode at high frequency.
      - minor
      - cap_cmim across the sense resistors.
-     - cmfb_pm_1, cmfb_pm_2 (83.3 to 83.9 degrees, schematic core)
+     - cmfb_pm_1, cmfb_pm_2 (68.0 to 85.1 degrees, extracted)
    * - XC-1
      - Crossing corners: slow transistors at 70 C with high R and C leave the peak at 165.9 MHz with Q 13.6, and the passive-against-transistor crossings give Q 29.3 (ss, R and C low) and 14.4 (ff, R and C high).
      - serious

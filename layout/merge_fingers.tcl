@@ -13,8 +13,9 @@
 # so the folded netlist simulates the same nominal figures as the flat one;
 # the parasitic capacitors (Cw lines), resistors and capacitors are copied
 # as extracted.  Under mismatch a folded instance draws one sample for its N
-# fingers, with the model's sigma for the whole area, where the flat netlist
-# draws N.
+# fingers where the flat netlist draws N: the kit scales the threshold and
+# mobility sigmas with the whole area (m w l), but its w and l sigmas stay those
+# of one finger, so the folded netlist spreads wider.
 #
 # It stops with a message on a line that it cannot read, and never writes a
 # partial netlist.

@@ -2,7 +2,8 @@
 
 namespace eval ::matis::chain {
     variable target 200e6
-    # search window and step of the trim search
+    # search window and step of the trim search: 2 MHz apart with the peak interpolated; at tt it
+    # picks code 15 (200.25 MHz), as the trim deck's 801-point sweep of every code does
     variable searchStart 110e6
     variable searchStop 330e6
     variable searchPoints 111
@@ -19,7 +20,7 @@ proc ::matis::chain::netlist {title emf {params {}}} {
     # rshunt puts 1 pS from every node to ground: with the folded biquad's device order the
     # operating point met a singular matrix inside gmin stepping (at tt, on a node of the
     # CMFB's rppd string), which the benches refuse. 1 pS is under 1e-6 of the conductance of
-    # the largest resistor in the chain (an rhigh of about 200 kOhm, 5 uS).
+    # the largest resistor in the chain (the preamplifier's 600 kOhm rhigh re-bias, 1.7 uS).
     append text ".options method=gear reltol=1e-4 rshunt=1e12\n"
     return $text
 }

@@ -41,7 +41,7 @@ The figures below come from `signoff sim signoff/matis.toml BENCH --corner CORNE
 | hd3_low at 100 mVpp, low range | at most -35 dBc | -58.1 | -55.0 | -56.7 | extracted |
 | power | at most 25 mW | 18.9 | 13.8 | 24.9 | extracted |
 | trim span / largest step | 170 to 230 MHz / 2 MHz | 169.6 to 230.3 / 2.085 | 140.7 to 186.6 | 203.9 to 279.5 | extracted |
-| CMFB phase margin, node 1 / node 2 | at least 45 deg | 83.8 / 83.4 | 83.9 / 83.3 | 83.8 / 83.7 | schematic core |
+| CMFB phase margin, node 1 / node 2 | at least 45 deg | 84.2 / 84.0 | 84.6 / 68.0 | 84.4 / 85.1 | extracted, loop opened in a copy of the cell |
 | start-up settling | at most 500 ns | 138.9 | 190.4 | 123.5 | extracted |
 | idle swing / common-mode swing after the kick | 1 / 2 mVpp | 0.014 / 0.009 | 0.026 / 0.042 | 0.002 / 0.002 | extracted |
 | bias start-up on a 1 ms ramp | at least 90 % | 100 | 100 | 100 | schematic (matis_bias alone) |
@@ -50,7 +50,7 @@ The figures below come from `signoff sim signoff/matis.toml BENCH --corner CORNE
 | matis_biquad DRC / LVS | zero / match | 0 / match | | | drawn layout |
 | matis_biquad area | | 98,119 um2 | | | drawn layout (signoff) |
 
-"folded" means the extracted netlist with each device's fingers folded into m=N, which the chain simulates for speed: its nominal figures equal the flat netlist's, and its mismatch spread is wider (doc/biquad.md, "Extracted netlist"). "flat" is Magic's netlist as extracted. The CMFB margins come from the biquad's schematic core, because the loop can only be opened inside the core; the start-up bench's common-mode swing checks the extracted biquad's closed loop.
+"folded" means the extracted netlist with each device's fingers folded into m=N, which the chain simulates for speed: its nominal figures equal the flat netlist's, and its mismatch spread is wider (doc/biquad.md, "Extracted netlist"). "flat" is Magic's netlist as extracted. The CMFB margins come from a copy of the extracted cell in which the CMFB amplifiers' gates are brought out (bench/cmfb.tcl), run after the clean-clone CI run below, which still used the schematic core for them (83.3 to 83.9 degrees); the start-up bench's common-mode swing also checks the extracted biquad's closed loop.
 
 At tt every row is met but trim_step (2.085 MHz against 2). At slow_cold and fast_hot the trim cannot bring the peak to 200 MHz (the review's DR-1): code 31 peaks at 186.6 MHz at slow_cold and code 0 at 203.9 MHz at fast_hot, so gain, function, passband and 170 MHz rejection miss at slow_cold, and the 197.5 MHz passband and the 230 MHz rejection in high range (by 0.01 dB) at fast_hot. biquad_q, which signoff judges at tt over its mismatch samples, is met; the project row q_corners holds its window at the other corners and misses at slow_cold with 1.35 times the design current, where the stacked devices leave saturation. Every open row is listed with its figure in signoff/pending, which CI prints, and doc/failures.md records the three attempts behind each. The crossing corners are in doc/crossings.md: noise is met at all four, and at three of them gain, passband or rejection rows miss because Q leaves its window or the peak stays at 165.9 MHz (slow transistors at 70 C); those misses are listed in signoff/pending too.
 

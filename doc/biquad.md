@@ -29,7 +29,7 @@ With gm_f = gm_fb = gm and node capacitances C1 and C2:
     1/Q = (G_D + G_u) / gm * sqrt(C2/C1) - 2 phi
     H0 = gm_in / (G_D + G_u)
 
-G_u is the whole uncontrolled differential conductance of both nodes and phi the excess phase of each integrator at f0. C1/C2 is a ratio of cap_cmim arrays (about 1.4) and is the final Q trim of the design.
+G_u is the whole uncontrolled differential conductance of both nodes and phi the excess phase of each integrator at f0. C1/C2 is a ratio of cap_cmim arrays (3.71 against 4.60 pF a side, 0.81, in cap_cmim alone; the devices and the wiring add to both) and is the final Q trim of the design.
 
 ## Bias
 
@@ -39,13 +39,13 @@ The pairs' common sources sit at I_U Rs (about 0.13 V) above ground because the 
 
 The tails remove most of the common-mode gain of the pairs, so the cross-wired loop cannot latch. The CMFB senses each node's common mode through rhigh resistors with cap_cmim across them and drives all load gates through a degenerated pair. The load gates are the dominant pole, and the one-finger common-mode conductance on the sense point puts the node pole well above the crossover.
 
-| run | cmfb_pm_1 | cmfb_pm_2 |
-|---|---|---|
-| tt | 83.79 | 83.38 |
-| slow_cold | 83.93 | 83.26 |
-| fast_hot | 83.79 | 83.72 |
+| run | cmfb_pm_1 | cmfb_pm_2 | schematic core, cmfb_pm_1 / cmfb_pm_2 |
+|---|---|---|---|
+| tt | 84.16 | 83.97 | 83.79 / 83.38 |
+| slow_cold | 84.58 | 67.98 | 83.93 / 83.26 |
+| fast_hot | 84.42 | 85.09 | 83.79 / 83.72 |
 
-Figures in degrees from `signoff sim signoff/matis.toml cmfb --corner CORNER`, one corner a run, at commit b1b5f9e. The loop can only be opened inside the core, which the drawn cell does not bring out, so this bench takes the biquad's core from the schematic (without wiring capacitance) and the other blocks from signoff. The closed loop of the extracted biquad is checked by the start-up bench's cm_quiet row: 0.009, 0.042 and 0.002 mVpp of common-mode swing at tt, slow_cold and fast_hot.
+Figures in degrees from `signoff sim signoff/matis.toml cmfb --corner CORNER`, one corner a run. The loop is opened inside the cell, which the drawn biquad does not bring out, so bench/cmfb.tcl writes a copy of the extracted cell in which the gates of each CMFB's input devices are moved from the sense net to a port of their own; the wiring capacitance of the sense net stays on the sense side. The last column is the schematic core, which the bench used before (commit b1b5f9e). Node 2 at slow_cold loses 15 degrees on the extracted cell; that loss was not traced to one capacitance. The closed loop of the extracted biquad is also checked by the start-up bench's cm_quiet row: 0.009, 0.042 and 0.002 mVpp of common-mode swing at tt, slow_cold and fast_hot.
 
 ## Q budget
 

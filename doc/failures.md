@@ -24,7 +24,7 @@ The first chain sweep gave 161.6 to 231.9 MHz with a largest step of 2.38 MHz. T
 - Attempt 2: core T's reference device became a replica of the biquad's unit, with XT2's drain held by a cascode from a ground-referenced level and every PMOS branch cascoded, so that core T's gm is linear in the code within 0.1 % (bias_op block bench). On the first-cut biquad the trim bench gave 169.8 to 230.3 MHz and 1.995 MHz, so the row was met. Variants tried on the way (plain cascode reference, K = 6, stronger drain drift, core P current into XT1) straightened the law by less than 1 %.
 - Attempt 3: the same core re-centred on the new biquad (design current 80 uA, G0 2.1 kOhm, unit 192 kOhm). 169.8 to 230.3 MHz with a largest step of 2.045 MHz (trim bench, tt). The new biquad's f0/gm falls by about 3.5 % over the span (its MOS capacitance and the pairs' moderate inversion), so the steps run from 2.05 down to about 1.85 MHz, and the span the two end rows need cannot be had with every step under 2.0 MHz.
 
-On the drawn biquad's extracted netlist, with the DAC's unit re-cut (XR l = 358 um) to re-centre the span, the trim bench gives 169.6 to 230.3 MHz with a largest step of 2.085 MHz at tt: the wiring capacitance adds to the MOS share of the node capacitance, which bends the law a little more.
+On the drawn biquad's extracted netlist, with the DAC's unit re-cut (XR l = 358 um) to re-centre the span, the trim bench gives 169.6 to 230.3 MHz with a largest step of 2.085 MHz at tt. With 801 points in place of the bench's 201 it gives 2.082 MHz, and the steps fall from 2.08 MHz (codes 0 to 1) to 1.75 MHz (codes 30 to 31), a stronger bend than the schematic's 2.05 to 1.85 MHz.
 
 trim_step stays open. A node capacitance dominated by cap_cmim would straighten the law.
 
@@ -101,7 +101,7 @@ Fix: C1/C2 re-sized on the extracted netlist. The first re-size (node-1 ground u
 
 `make crossings` on the present design (doc/crossings.md) meets noise everywhere and most rows at fast_hot_low_supply, but misses at three of the four crossings. Nothing was changed for them yet; the rows are listed in signoff/pending.
 
-- slow_hot (ss, 70 C, 1.08 V, R and C high): code 31 peaks at 165.9 MHz with Q 13.6, so gain (24.7 dB high, 1.5 dB low), passband and the 170 MHz rejection (1.6 dB) all miss. The biquad alone at a fixed 80 uA has f0 167.1 MHz there against 198.9 MHz at slow_cold (bench/blocks/biquad_ac.spice, schematic), while core T's code-31 current rises only from 83.1 to 102.9 uA (bench/blocks/bias_op.spice). At 70 C the biquad needs more current for the same f0 than core T gives, and with that current at 1.08 V its Q falls.
+- slow_hot (ss, 70 C, 1.08 V, R and C high): code 31 peaks at 165.9 MHz with Q 13.6, so gain (24.7 dB high, 1.5 dB low), passband and the 170 MHz rejection (1.6 dB) all miss. The biquad alone at a fixed 80 uA has f0 167.1 MHz there against 198.9 MHz at slow_cold (bench/blocks/biquad_ac.spice, schematic), while core T's code-31 current rises only from 83.1 to 102.9 uA (bench/blocks/bias_op.spice). These four figures come from ngspice runs of the block benches with their header swapped for build/sim/slow_cold.spice and build/sim/slow_hot.spice, as sim/crossings.tcl does for its own corners; slow_cold is no crossing corner, so doc/crossings.md does not hold them. At 70 C the biquad needs more current for the same f0 than core T gives. Its Q there is 13.6 in the chain and 16.6 alone at 80 uA; which of the Q budget's terms moves at 70 C was not separated.
 - slow_cold_rc_low (ss, 0 C, 1.08 V, R and C low): code 3 peaks at 201.0 MHz with Q 29.3, and the 197.5 MHz drop is 3.12 dB.
 - fast_hot_rc_high (ff, 70 C, 1.32 V, R and C high): code 30 peaks at 200.5 MHz with Q 14.4, and the rejection rows miss by up to 1.5 dB. The biquad alone at 80 uA gives Q 14.2 there.
 
@@ -109,10 +109,10 @@ The two passive-against-transistor crossings show that Q moves with the trim cod
 
 ## CI over its time with the extracted biquad in the chain
 
-Once the chain simulated the drawn biquad, the CI run on record took 3771 s and failed: the tran and hd3 benches had not finished after signoff's 30 minutes at tt, and the cmfb bench could not open its loop in the extracted cell. Magic extracts every gate finger as its own device, so the biquad's netlist held 1,158 MOS instances against about 100 in the schematic, and each chain run was eight to ten times slower.
+Once the chain simulated the drawn biquad, the CI run on record took 3771 s and failed: the tran and hd3 benches had not finished after signoff's 30 minutes at tt, and the cmfb bench could not open its loop in the extracted cell. The cmfb bench first took the schematic core instead, and now opens the loop in a copy of the extracted cell (doc/biquad.md, "Common mode"). Magic extracts every gate finger as its own device, so the biquad's netlist held 1,158 MOS instances against about 100 in the schematic, and each chain run was eight to ten times slower.
 
 - Shorter transients (tran 25 ps steps to 320 ns, hd3 20 ps to 320 ns, both measured after 240 ns), a coarser trim search (111 points from 110 to 330 MHz) and 201 points in the trim deck cut the runs by about half, not enough.
-- A merge of each group of fingers into one wide device changed Q by about 18 % under PSP, and was dropped.
+- A first merge script, written and dropped before the one below, changed Q by about 18 %. It was not kept, and how it merged the fingers is not recorded, so the cause was not found; the script below was checked against the flat netlist instead.
 - Fix: layout/merge_fingers.tcl folds only exactly parallel fingers (same nets, sizes, areas and perimeters) into one instance with m=N, which is the same circuit for ngspice, and copies the wiring capacitors unchanged. `make extracted` runs signoff's extraction and the fold, and signoff/matis.toml gives the result as the biquad's `extracted` netlist; signoff/matis_biquad.toml keeps Magic's flat netlist for biquad_q. At tt both give Q 24.436 and f0 195.63 MHz nominal, and the 30 biquad_ac runs took 41 s folded against 298 s flat on one thread (runs build/bq_fold and build/bq_flat, commit b1b5f9e). At tt the chain's tran bench then took 172 s and hd3 295 s.
 - Under mismatch a folded instance draws one w and l sample for its N fingers (the kit scales only the threshold and mobility terms by m), so the folded netlist spreads Q more than the flat one: 22.0 to 26.4 against 22.7 to 25.8 at tt and ib_scale 1 over the same ten seeds. The chain's q_mismatch is therefore judged on the wider spread.
 - The folded netlist met a singular matrix inside gmin stepping at tt on a node of the CMFB's rppd string, which the benches refuse. The chain's decks now carry rshunt=1e12 (1 pS a node). Put in the configuration's [spice] options instead, it made the bias start-up bench stop with a time step too small at tt, so it stays in the decks that hold the biquad.
@@ -121,5 +121,5 @@ Once the chain simulated the drawn biquad, the CI run on record took 3771 s and 
 
 - The bias cores leave their zero-current state on their own in simulation, because PSP's subthreshold current gives each core a loop gain of K at zero current. The bias start-up bench therefore puts 10 MOhm shunts on the core diode nodes, so that only the start-up branch can start a core on a 1 ms ramp.
 - With SPICE_USERINIT_DIR set, ngspice looks up a relative `.include` from that folder first. Block benches are run from the project root, where both resolve to the same files.
-- signoff requires a deck to instantiate each listed cell by name. The CMFB loop-gain bench instantiates the biquad's core so that a loop can be opened, so it runs as a command bench (bench/cmfb.tcl) that feeds bench/cmfb.spice the corner and the cells.
+- signoff requires a deck to instantiate each listed cell by name. The CMFB loop-gain bench needs the biquad with its loops brought out, so it runs as a command bench (bench/cmfb.tcl) that writes that copy of the cell (from the extracted netlist, or the schematic core under --schematic) and feeds bench/cmfb.spice the corner and the cells.
 - The transient bench first refused slow_cold as a swapped pair, because far from the peak the phase at 200 MHz is far from zero. It now checks the polarity at the AC peak and holds the transient's phase to the AC phase at 200 MHz.
