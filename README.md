@@ -21,7 +21,7 @@ The biquad's transconductors are all built from one 5 um NMOS finger at one curr
 
 ## Results
 
-The figures below come from `signoff sim signoff/matis.toml BENCH --corner CORNER` (and `signoff/matis_biquad.toml biquad_ac`), one bench at one corner a run, at commit b1b5f9e; the low-range rows (gain_low, function_low, the low-range rejection and hd3_low) were run again after S2's degeneration resistor went from 4.4 to 4.8 kOhm (doc/failures.md, "Low-range gain above 22 dB in the chain"), which moved no high-range figure. `.ci/run` repeats every run; its run on a clean clone of commit d3127cc printed the same figures for every chain row and for biquad_q. The source column says which netlist each figure comes from: "extracted" is the chain with the drawn biquad's extracted netlist and the schematics of the other three blocks. No figure comes from the model yet. Gain is taken from the preamplifier's differential input to the buffer output, after the trim search at each corner.
+The figures below come from `signoff sim signoff/matis.toml BENCH --corner CORNER` (and `signoff/matis_biquad.toml biquad_ac`), one bench at one corner a run, at commit b1b5f9e; the low-range rows (gain_low, function_low, the low-range rejection and hd3_low) were run again after S2's degeneration resistor went from 4.4 to 4.8 kOhm (doc/failures.md, "Low-range gain above 22 dB in the chain"), which moved no high-range figure. `.ci/run` repeats every run; its run on a clean clone of commit 270ce42 printed the same figures for every chain row and for biquad_q. The source column says which netlist each figure comes from: "extracted" is the chain with the drawn biquad's extracted netlist and the schematics of the other three blocks. No figure comes from the model yet. Gain is taken from the preamplifier's differential input to the buffer output, after the trim search at each corner.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
@@ -50,11 +50,11 @@ The figures below come from `signoff sim signoff/matis.toml BENCH --corner CORNE
 | matis_biquad DRC / LVS | zero / match | 0 / match | | | drawn layout |
 | matis_biquad area | | 98,119 um2 | | | drawn layout (signoff) |
 
-"folded" means the extracted netlist with each device's fingers folded into m=N, which the chain simulates for speed: its nominal figures equal the flat netlist's, and its mismatch spread is wider (doc/biquad.md, "Extracted netlist"). "flat" is Magic's netlist as extracted. The CMFB margins come from a copy of the extracted cell in which the CMFB amplifiers' gates are brought out (bench/cmfb.tcl), run after the clean-clone CI run below, which still used the schematic core for them (83.3 to 83.9 degrees); the start-up bench's common-mode swing also checks the extracted biquad's closed loop.
+"folded" means the extracted netlist with each device's fingers folded into m=N, which the chain simulates for speed: its nominal figures equal the flat netlist's, and its mismatch spread is wider (doc/biquad.md, "Extracted netlist"). "flat" is Magic's netlist as extracted. The CMFB margins come from a copy of the extracted cell in which the CMFB amplifiers' gates are brought out (bench/cmfb.tcl), as CI runs them since commit 270ce42 (the bench used the schematic core before, 83.3 to 83.9 degrees); the start-up bench's common-mode swing also checks the extracted biquad's closed loop.
 
 At tt every row is met but trim_step (2.085 MHz against 2). At slow_cold and fast_hot the trim cannot bring the peak to 200 MHz (the review's DR-1): code 31 peaks at 186.6 MHz at slow_cold and code 0 at 203.9 MHz at fast_hot, so gain, function, passband and 170 MHz rejection miss at slow_cold, and the 197.5 MHz passband and the 230 MHz rejection in high range (by 0.01 dB) at fast_hot. biquad_q, which signoff judges at tt over its mismatch samples, is met; the project row q_corners holds its window at the other corners and misses at slow_cold with 1.35 times the design current, where the stacked devices leave saturation. Every open row is listed with its figure in signoff/pending, which CI prints, and doc/failures.md records the three attempts behind each. The crossing corners are in doc/crossings.md: noise is met at all four, and at three of them gain, passband or rejection rows miss because Q leaves its window or the peak stays at 165.9 MHz (slow transistors at 70 C); those misses are listed in signoff/pending too.
 
-Run alone at tt on one thread each, the chain benches took: noise 62 s, trim 70 s, startup 112 s, ac 158 s (with its 10 mismatch samples on four threads), tran 172 s and hd3 295 s. The flat extracted netlist is about seven times slower, which put the tran and hd3 benches over signoff's 30 minutes in the CI run before the fold. That `.ci/run` on a clean clone of commit d3127cc took 732 s of wall time on this 8-core machine (signoff's spec check 506 s for the chain and 149 s for the biquad), and both configurations ended SIGNOFF OPEN.
+Run alone at tt on one thread each, the chain benches took: noise 62 s, trim 70 s, startup 112 s, ac 158 s (with its 10 mismatch samples on four threads), tran 172 s and hd3 295 s. The flat extracted netlist is about seven times slower, which put the tran and hd3 benches over signoff's 30 minutes in the CI run before the fold. `.ci/run` on a clean clone of commit 270ce42 took 806 s of wall time on this 8-core machine (signoff's spec check 569 s for the chain and 146 s for the biquad), and both configurations ended SIGNOFF OPEN; the run before, at d3127cc, took 732 s.
 
 ## Use
 
