@@ -152,3 +152,8 @@ The plan was reviewed before design work started, and the cases below were then 
      - minor
      - S2's degeneration from 4.4 to 4.8 kOhm, low range at 21.49 dB at tt.
      - gain_low and function_low; doc/crossings.md (21.98 and 21.74 dB)
+   * - MD-1
+     - The model's block benches carry the real neighbours of each block, so the model agrees with the chain almost by construction (0.01 dB) and a wiring slip between the blocks could pass unseen.
+     - minor
+     - The block benches wire matis_bias and the blocks themselves, not matis_top, and the model takes the chain's trimmed code, so a slip in matis_top's wiring moves the chain and not the model. The planted trim4/trim0 swap gives -16.4 dB at tt. Shapes away from 200 MHz stay unchecked, as doc/model.md says.
+     - model_high, model_low; fault tests/faults/trim_msb_lsb_swapped.patch

@@ -58,3 +58,26 @@ proc cleanScratch {} {
         }
     }
 }
+
+# A second-order bandpass H = (s w0/Q) / (s^2 + s w0/Q + w0^2) times a gain, written here.
+proc bandpass {f0 q gain freqs {sign 1}} {
+    set result {}
+    foreach f $freqs {
+        set x [expr {$f / $f0}]
+        set re 0.0
+        set im [expr {$x / $q}]
+        set dre [expr {1.0 - $x * $x}]
+        set dim [expr {$x / $q}]
+        set den [expr {$dre * $dre + $dim * $dim}]
+        lappend result [list [expr {$sign * $gain * ($re * $dre + $im * $dim) / $den}] \
+                             [expr {$sign * $gain * ($im * $dre - $re * $dim) / $den}]]
+    }
+    return $result
+}
+proc sweep {start stop step} {
+    set freqs {}
+    for {set i 0} {$start + $i * $step <= $stop * (1 + 1e-12)} {incr i} {
+        lappend freqs [expr {$start + $i * $step}]
+    }
+    return $freqs
+}

@@ -1,28 +1,5 @@
 source [file join [file dirname [info script]] helpers.tcl]
 
-# A second-order bandpass H = (s w0/Q) / (s^2 + s w0/Q + w0^2) times a gain, written here.
-proc bandpass {f0 q gain freqs {sign 1}} {
-    set result {}
-    foreach f $freqs {
-        set x [expr {$f / $f0}]
-        set re 0.0
-        set im [expr {$x / $q}]
-        set dre [expr {1.0 - $x * $x}]
-        set dim [expr {$x / $q}]
-        set den [expr {$dre * $dre + $dim * $dim}]
-        lappend result [list [expr {$sign * $gain * ($re * $dre + $im * $dim) / $den}] \
-                             [expr {$sign * $gain * ($im * $dre - $re * $dim) / $den}]]
-    }
-    return $result
-}
-proc sweep {start stop step} {
-    set freqs {}
-    for {set i 0} {$start + $i * $step <= $stop * (1 + 1e-12)} {incr i} {
-        lappend freqs [expr {$start + $i * $step}]
-    }
-    return $freqs
-}
-
 test response-known-bandpass {f0 and Q of a written bandpass within 5 %} -body {
     set freqs [sweep 150e6 250e6 0.5e6]
     set gains [bandpass 203e6 21 10.0 $freqs]

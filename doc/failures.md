@@ -123,3 +123,5 @@ Once the chain simulated the drawn biquad, the CI run on record took 3771 s and 
 - With SPICE_USERINIT_DIR set, ngspice looks up a relative `.include` from that folder first. Block benches are run from the project root, where both resolve to the same files.
 - signoff requires a deck to instantiate each listed cell by name. The CMFB loop-gain bench needs the biquad with its loops brought out, so it runs as a command bench (bench/cmfb.tcl) that writes that copy of the cell (from the extracted netlist, or the schematic core under --schematic) and feeds bench/cmfb.spice the corner and the cells.
 - The transient bench first refused slow_cold as a swapped pair, because far from the peak the phase at 200 MHz is far from zero. It now checks the polarity at the AC peak and holds the transient's phase to the AC phase at 200 MHz.
+- iverilog refuses a -P value that is not a number (for example -Pmatis_tone.Q=abc or 0.0/0.0) with an error line, keeps the parameter's default and still exits 0. The model's default is its "missing" mark, so it then stops with "parameter Q is missing" rather than naming the bad value. The model build (tcl/matis/model.tcl) fails on any error line from iverilog, and the bench checks every parameter as a positive number before it builds.
+- ngspice's `ac lin 1 200e6 200e6` gives a one-point plot, which the response package refuses (it interpolates between points). The model bench sweeps three points from 199 to 201 MHz and reads the middle one.
