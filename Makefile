@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := $(wildcard bench/blocks/*.spice)
 
-.PHONY: all sim chain test unit signoff blocks crossings layout extracted picture clean
+.PHONY: all sim chain test unit signoff blocks crossings layout extracted picture datasheet clean
 
 all: chain
 
@@ -54,6 +54,14 @@ build/extracted/matis_biquad.folded.spice: build/layout/matis_biquad.gds design/
 
 picture: build/layout/matis_biquad.gds
 	klayout -zz -r layout/picture.py -rd input=$< -rd output=doc/layout_matis_biquad.png
+
+# Datasheet from a whole sign-off run of both configurations (make signoff, or .ci/run):
+# doc/datasheet.md and doc/datasheet_*.png, with the model's every-code response from model/sweep.tcl
+DATASHEET_RUN ?= build/signoff
+
+datasheet:
+	@test -n "$(DATASHEET_LABEL)" || { echo 'DATASHEET_LABEL must name the run, for example "clean-clone CI run (.ci/run) of commit 270ce42"'; exit 1; }
+	tclsh sim/datasheet.tcl -run $(DATASHEET_RUN) -label "$(DATASHEET_LABEL)"
 
 clean:
 	rm -rf build
