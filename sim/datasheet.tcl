@@ -883,7 +883,7 @@ proc ::datasheet::markdown {facts} {
                           [dict get $row min] [dict get $row typ] [dict get $row max] $spread \
                           [dict get $row status] [dict get $row source]]
     }
-    set dash "\u2013"
+    set dash "-"
     set rows [lmap row $rows {lmap item $row {expr {$item eq "-" ? $dash : $item}}}]
     lappend lines {*}[tableLines {row {what it is} limit min {typ (tt)} max mismatch status source} $rows] ""
 

@@ -116,8 +116,8 @@ test datasheet-markdown {the generated table: a generated-file line on top, know
     set text [read $chan]
     close $chan
     list [lindex [split $text \n] 0] \
-        [regexp -line {^\| gain_high \| [^|]+ \| at least 34 dB \| 30 \| 40 \| 50 \| – \| unmet \| extracted biquad in the transistor chain \|$} $text] \
-        [regexp -line {^\| power \| [^|]+ \| at most 25 mW \| – \| 18.85 \| – \| – \| met \|} $text] \
+        [regexp -line {^\| gain_high \| [^|]+ \| at least 34 dB \| 30 \| 40 \| 50 \| - \| unmet \| extracted biquad in the transistor chain \|$} $text] \
+        [regexp -line {^\| power \| [^|]+ \| at most 25 mW \| - \| 18.85 \| - \| - \| met \|} $text] \
         [regexp -line {^\| gain_high \| 30 dB at slow_cold \| DR-1: 30 dB at slow_cold, code 31 at the top \|$} $text] \
         [regexp -line {^\| tt \| 15 \| 200.2 MHz \|$} $text] \
         [regexp -line {^\| matis_biquad \| \d+ \| 50000 \| drawn layout \(signoff\) \|$} $text] \
