@@ -71,6 +71,11 @@ namespace eval ::datasheet {
     variable benchSources {
         bias_startup "matis_bias schematic alone"
     }
+
+    # cap_cmim arrays: plate area plus the spacing between units
+    variable capFactor 1.3
+    # resistor bodies of 0.5 to 4 um with the spacing between them and their heads
+    variable resFactor 3.0
 }
 
 # OPTIONS
@@ -701,8 +706,9 @@ proc ::datasheet::writePlots {options corners} {
 }
 
 # AREA
-# Device area of a block from its schematic: W*L of every MOS, resistor body and cap_cmim,
-# subcircuits expanded. cparasitic instances are wire loads and take no area.
+# Device area of a block from its schematic as a dict {cap A res B devices C}: W*L of every
+# cap_cmim, resistor body and MOS, subcircuits expanded. cparasitic instances are wire loads
+# and take no area.
 
 proc ::datasheet::microns {text where} {
     if {![regexp {^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([unpm]?)$} [string tolower $text] -> value suffix]} {
@@ -746,7 +752,7 @@ proc ::datasheet::deviceArea {path subckts cell} {
     if {![dict exists $subckts $cell]} {
         error "$path has no subcircuit $cell"
     }
-    set area 0.0
+    set area [dict create cap 0.0 res 0.0 devices 0.0]
     foreach instance [dict get $subckts $cell] {
         lassign $instance number words
         set where "$path:$number"
@@ -762,14 +768,17 @@ proc ::datasheet::deviceArea {path subckts cell} {
         set model [lindex $positional end]
         set count [dict get $params m]
         if {[dict exists $subckts $model]} {
-            set area [expr {$area + $count * [deviceArea $path $subckts $model]}]
+            dict for {kind value} [deviceArea $path $subckts $model] {
+                dict set area $kind [expr {[dict get $area $kind] + $count * $value}]
+            }
         } elseif {[regexp {^(sg13_(lv|hv)_(n|p)mos|rsil|rppd|rhigh|cap_cmim)$} $model]} {
             foreach key {w l} {
                 if {![dict exists $params $key]} {
                     error "$where: $model instance without $key"
                 }
             }
-            set area [expr {$area + $count * [microns [dict get $params w] $where] * [microns [dict get $params l] $where]}]
+            set kind [expr {$model eq "cap_cmim" ? "cap" : [string match r* $model] ? "res" : "devices"}]
+            dict set area $kind [expr {[dict get $area $kind] + $count * [microns [dict get $params w] $where] * [microns [dict get $params l] $where]}]
         } elseif {$model ne "cparasitic"} {
             error "$where: no area rule for device $model"
         }
@@ -777,15 +786,30 @@ proc ::datasheet::deviceArea {path subckts cell} {
     return $area
 }
 
+# A cap_cmim array is drawn at about capFactor times its plate area and a resistor at resFactor
+# times its body. The biquad's drawn area less those, over its MOS area, gives the MOS factor.
 proc ::datasheet::areas {drawn} {
     variable root
+    variable capFactor
+    variable resFactor
     set devices [dict create]
     foreach cell {matis_preamp matis_biquad matis_bias matis_buffer} {
         set path [file join $root design $cell.spice]
         dict set devices $cell [deviceArea $path [readSubckts $path] $cell]
     }
-    set factor [expr {$drawn / [dict get $devices matis_biquad]}]
+    set biquad [dict get $devices matis_biquad]
+    set factor [expr {($drawn - $capFactor * [dict get $biquad cap] - $resFactor * [dict get $biquad res]) / [dict get $biquad devices]}]
+    if {!($factor > 1.0)} {
+        error "the biquad's drawn area $drawn um2 leaves no room for its devices"
+    }
     return [dict create devices $devices factor $factor drawn $drawn]
+}
+
+# Estimated area of a block from its device areas.
+proc ::datasheet::estimate {device factor} {
+    variable capFactor
+    variable resFactor
+    expr {$capFactor * [dict get $device cap] + $resFactor * [dict get $device res] + $factor * [dict get $device devices]}
 }
 
 # PINS
@@ -941,8 +965,10 @@ proc ::datasheet::markdown {facts} {
     lappend lines "## Area" ""
     lappend lines "The biquad is drawn, and its area is signoff's figure for the drawn cell (matis_biquad.area_um2 in the run's report).\
         The other three blocks are not drawn yet, so their areas are estimates.\
-        For each block we add up W*L of every MOS, resistor body and cap_cmim in its schematic (design/BLOCK.spice, subcircuits expanded)\
-        and multiply by the ratio of drawn area to device area of the biquad, [format %.2f $factor], which covers its routing and spacing.\
+        For each block we add up W*L of every cap_cmim, resistor body and MOS in its schematic (design/BLOCK.spice, subcircuits expanded).\
+        We take a capacitor array as [format %.1f $::datasheet::capFactor] times its plate area, a resistor as [format %.1f $::datasheet::resFactor] times its body,\
+        and the MOS devices at the biquad's own ratio of drawn area (less its capacitors and resistors) to MOS area, [format %.1f $factor],\
+        which covers their routing, guard rings and spacing. The two passive factors are assumed, not taken from a drawn block.\
         The estimates leave out the wiring between the blocks and the pads." ""
     set rows {}
     set total 0.0
@@ -952,15 +978,16 @@ proc ::datasheet::markdown {facts} {
             set value [dict get $area drawn]
             set source "drawn layout (signoff)"
         } else {
-            set value [expr {$device * $factor}]
-            set source "estimate, device area times [format %.2f $factor]"
+            set value [estimate $device $factor]
+            set source "estimate"
         }
         set total [expr {$total + $value}]
-        lappend rows [list $cell [format %.0f $device] [format %.0f $value] $source]
+        lappend rows [list $cell [format %.0f [dict get $device cap]] [format %.0f [dict get $device res]] \
+                          [format %.0f [dict get $device devices]] [format %.0f $value] $source]
     }
-    lappend rows [list "channel" "" [format %.0f $total] "sum, an estimate"]
+    lappend rows [list "channel" "" "" "" [format %.0f $total] "sum, an estimate"]
     set rows [lmap row $rows {lmap item $row {expr {$item eq "" ? $dash : $item}}}]
-    lappend lines {*}[tableLines {block {device area (um2)} {area (um2)} source} $rows] ""
+    lappend lines {*}[tableLines {block {cap_cmim (um2)} {resistors (um2)} {MOS (um2)} {area (um2)} source} $rows] ""
 
     # PLOTS
     if {[dict get $facts plots]} {

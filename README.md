@@ -21,7 +21,7 @@ The biquad's transconductors are all built from one 5 um NMOS finger at one curr
 
 ## Results
 
-The figures below come from `signoff sim signoff/matis.toml BENCH --corner CORNER` (and `signoff/matis_biquad.toml biquad_ac`), one bench at one corner a run, at commit b1b5f9e; the low-range rows (gain_low, function_low, the low-range rejection and hd3_low) were run again after S2's degeneration resistor went from 4.4 to 4.8 kOhm (doc/failures.md, "Low-range gain above 22 dB in the chain"), which moved no high-range figure. `.ci/run` repeats every run; its run on a clean clone of commit 270ce42 printed the same figures for every chain row and for biquad_q. The source column says which netlist each figure comes from: "extracted" is the chain with the drawn biquad's extracted netlist and the schematics of the other three blocks. No figure comes from the model yet. Gain is taken from the preamplifier's differential input to the buffer output, after the trim search at each corner.
+doc/datasheet.md holds every row of the specification with its limit, minimum, typical and maximum over the corners, the mismatch spread, the trimmed code at each corner, the source of each figure, the model's parameters, the area and the plots. sim/datasheet.tcl generated it (`make datasheet`) from the clean-clone CI run (`.ci/run`) of commit 1d0e149, and the table below gives the main figures of the same run. Earlier runs of single benches with `signoff sim` (commit b1b5f9e, and the low-range rows again after S2's degeneration went from 4.4 to 4.8 kOhm, doc/failures.md "Low-range gain above 22 dB in the chain") printed the same figures for every chain row. The source column says which netlist each figure comes from: "extracted" is the chain with the drawn biquad's extracted netlist and the schematics of the other three blocks, and "model" is the real-number model (doc/model.md) against that chain. Gain is taken from the preamplifier's differential input to the buffer output, after the trim search at each corner.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
@@ -47,6 +47,7 @@ The figures below come from `signoff sim signoff/matis.toml BENCH --corner CORNE
 | bias start-up on a 1 ms ramp | at least 90 % | 100 | 100 | 100 | schematic (matis_bias alone) |
 | biquad_q, biquad alone over 10 mismatch samples at 0.75, 1, 1.35 times the design current | 18.5 to 27 | 21.1 to 25.8 | | | extracted, flat |
 | q_corners (project row), the same nominal at every corner | 18.5 to 27 | 23.2 to 24.4 | 16.6 to 24.0 | 18.9 to 20.0 | extracted, flat |
+| model_high / model_low, model minus transistors at 200 MHz | -1 to 1 dB | +0.001 / +0.001 | -0.006 / -0.006 | +0.009 / +0.009 | model against extracted |
 | matis_biquad DRC / LVS | zero / match | 0 / match | | | drawn layout |
 | matis_biquad area | | 98,119 um2 | | | drawn layout (signoff) |
 
@@ -54,11 +55,11 @@ The figures below come from `signoff sim signoff/matis.toml BENCH --corner CORNE
 
 At tt every row is met but trim_step (2.085 MHz against 2). At slow_cold and fast_hot the trim cannot bring the peak to 200 MHz (the review's DR-1): code 31 peaks at 186.6 MHz at slow_cold and code 0 at 203.9 MHz at fast_hot, so gain, function, passband and 170 MHz rejection miss at slow_cold, and the 197.5 MHz passband and the 230 MHz rejection in high range (by 0.01 dB) at fast_hot. biquad_q, which signoff judges at tt over its mismatch samples, is met; the project row q_corners holds its window at the other corners and misses at slow_cold with 1.35 times the design current, where the stacked devices leave saturation. Every open row is listed with its figure in signoff/pending, which CI prints, and doc/failures.md records the three attempts behind each. The crossing corners are in doc/crossings.md: noise is met at all four, and at three of them gain, passband or rejection rows miss because Q leaves its window or the peak stays at 165.9 MHz (slow transistors at 70 C); those misses are listed in signoff/pending too.
 
-Run alone at tt on one thread each, the chain benches took: noise 62 s, trim 70 s, startup 112 s, ac 158 s (with its 10 mismatch samples on four threads), tran 172 s and hd3 295 s. The flat extracted netlist is about seven times slower, which put the tran and hd3 benches over signoff's 30 minutes in the CI run before the fold. `.ci/run` on a clean clone of commit 270ce42 took 806 s of wall time on this 8-core machine (signoff's spec check 569 s for the chain and 146 s for the biquad), and both configurations ended SIGNOFF OPEN; the run before, at d3127cc, took 732 s.
+Run alone at tt on one thread each, the chain benches took: noise 60 s, trim 70 s, model 99 s, startup 112 s, ac 158 s (with its 10 mismatch samples on four threads), tran 172 s and hd3 295 s. The flat extracted netlist is about seven times slower, which put the tran and hd3 benches over signoff's 30 minutes in the CI run before the fold. `.ci/run` on a clean clone of commit 1d0e149 took 1019 s of wall time on this 8-core machine (signoff's spec check 676 s for the chain and 157 s for the biquad, the faults 140 s), and both configurations ended SIGNOFF OPEN. The run at 270ce42, before the model bench, took 806 s.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice 45, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and Tcl 8.6 with tcllib. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice 45, Magic, KLayout, Icarus Verilog (iverilog and vvp, for the model), the IHP SG13G2 kit under `$PDK_ROOT` and Tcl 8.6 with tcllib. `make datasheet` also needs gnuplot (Debian's gnuplot-nox). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | command | what it does |
 |---|---|
@@ -73,6 +74,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make extracted` | signoff's extraction of the drawn biquad, then its fingers folded into m=N (layout/merge_fingers.tcl) for the chain; writes build/extracted/ |
 | `make picture` | the layout picture doc/layout_matis_biquad.png |
 | `make blocks` | the block benches in bench/blocks at tt, outside sign-off, on the schematics |
+| `make datasheet DATASHEET_LABEL="..."` | doc/datasheet.md and its plots from a whole sign-off run (build/signoff, or DATASHEET_RUN=folder), the label naming that run; it runs model/sweep.tcl for the model's response at every code, about 13 minutes of CPU time on four processes |
+| `tclsh model/sweep.tcl PARAMS OUT` | the model's high-range gain at every code over 150 to 250 MHz, from a model.params file that the model bench wrote in its run folder |
 | `make crossings` | outside CI, each block's shortest bench and the chain's ac, noise and tran benches at the four crossing corners of sim/crossings.toml; writes doc/crossings.md |
 
 `make crossings` sends the chain benches through `signoff sim sim/crossings.toml BENCH --corner NAME` (with the extracted biquad, as in CI) and the block benches through ngspice with the corner headers of sim/corner.tcl (schematics). `make crossings CROSSINGS="-corner slow_hot -bench noise"` narrows the run. A run that fails makes the target fail, and a figure outside its row is listed in the report.
@@ -83,12 +86,13 @@ The project needs `signoff`, the sign-off command installed on the design machin
 |---|---|
 | design/ | the four blocks and matis_top |
 | layout/ | the biquad's Magic script, the resistor marks, the finger fold and the picture script |
-| bench/ | chain benches: coil model and fixture, ac, noise, tran, hd3, trim, cmfb, startup, bias_startup; biquad_ac for the biquad alone |
+| bench/ | chain benches: coil model and fixture, ac, noise, tran, hd3, trim, cmfb, startup, bias_startup, model; biquad_ac for the biquad alone |
 | bench/blocks/ | block benches |
-| sim/ | corner headers for the block benches, the crossing corners and their runner |
-| tcl/matis/ | measurement package: raw reader, deck runner, trim search, response, spectrum, start-up, worst picks |
+| sim/ | corner headers for the block benches, the crossing corners and their runner, the datasheet generator and its gnuplot script |
+| model/ | the real-number model of the channel, its tone bench and the every-code sweep |
+| tcl/matis/ | measurement package: raw reader, deck runner, trim search, response, spectrum, start-up, worst picks, the model's parameters and runs |
 | tests/ | tcltest suite, its cases in tests/cases and the planted faults in tests/faults |
 | signoff/ | the locked limits, the two configurations and the pending list |
-| doc/ | biquad notes, crossing corners, design review table, design failures and the layout picture |
+| doc/ | datasheet and its plots, biquad and model notes, crossing corners, design review table, design failures and the layout picture |
 
-The planted faults are patches that the sign-off applies to a copy: tests/faults/msb_half_units.patch draws the trim DAC's MSB branch with half its units, which trim_high catches, and tests/faults/gm_f_gate_on_outn.patch straps one gate of the drawn gm_f pair to the wrong node in layout/matis_biquad.tcl, which LVS catches.
+The planted faults are patches that the sign-off applies to a copy: tests/faults/msb_half_units.patch draws the trim DAC's MSB branch with half its units, which trim_high catches, tests/faults/trim_msb_lsb_swapped.patch swaps trim4 and trim0 where matis_top wires the bias block, which model_high catches (doc/model.md), and tests/faults/gm_f_gate_on_outn.patch straps one gate of the drawn gm_f pair to the wrong node in layout/matis_biquad.tcl, which LVS catches.

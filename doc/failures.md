@@ -125,3 +125,4 @@ Once the chain simulated the drawn biquad, the CI run on record took 3771 s and 
 - The transient bench first refused slow_cold as a swapped pair, because far from the peak the phase at 200 MHz is far from zero. It now checks the polarity at the AC peak and holds the transient's phase to the AC phase at 200 MHz.
 - iverilog refuses a -P value that is not a number (for example -Pmatis_tone.Q=abc or 0.0/0.0) with an error line, keeps the parameter's default and still exits 0. The model's default is its "missing" mark, so it then stops with "parameter Q is missing" rather than naming the bad value. The model build (tcl/matis/model.tcl) fails on any error line from iverilog, and the bench checks every parameter as a positive number before it builds.
 - ngspice's `ac lin 1 200e6 200e6` gives a one-point plot, which the response package refuses (it interpolates between points). The model bench sweeps three points from 199 to 201 MHz and reads the middle one.
+- The first clean-clone CI run with the datasheet generator (commit ca0b80e) failed in the tcltest suite: the generator wrote an en dash into empty cells, and under `env -i`, with no locale, Tcl wrote and read it in its default system encoding, so the test's pattern did not match. Empty cells now hold an ASCII "-", and the next run (1d0e149) passed.
