@@ -28,6 +28,32 @@ proc modelCase {name} {
     list $status $text
 }
 
+# Builds the tone bench with iverilog straight from a parameter dict, past the Tcl check,
+# leaving out the names in skip. Returns the vvp path and iverilog's output.
+proc buildUnchecked {params name {skip {}}} {
+    set dir [file join [tcltest::configure -tmpdir] model_$name]
+    file mkdir $dir
+    set vvp [file join $dir $name.vvp]
+    set command [list iverilog -g2012 -s matis_tone -o $vvp]
+    dict for {key value} $params {
+        if {$key eq "F0_BY_CODE"} {
+            set value "\"$value\""
+        }
+        if {$key ni $skip} {
+            lappend command -Pmatis_tone.$key=$value
+        }
+    }
+    lappend command [file join $::matis::run::root model matis.sv] [file join $::matis::run::root model matis_tone.sv]
+    catch {exec {*}$command 2>@1} text
+    list $vvp $text
+}
+
+# The output of the tone bench at code 15, 200 MHz, high range.
+proc runUnchecked {vvp} {
+    catch {exec vvp -n $vvp +code=15 +range=1 +freq=200e6 2>@1} text
+    set text
+}
+
 set vvp [modelBuild $knownParams known]
 
 test model-gain-at-f0 {at f0 the gain is H0 times the stage gains} -body {
@@ -83,21 +109,9 @@ test model-nan-parameter {a parameter that is not a number stops the model} -bod
 } -match glob -result {1 *parameter Q is not a number*}
 
 test model-text-parameter {iverilog refuses a parameter given as text, and the build stops} -body {
-    set dir [file join [tcltest::configure -tmpdir] model_text]
-    file mkdir $dir
     set params $knownParams
     dict set params Q abc
-    # past the Tcl check, straight to iverilog
-    set command [list iverilog -g2012 -s matis_tone -o [file join $dir t.vvp]]
-    dict for {name value} $params {
-        if {$name eq "F0_BY_CODE"} {
-            set value "\"$value\""
-        }
-        lappend command -Pmatis_tone.$name=$value
-    }
-    lappend command [file join $::matis::run::root model matis.sv] [file join $::matis::run::root model matis_tone.sv]
-    catch {exec {*}$command 2>@1} text
-    set text
+    lindex [buildUnchecked $params text] 1
 } -match glob -result {*invalid value*matis_tone.Q*}
 
 test model-check-text {the bench's check refuses a parameter that is not a number} -body {
@@ -107,58 +121,19 @@ test model-check-text {the bench's check refuses a parameter that is not a numbe
 } -returnCodes error -match glob -result {*H0*not a positive number*}
 
 test model-missing-parameter {a missing parameter stops the model with its name} -body {
-    set dir [file join [tcltest::configure -tmpdir] model_missing]
-    file mkdir $dir
-    set vvp [file join $dir m.vvp]
-    set command [list iverilog -g2012 -s matis_tone -o $vvp]
-    dict for {name value} $knownParams {
-        if {$name eq "F0_BY_CODE"} {
-            set value "\"$value\""
-        }
-        if {$name ne "GAIN_BUFFER"} {
-            lappend command -Pmatis_tone.$name=$value
-        }
-    }
-    exec {*}$command [file join $::matis::run::root model matis.sv] [file join $::matis::run::root model matis_tone.sv]
-    catch {exec vvp -n $vvp +code=15 +range=1 +freq=200e6 2>@1} text
-    set text
+    runUnchecked [lindex [buildUnchecked $knownParams missing GAIN_BUFFER] 0]
 } -match glob -result {*parameter GAIN_BUFFER is missing*}
 
 test model-negative-q {a negative Q stops the model} -body {
     set params $knownParams
     dict set params Q -24
-    # the Tcl check would refuse it first, so build by hand as above
-    set dir [file join [tcltest::configure -tmpdir] model_negative]
-    file mkdir $dir
-    set vvp [file join $dir n.vvp]
-    set command [list iverilog -g2012 -s matis_tone -o $vvp]
-    dict for {name value} $params {
-        if {$name eq "F0_BY_CODE"} {
-            set value "\"$value\""
-        }
-        lappend command -Pmatis_tone.$name=$value
-    }
-    exec {*}$command [file join $::matis::run::root model matis.sv] [file join $::matis::run::root model matis_tone.sv]
-    catch {exec vvp -n $vvp +code=15 +range=1 +freq=200e6 2>@1} text
-    set text
+    runUnchecked [lindex [buildUnchecked $params negative] 0]
 } -match glob -result {*parameter Q = -24 is outside its physical range*}
 
 test model-zero-f0 {an f0 of zero in the table stops the model} -body {
     set params $knownParams
     dict set params F0_BY_CODE [lreplace $f0s 7 7 0]
-    set dir [file join [tcltest::configure -tmpdir] model_zero]
-    file mkdir $dir
-    set vvp [file join $dir z.vvp]
-    set command [list iverilog -g2012 -s matis_tone -o $vvp]
-    dict for {name value} $params {
-        if {$name eq "F0_BY_CODE"} {
-            set value "\"$value\""
-        }
-        lappend command -Pmatis_tone.$name=$value
-    }
-    exec {*}$command [file join $::matis::run::root model matis.sv] [file join $::matis::run::root model matis_tone.sv]
-    catch {exec vvp -n $vvp +code=15 +range=1 +freq=200e6 2>@1} text
-    set text
+    runUnchecked [lindex [buildUnchecked $params zero] 0]
 } -match glob -result {*F0_BY_CODE\[7\] = 0 is outside its physical range*}
 
 test model-short-table {an f0 table of 31 codes is refused} -body {
