@@ -4,14 +4,7 @@ package require matis
 set code [matis::chain::search]
 
 # RESPONSE AT THE TRIMMED CODE
-set text [matis::chain::netlist "MATIS ac at code $code" "dc 0 ac 1" [list code $code]]
-append text ".control\n"
-foreach {range level} {high 1 low 0} {
-    append text "alterparam range_high=$level\nreset\nac lin 201 150e6 250e6\n"
-    append text "write ac_$range.raw v(inp) v(inn) v(outp) v(outn)\n"
-}
-append text ".endc\n.end\n"
-matis::run::deck ac $text {ac_high.raw ac_low.raw}
+matis::chain::ranges ac "MATIS ac at code $code" $code {lin 201 150e6 250e6}
 
 foreach range {high low} {
     set plot [lindex [matis::raw::read [file join [matis::run::folder] ac_$range.raw]] 0]

@@ -25,10 +25,13 @@ proc blockDeck {title code} {
     return $text
 }
 
-# Bias pins with no block of their own in a deck: the devices that the blocks put on them.
+# Bias pins with no block of their own in a deck get the diode that their block puts on them:
+# the preamplifier's mirror unit XMB and the buffer's XB0. For ib_bq it is the biquad's eight
+# tail-reference fingers without their cascode; only core T sees it, and no block of the
+# buffer deck runs from core T.
 set standIn(ib_pre) "XLP ib_pre ib_pre vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4\n"
 set standIn(ib_buf) "XLB ib_buf ib_buf 0 0 sg13_lv_nmos w=10u l=1u ng=2\n"
-set standIn(ib_bq) "XLQ ib_bq ib_bq 0 0 sg13_lv_nmos w=5u l=0.3u\n"
+set standIn(ib_bq) "XLQ ib_bq ib_bq 0 0 sg13_lv_nmos w=40u l=0.5u ng=8\n"
 
 # Biquad to buffer and its load, as in matis_top and the coil fixture.
 set buffered "XCw3 bq_p 0 cparasitic c=15f\nXCw4 bq_n 0 cparasitic c=15f\n"
@@ -50,13 +53,7 @@ set folder [matis::run::folder]
 
 # TRIMMED CODE AND THE CHAIN AT 200 MHZ
 set code [matis::chain::search]
-set text [matis::chain::netlist "MATIS model bench, chain at code $code" "dc 0 ac 1" [list code $code]]
-append text ".control\n"
-foreach {range level} {high 1 low 0} {
-    append text "alterparam range_high=$level\nreset\nac lin 3 199e6 201e6\nwrite chain_$range.raw v(inp) v(inn) v(outp) v(outn)\n"
-}
-append text ".endc\n.end\n"
-matis::run::deck chain $text {chain_high.raw chain_low.raw}
+matis::chain::ranges chain "MATIS model bench, chain at code $code" $code {lin 3 199e6 201e6}
 foreach range {high low} {
     set chain($range) [gainAt200 [file join $folder chain_$range.raw] v(outp) v(outn) v(inp) v(inn)]
 }
@@ -83,7 +80,8 @@ foreach range {high low} {
 
 # BIQUAD AT EVERY CODE
 # Driven from the preamplifier's common mode through S3's rsil loads, loaded with the buffer.
-set text [blockDeck "MATIS model bench, biquad over the codes" 0]
+# The operating point, at the trimmed code, gives the buffer deck its input common mode.
+set text [blockDeck "MATIS model bench, biquad over the codes" $code]
 append text $standIn(ib_pre)
 append text "Vcm cm 0 $preCm\nVsp sp cm dc 0 ac 0.5\nVsn sn cm dc 0 ac -0.5\n"
 append text "XRP sp pre_p 0 rsil w=1u l=76u b=0\nXRN sn pre_n 0 rsil w=1u l=76u b=0\n"

@@ -43,6 +43,7 @@ module matis #(
             $fatal(1, "matis model: parameter %s is not a number", name);
         if (value == UNSET)
             $fatal(1, "matis model: parameter %s is missing", name);
+        // every parameter is a positive gain, frequency, Q or voltage; 1e15 stops a stray exponent
         if (!(value > 0.0) || value > 1.0e15)
             $fatal(1, "matis model: parameter %s = %g is outside its physical range", name, value);
     endfunction

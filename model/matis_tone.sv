@@ -12,8 +12,8 @@ module matis_tone #(
 );
 
     localparam real PI        = 3.14159265358979;
-    localparam real AMPLITUDE = 1.0e-3;    // differential input, V peak
-    localparam real IN_CM     = 0.5;
+    localparam real AMPLITUDE = 1.0e-3;    // differential input, V peak; the model is linear
+    localparam real IN_CM     = 0.5;       // any level: the model has no path from it
     localparam      STEP_PS   = 20;        // the model's step
 
     real inp, inn, outp, outn;

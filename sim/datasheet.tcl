@@ -70,6 +70,7 @@ namespace eval ::datasheet {
     # Benches whose deck holds no chain, with the netlist that they simulate.
     variable benchSources {
         bias_startup "matis_bias schematic alone"
+        cmfb "extracted biquad in the transistor chain, CMFB loops opened in a copy of the cell"
     }
 
     # cap_cmim arrays: plate area plus the spacing between units
@@ -330,11 +331,18 @@ proc ::datasheet::readTable {path} {
     return $rows
 }
 
+# The lines of a file with their ends trimmed, blank lines left out.
+proc ::datasheet::lines {path} {
+    lmap line [split [slurp $path] \n] {
+        set line [string trim $line]
+        expr {$line eq "" ? [continue] : $line}
+    }
+}
+
 proc ::datasheet::readPending {path} {
     set pending [dict create]
-    foreach line [split [slurp $path] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
+    foreach line [lines $path] {
+        if {[string index $line 0] eq "#"} continue
         if {![regexp {^(\S+)\s+(.+)$} $line -> key reason]} {
             error "$path: a pending row without a reason: $line"
         }
@@ -358,9 +366,7 @@ proc ::datasheet::readReport {path} {
 # Lines "name = value" of a bench's command.log.
 proc ::datasheet::readCommandLog {path} {
     set figures [dict create]
-    foreach line [split [slurp $path] \n] {
-        set line [string trim $line]
-        if {$line eq ""} continue
+    foreach line [lines $path] {
         if {![regexp {^(\w+)\s*=\s*(\S+)$} $line -> name value]} {
             error "$path: unreadable line: $line"
         }

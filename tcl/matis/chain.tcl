@@ -25,6 +25,19 @@ proc ::matis::chain::netlist {title emf {params {}}} {
     return $text
 }
 
+# Runs the chain at one code with one AC sweep (the arguments of "ac") in each range, and
+# writes NAME_high.raw and NAME_low.raw in the run folder.
+proc ::matis::chain::ranges {name title code sweep} {
+    set text [netlist $title "dc 0 ac 1" [list code $code]]
+    append text ".control\n"
+    foreach {range level} {high 1 low 0} {
+        append text "alterparam range_high=$level\nreset\nac $sweep\n"
+        append text "write ${name}_$range.raw v(inp) v(inn) v(outp) v(outn)\n"
+    }
+    append text ".endc\n.end\n"
+    ::matis::run::deck $name $text [list ${name}_high.raw ${name}_low.raw]
+}
+
 # Runs one high-range AC sweep for every code in one ngspice session and returns the
 # dict code -> peak frequency.
 proc ::matis::chain::search_peaks {{codes {}}} {

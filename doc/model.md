@@ -21,11 +21,11 @@ Every parameter is a module parameter, so one file serves every corner. The mode
 | GAIN_BUFFER | V/V | buffer at 200 MHz from its pins, 0.5 pF a side |
 | OUT_CM | V | buffer output common mode |
 
-The biquad bench drives the biquad from the preamplifier's output common mode through S3's rsil loads and loads it with the buffer. Its f0 is the geometric mean of the -3 dB points of a 0.5 MHz sweep from 100 to 340 MHz, Q is f0 over their distance and H0 the peak gain. Q and H0 are taken at the trimmed code alone, so the model's response at other codes keeps the trimmed code's Q.
+The biquad bench drives the biquad from the preamplifier's output common mode through S3's rsil loads and loads it with the buffer; its operating point at the trimmed code gives the buffer bench its input common mode. Its f0 is the geometric mean of the -3 dB points of a 0.5 MHz sweep from 100 to 340 MHz, Q is f0 over their distance and H0 the peak gain. Q and H0 are taken at the trimmed code alone, so the model's response at other codes keeps the trimmed code's Q.
 
 ## Time step
 
-The model advances every 20 ps and its biquad is the bilinear transform of H(s). The transform warps the frequency axis by tan(wT/2)/(wT/2), which is 10.5 kHz at 200 MHz. The gain at 200 MHz moves by at most 0.011 dB from it, at Q 24 with 200 MHz on the flank of the response. The coupling high-pass poles (the preamplifier's at 22 and 39 kHz, the biquad input's at 1.6 MHz and the buffer input's at 1.2 MHz) change the gain at 200 MHz by under 0.001 dB, so the model has none. The preamplifier's and the buffer's roll-off across the band is not modelled either, so the model's response away from 200 MHz is the biquad's shape alone.
+The model advances every 20 ps and its biquad is the bilinear transform of H(s). The transform warps the frequency axis by tan(wT/2)/(wT/2), which is 10.5 kHz at 200 MHz. Worked out from the slope of a second-order response, the gain at 200 MHz moves by at most 0.011 dB from it, at Q 24 with 200 MHz on the flank of the response. At f0 the tone bench reads H0 times the stage gains within 0.02 dB (model-gain-at-f0 in tests/model.test). The coupling high-pass poles, worked out by hand from the nominal coupling capacitors and re-bias resistors (the preamplifier's at 22 and 39 kHz, the biquad input's at 1.6 MHz and the buffer input's at 1.2 MHz), change the gain at 200 MHz by under 0.001 dB, so the model has none. The preamplifier's and the buffer's roll-off across the band is not modelled either, so the model's response away from 200 MHz is the biquad's shape alone.
 
 model/matis_tone.sv drives the model with a tone of 1 mV and fits a sine and a cosine at the tone to 200 ns of output after 12 time constants of the biquad's envelope. It prints one line a tone.
 
@@ -45,4 +45,4 @@ The planted fault tests/faults/trim_msb_lsb_swapped.patch swaps trim4 and trim0 
 
 ## Records from the model
 
-model/sweep.tcl runs the model at every code over 150 to 250 MHz in 2 MHz steps from a model.params file. It takes about 10 minutes of CPU time on four processes, too long for CI, and feeds the datasheet's plot of the response at every code.
+model/sweep.tcl runs the model at every code over 150 to 250 MHz in 2 MHz steps from a model.params file. It took 10 and 13 minutes of CPU time on four processes in two runs, too long for CI, and feeds the datasheet's plot of the response at every code.
