@@ -21,7 +21,7 @@ The biquad's transconductors are all built from one 5 um NMOS finger at one curr
 
 ## Results
 
-doc/datasheet.md holds every row of the specification with its limit, minimum, typical and maximum over the corners, the mismatch spread, the trimmed code at each corner, the source of each figure, the model's parameters, the area and the plots. sim/datasheet.tcl generated it (`make datasheet`) from the clean-clone CI run (`.ci/run`) of commit 1d0e149, and the table below gives the main figures of the same run. Earlier runs of single benches with `signoff sim` (commit b1b5f9e, and the low-range rows again after S2's degeneration went from 4.4 to 4.8 kOhm, doc/failures.md "Low-range gain above 22 dB in the chain") printed the same figures for every chain row. The source column says which netlist each figure comes from: "extracted" is the chain with the drawn biquad's extracted netlist and the schematics of the other three blocks, and "model" is the real-number model (doc/model.md) against that chain. Gain is taken from the preamplifier's differential input to the buffer output, after the trim search at each corner.
+doc/datasheet.md holds every row of the specification with its limit, minimum, typical and maximum over the corners, the mismatch spread, the trimmed code at each corner, the source of each figure, the model's parameters, the area and the plots. sim/datasheet.tcl generated it (`make datasheet`) from the clean-clone CI run (`.ci/run`) of commit b1df33e, and the table below gives the main figures of the same run (the runs at 1d0e149 and aede726 printed the same figures). Earlier runs of single benches with `signoff sim` (commit b1b5f9e, and the low-range rows again after S2's degeneration went from 4.4 to 4.8 kOhm, doc/failures.md "Low-range gain above 22 dB in the chain") printed the same figures for every chain row. The source column says which netlist each figure comes from: "extracted" is the chain with the drawn biquad's extracted netlist and the schematics of the other three blocks, and "model" is the real-number model (doc/model.md) against that chain. Gain is taken from the preamplifier's differential input to the buffer output, after the trim search at each corner.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ doc/datasheet.md holds every row of the specification with its limit, minimum, t
 
 At tt every row is met but trim_step (2.085 MHz against 2). At slow_cold and fast_hot the trim cannot bring the peak to 200 MHz (the review's DR-1): code 31 peaks at 186.6 MHz at slow_cold and code 0 at 203.9 MHz at fast_hot, so gain, function, passband and 170 MHz rejection miss at slow_cold, and the 197.5 MHz passband and the 230 MHz rejection in high range (by 0.01 dB) at fast_hot. biquad_q, which signoff judges at tt over its mismatch samples, is met; the project row q_corners holds its window at the other corners and misses at slow_cold with 1.35 times the design current, where the stacked devices leave saturation. Every open row is listed with its figure in signoff/pending, which CI prints, and doc/failures.md records the three attempts behind each. The crossing corners are in doc/crossings.md: noise is met at all four, and at three of them gain, passband or rejection rows miss because Q leaves its window or the peak stays at 165.9 MHz (slow transistors at 70 C); those misses are listed in signoff/pending too.
 
-Run alone at tt on one thread each, the chain benches took: noise 60 s, trim 70 s, model 99 s, startup 112 s, ac 158 s (with its 10 mismatch samples on four threads), tran 172 s and hd3 295 s. The flat extracted netlist is about seven times slower, which put the tran and hd3 benches over signoff's 30 minutes in the CI run before the fold. `.ci/run` on a clean clone of commit 1d0e149 took 1019 s of wall time on this 8-core machine (signoff's spec check 676 s for the chain and 157 s for the biquad, the faults 140 s), and both configurations ended SIGNOFF OPEN. The run at 270ce42, before the model bench, took 806 s.
+Run alone at tt on one thread each, the chain benches took: noise 60 s, trim 70 s, model 99 s, startup 112 s, ac 158 s (with its 10 mismatch samples on four threads), tran 172 s and hd3 295 s. The flat extracted netlist is about seven times slower, which put the tran and hd3 benches over signoff's 30 minutes in the CI run before the fold. `.ci/run` on a clean clone of commit b1df33e took 1045 s of wall time on this 8-core machine (signoff's spec check 667 s for the chain and 172 s for the biquad, the chain's faults 161 s), and both configurations ended SIGNOFF OPEN; the runs at 1d0e149 and aede726 took 1019 and 1056 s. The run at 270ce42, before the model bench, took 806 s.
 
 ## Use
 

@@ -31,7 +31,7 @@ model/matis_tone.sv drives the model with a tone of 1 mV and fits a sine and a c
 
 ## Agreement with the transistors
 
-The model bench finds the trimmed code with the chain's own trim search, takes the chain's AC gain at 200 MHz at that code in both ranges, runs the block benches on the same netlists (the drawn biquad's extracted netlist and the schematics of the other blocks), and then the model in Icarus. err_high_db and err_low_db are the model's gain minus the chain's. These figures come from `signoff sim signoff/matis.toml model --corner CORNER`, one corner a run, on the tree of the commit that added the model (491bb3e), and the clean-clone CI run of commit 1d0e149 printed the same err_high_db and err_low_db.
+The model bench finds the trimmed code with the chain's own trim search, takes the chain's AC gain at 200 MHz at that code in both ranges, runs the block benches on the same netlists (the drawn biquad's extracted netlist and the schematics of the other blocks), and then the model in Icarus. err_high_db and err_low_db are the model's gain minus the chain's. These figures come from `signoff sim signoff/matis.toml model --corner CORNER`, one corner a run, on the tree of the commit that added the model (491bb3e), and the clean-clone CI runs of commits 1d0e149 and b1df33e printed the same err_high_db and err_low_db.
 
 | corner | code | preamplifier high / low (dB) | f0 (MHz) | Q | H0 (dB) | buffer (dB) | chain high / low (dB) | error high / low (dB) |
 |---|---|---|---|---|---|---|---|---|
