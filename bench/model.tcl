@@ -31,7 +31,7 @@ proc blockDeck {title code} {
 # buffer deck runs from core T.
 set standIn(ib_pre) "XLP ib_pre ib_pre vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4\n"
 set standIn(ib_buf) "XLB ib_buf ib_buf 0 0 sg13_lv_nmos w=10u l=1u ng=2\n"
-set standIn(ib_bq) "XLQ ib_bq ib_bq 0 0 sg13_lv_nmos w=40u l=0.5u ng=8\n"
+set standIn(ib_bq) "XLQ ib_bq ib_bq 0 0 sg13_lv_nmos w=40u l=0.3u ng=8\n"
 
 # Biquad to buffer and its load, as in matis_top and the coil fixture.
 set buffered "XCw3 bq_p 0 cparasitic c=15f\nXCw4 bq_n 0 cparasitic c=15f\n"

@@ -1,6 +1,6 @@
 * ONE TRIM UNIT
 .subckt matis_bias_slice top gate vss
-XR top d vss rppd w=0.5u l=358u b=0                       ; 183 kOhm, Gu/G0 = 0.011; l puts codes 0 and 31 at 169.6 and 230.3 MHz at tt with the extracted biquad
+XR top d vss rppd w=0.5u l=358u b=0                       ; 183 kOhm, Gu/G0 = 0.011; with G0, puts codes 0 and 31 at 169.9 and 230.3 MHz at tt with the extracted biquad
 XS d gate vss vss sg13_lv_nmos w=0.7u l=0.13u             ; 1.0 kOhm, 0.5 % of the unit
 .ends matis_bias_slice
 
@@ -72,7 +72,7 @@ XT5C ib_bq pct at5 vdd sg13_lv_pmos w=192u l=0.5u ng=32
 * TRIM DAC
 * Every bit is a whole number of identical rppd units, each with its own switch slice, so the
 * weights stay binary whatever the switch resistance. Gu/G0 comes from a sweep of the whole chain.
-XR0 srt dg0 vss rppd w=2u l=15.72u b=0                    ; G0, 2.0 kOhm with its switch, centres the span
+XR0 srt dg0 vss rppd w=2u l=14.97u b=0                   ; G0, 1.9 kOhm with its switch, centres the span
 XS0 dg0 vdd vss vss sg13_lv_nmos w=77u l=0.13u ng=21      ; always on, Ron/R as in the units
 
 * trim4, 16 units

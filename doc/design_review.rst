@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and the cases below were then carried into the circuits and benches. The first cut was reviewed again (FC), the changed plan once more (CR), the biquad plan of the redesign by one more reviewer who saw only the requirements and that plan (BQ), and the crossing corners' runs were read as one more review (XC). The last column names the run that covers each case.
+The plan was reviewed before design work started, and the cases below were then carried into the circuits and benches. The first cut was reviewed again (FC), the changed plan once more (CR), the biquad plan of the redesign by one more reviewer who saw only the requirements and that plan (BQ), the crossing corners' runs were read as one more review (XC), and the drawn design was reviewed with the supply and temperature swept (RV). LY-1 was found at the redraw. The last column names the run that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,28 @@ The plan was reviewed before design work started, and the cases below were then 
      - minor
      - The block benches wire matis_bias and the blocks themselves, not matis_top, and the model takes the chain's trimmed code, so a slip in matis_top's wiring moves the chain and not the model. The planted trim4/trim0 swap gives -16.4 dB at tt. Shapes away from 200 MHz stay unchecked, as doc/model.md says.
      - model_high, model_low; fault tests/faults/trim_msb_lsb_swapped.patch
+   * - RV-1
+     - f0 at a fixed code rose with the supply by 5 to 10 % from 1.08 to 1.32 V, and the CI corners stack 1.08 V on slow transistors and 1.32 V on fast ones.
+     - serious
+     - Every bias that sets a V_DS in the biquad's stack comes from a replica fed with a copy of I_U (common-mode reference, NMOS cascode gate, tail-reference copies at the tails' V_DS). The biquad alone now moves by 1.14 to 1.36 % at 0.75 and 1 I_U, still over the 1 % rule; what is left is the PMOS cascode gate, which follows the supply, the cascodes' drain junction to their well, and the bias mirror's length modulation (doc/biquad.md, Supply). Open after three attempts.
+     - project row f0_supply (biquad_supply bench, every corner, 0.75 to 1.35 I_U), listed in signoff/pending; the chain's trim deck at slow_cold and fast_hot for the code-0 and code-31 peaks
+   * - RV-2
+     - At slow_cold, 1.08 V and 1.35 I_U the pairs had 0.145 V against a vds_sat of 0.169 V and the main loads 0.137 V against 0.149 V, while the cascodes kept 0.41 V; f0 there moved by 14.7 % over the supply and Q fell to 16.6.
+     - serious
+     - Stack re-shared (tails and loads at 0.3 um, loads 1.5 to 1.7 times wider, NMOS cascodes at 0.2 um with four fingers a pair finger, the CMFB's diode a load replica), every device 47 to 134 mV over vds_sat there, the node-2 main load the lowest. f0 at that point still moves 2.9 %, because vcn's PMOS feed has only 0.15 V at 1.08 V.
+     - bench/blocks/biquad_headroom.spice (`make blocks`, printed margins); project rows f0_supply and q_corners at slow_cold and 1.35 I_U, listed in signoff/pending
+   * - RV-8
+     - The drawn biquad's Q under mismatch fell below 18.5 at fast_hot (14.1 to 20.2), where no row runs samples.
+     - serious
+     - Reported, not closed: over ten samples Q runs 19.6 to 25.3 at tt, 13.8 to 24.3 at slow_cold and 11.9 to 22.1 at fast_hot, the low ends at 1.35 I_U. In the chain fast_hot trims to code 0, near 0.75 I_U (17.5 to 22.1 there).
+     - biquad_q at tt (locked, met); doc/biquad.md, Q budget, from `signoff sim signoff/matis_biquad.toml biquad_ac` at every corner
+   * - RV-9
+     - Q at tt and the design current was 27.6 at 0 C and 20.0 at 70 C, because f0 and with it the excess phase fall with temperature at a fixed current while the output conductance rises.
+     - serious
+     - Twice the ratio damping (two unit fingers against fourteen) and C2/C1 at 0.51 make the unchanged temperature term a smaller part of 1/Q: 26.1 at 0 C, 20.1 at 70 C. A series resistor with the integrating capacitors, which tracks f0, was tried and dropped because it made Q fall with the current.
+     - project row q_temperature (biquad_ac at tt, 0 and 70 C), met
+   * - LY-1
+     - The capacitance-only extraction hid the node wiring: an RC extraction of the first redraw gave Q 1.8 at tt, with 25 to 40 Ohm between each node and its capacitors (the drawing before had the same wiring).
+     - serious
+     - Nodes brought to the capacitors on TopMetal1 and TopMetal2 straps with via arrays, estimated at 0.26 Ohm effective, about 1 of Q at tt. signoff's extraction of the biquad stays capacitance-only, because one RC biquad_ac run takes 26 minutes; the RC extraction of the final drawing was not run.
+     - none in CI; estimate in doc/biquad.md, Extracted netlist

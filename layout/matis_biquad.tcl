@@ -121,8 +121,15 @@ proc place {cell x y {orientation 0}} {
 # Vias are painted last, over all metal.
 set vias {}
 
-proc via {layer x y {size 0.2}} {
-    lappend ::vias [list $layer $x $y $size]
+proc via {layer x y {width 0.2} {height {}}} {
+    if {$height eq ""} {
+        set height $width
+    }
+    lappend ::vias [list $layer $x $y $width $height]
+}
+
+proc via_area {layer x1 y1 x2 y2} {
+    via $layer [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] [expr {$x2 - $x1}] [expr {$y2 - $y1}]
 }
 
 # A stack from one metal up to another at one point, with pads that meet the enclosure rules.
@@ -146,9 +153,10 @@ proc stack {x y from to} {
 # ROW GEOMETRY
 # NMOS fingers are 5 um and PMOS fingers 10 um, so every row of a kind shares its gate bars.
 # Slots t0 to t4 are source and drain tracks over the diffusion; top1, top2, bot1 and bot2
-# are gate tracks over and beyond the gate bars.
+# are gate tracks over and beyond the gate bars. The cascode rows take their source tracks
+# on t1i and t3i, close to the centre, to leave the drains room for more via2 cuts.
 array set slot_y {
-    n,t0 -1.8 n,t1 -0.9 n,t2 0 n,t3 0.9 n,t4 1.8
+    n,t0 -1.8 n,t1 -0.9 n,t1i -0.45 n,t2 0 n,t3 0.9 n,t3i 0.45 n,t4 1.8
     n,top1 2.78 n,top2 3.6 n,bot1 -2.78 n,bot2 -3.6
     p,t0 -3.6 p,t1 -1.8 p,t2 0 p,t3 1.8 p,t4 3.6
     p,top1 5.28 p,top2 6.1 p,bot1 -5.28 p,bot2 -6.1
@@ -205,23 +213,26 @@ proc row {name kind y sd_slots groups} {
 set n_row_pitch 9.0
 set nmos_rows {c1 c2 c3 c4 c5 c6a c6b c7 c8}
 
-# The tail reference XTD and its drain device XTC sit side by side, joined on the td track.
+# The tail reference XTD and its drain device XTC sit side by side, joined on the td track,
+# and so do XTM1 and XTMC1 on the tm1 track.
 row c1 n 0 {sf t1 sfb t3 vss t2 vtail t4 td t0} {
     {centre 0 {
-        {xtf 28 0.5 sf vtail vss top1} {xtfb 28 0.5 sfb vtail vss top1}
-        {xtfb 28 0.5 sfb vtail vss top1} {xtf 28 0.5 sf vtail vss top1}}}
-    {right -69 {{xtd 8 0.5 td vtail vss top1} {xtc 2 0.3 vtail vrefcm td bot1}}}
+        {xtf 28 0.3 sf vtail vss top1} {xtfb 28 0.3 sfb vtail vss top1}
+        {xtfb 28 0.3 sfb vtail vss top1} {xtf 28 0.3 sf vtail vss top1}}}
+    {right -69 {{xtd 8 0.3 td vtail vss top1} {xtc 2 0.3 vtail vrefcm td bot1}}}
 }
-row c2 n 9 {sf t1 sfb t3 vss t2 pm t0 vcasp t4} {
+row c2 n 9 {sf t1 sfb t3 vss t2 pm t0 tm1 t3 vcasp t4} {
     {centre 0 {
-        {xtfb 28 0.5 sfb vtail vss top1} {xtf 28 0.5 sf vtail vss top1}
-        {xtf 28 0.5 sf vtail vss top1} {xtfb 28 0.5 sfb vtail vss top1}}}
-    {right -69 {{xtm1 8 0.5 pm vtail vss top1} {xtm2 8 0.5 vcasp vtail vss top1}}}
+        {xtfb 28 0.3 sfb vtail vss top1} {xtf 28 0.3 sf vtail vss top1}
+        {xtf 28 0.3 sf vtail vss top1} {xtfb 28 0.3 sfb vtail vss top1}}}
+    {right -69 {
+        {xtm1 8 0.3 tm1 vtail vss top1} {xtmc1 2 0.3 pm vrefcm tm1 bot1}
+        {xtm2 8 0.3 vcasp vtail vss top1}}}
 }
 row c3 n 18 {sin t1 sdm t3 vss t2 sa1 t0 sb1 t4 sa2 t0 sb2 t4} {
     {centre 0 {
-        {xtin 8 0.5 sin vtail vss top1} {xtdm 4 0.5 sdm vtail vss top1}
-        {xtdm 4 0.5 sdm vtail vss top1} {xtin 8 0.5 sin vtail vss top1}}}
+        {xtin 12 0.3 sin vtail vss top1} {xtdm 8 0.3 sdm vtail vss top1}
+        {xtdm 8 0.3 sdm vtail vss top1} {xtin 12 0.3 sin vtail vss top1}}}
     {right -69 {
         {cmfb1.xta 2 0.5 sa1 vtail vss top1} {cmfb1.xtb 2 0.5 sb1 vtail vss top1}
         {cmfb1.xtb 2 0.5 sb1 vtail vss top1} {cmfb1.xta 2 0.5 sa1 vtail vss top1}}}
@@ -244,96 +255,119 @@ row c5 n 36 {x1n t4 x1p t0 sfb t2 sr t0 vcn t1 vrefcm t3 yr t4} {
     {centre 0 {
         {xmbp 7 0.3 x1n lpp sfb top1} {xmbn 7 0.3 x1p lpn sfb bot1}
         {xmbn 7 0.3 x1p lpn sfb bot1} {xmbp 7 0.3 x1n lpp sfb top1}}}
-    {right -69 {{xmr 2 0.3 vrefcm vrefcm sr top1} {xmrc 2 0.13 vcn vcn yr bot1}}}
+    {right -69 {{xmr 2 0.3 vrefcm vrefcm sr top1} {xmrc 5 0.2 vcn vcn yr bot1}}}
 }
+# Single fingers on eleven places with the middle one left empty. The gm_in fingers sit at
+# places -3, 1, 2 (XMIP) and -2, -1, 3 (XMIN), so the pair shares its centroid, and every
+# finger of one side faces its partner mirrored about the row centre. The damping fingers
+# hold the outer places, mirrored as well.
 row c6a n 45 {x1p t0 sdm t1 sin t2 x1n t4} {
-    {centre 0 {
-        {xmdp 1 0.3 x1p outp sdm top2} {xmip 1 0.3 x1n gip sin top1}
-        {xmin 1 0.3 x1p gin sin bot1} {xmin 1 0.3 x1p gin sin bot1}
-        {xmip 1 0.3 x1n gip sin top1} {xmdn 1 0.3 x1n outn sdm bot2}}}
+    {centre -5.04 {
+        {xmdp 1 0.3 x1p outp sdm top2} {xmdn 1 0.3 x1n outn sdm bot2}
+        {xmip 1 0.3 x1n gip sin top1} {xmin 1 0.3 x1p gin sin bot1}
+        {xmin 1 0.3 x1p gin sin bot1}}}
+    {centre 5.04 {
+        {xmip 1 0.3 x1n gip sin top1} {xmip 1 0.3 x1n gip sin top1}
+        {xmin 1 0.3 x1p gin sin bot1} {xmdp 1 0.3 x1p outp sdm top2}
+        {xmdn 1 0.3 x1n outn sdm bot2}}}
 }
-row c6b n 54 {x1p t0 x2p t1 vss t2 x2n t3 x1n t4} {
+row c6b n 54 {x1p t0 x2p t1 vss t2 x2n t3 x1n t4 pm t0} {
     {centre 0 {
-        {xg1p 1 0.3 x1p cm1 vss top1} {xg2p 1 0.3 x2p cm2 vss bot1}
-        {xg2n 1 0.3 x2n cm2 vss bot1} {xg1n 1 0.3 x1n cm1 vss top1}}}
+        {xg1p 2 0.3 x1p cm1 vss top1} {xg2p 2 0.3 x2p cm2 vss bot1}
+        {xg2n 2 0.3 x2n cm2 vss bot1} {xg1n 2 0.3 x1n cm1 vss top1}}}
+    {right -69 {{xtms 1 10 pm vtail vss top2}}}
 }
-row c7 n 63 {lpp t0 x2n t1 x2p t3 lpn t4} {
+row c7 n 63 {lpn t0 x2p t1i x2n t3i lpp t4} {
     {centre 0 {
-        {xk2p 7 0.13 lpp vcn x2p top1} {xk2n 7 0.13 lpn vcn x2n top1}
-        {xk2n 7 0.13 lpn vcn x2n top1} {xk2p 7 0.13 lpp vcn x2p top1}}}
+        {xk2p 28 0.2 lpp vcn x2p top1} {xk2n 28 0.2 lpn vcn x2n top1}
+        {xk2n 28 0.2 lpn vcn x2n top1} {xk2p 28 0.2 lpp vcn x2p top1}}}
 }
-# Seventeen fingers a side: two ABBA groups of four, and the odd finger of each side
-# side by side on the centre line.
-row c8 n 72 {outp t0 x1n t1 x1p t3 outn t4} {
+# Seventy-six fingers a side in two ABBA groups of nineteen.
+row c8 n 72 {outp t0 x1n t1i x1p t3i outn t4} {
     {centre 0 {
-        {xk1p 4 0.13 outp vcn x1p top1} {xk1n 4 0.13 outn vcn x1n top1}
-        {xk1n 4 0.13 outn vcn x1n top1} {xk1p 4 0.13 outp vcn x1p top1}
-        {xk1p 1 0.13 outp vcn x1p top1} {xk1n 1 0.13 outn vcn x1n top1}
-        {xk1n 4 0.13 outn vcn x1n top1} {xk1p 4 0.13 outp vcn x1p top1}
-        {xk1p 4 0.13 outp vcn x1p top1} {xk1n 4 0.13 outn vcn x1n top1}}}
+        {xk1p 19 0.2 outp vcn x1p top1} {xk1n 19 0.2 outn vcn x1n top1}
+        {xk1n 19 0.2 outn vcn x1n top1} {xk1p 19 0.2 outp vcn x1p top1}
+        {xk1p 19 0.2 outp vcn x1p top1} {xk1n 19 0.2 outn vcn x1n top1}
+        {xk1n 19 0.2 outn vcn x1n top1} {xk1p 19 0.2 outp vcn x1p top1}}}
 }
 
 # PMOS ROWS
 # The four loads of a node form a cross-quad over two rows: ABBA, then BAAB.
+# The bias mirror XPM1 to XPM3 fills the left ends of rows p5 to p8 in four-finger pieces,
+# mirrored within a row and rotated from row to row.
 set p_row_pitch 14.0
 set pmos_rows {p1 p2 p3 p4 p5 p6 p7 p8}
 
 row p1 p 86 {outp t0 xl1n t1 xl1p t3 outn t4 da1 t1 vdd t2 ctl1 t3} {
     {centre 0 {
-        {xl1p.xmpc 24 0.5 outp vcasp xl1p top1} {xl1n.xmpc 24 0.5 outn vcasp xl1n top1}
-        {xl1n.xmpc 24 0.5 outn vcasp xl1n top1} {xl1p.xmpc 24 0.5 outp vcasp xl1p top1}}}
+        {xl1p.xmpc 40 0.3 outp vcasp xl1p top1} {xl1n.xmpc 40 0.3 outn vcasp xl1n top1}
+        {xl1n.xmpc 40 0.3 outn vcasp xl1n top1} {xl1p.xmpc 40 0.3 outp vcasp xl1p top1}}}
     {right -69 {
-        {cmfb1.xpa 2 0.5 da1 da1 vdd top1} {cmfb1.xpb 2 0.5 ctl1 da1 vdd top1}
-        {cmfb1.xpb 2 0.5 ctl1 da1 vdd top1} {cmfb1.xpa 2 0.5 da1 da1 vdd top1}}}
+        {cmfb1.xpa 3 0.3 da1 da1 vdd top1} {cmfb1.xpb 3 0.3 ctl1 da1 vdd top1}
+        {cmfb1.xpb 3 0.3 ctl1 da1 vdd top1} {cmfb1.xpa 3 0.3 da1 da1 vdd top1}}}
 }
 row p2 p 100 {outp t0 xl1n t1 xl1p t3 outn t4 da2 t1 vdd t2 ctl2 t3} {
     {centre 0 {
-        {xl1n.xmpc 24 0.5 outn vcasp xl1n top1} {xl1p.xmpc 24 0.5 outp vcasp xl1p top1}
-        {xl1p.xmpc 24 0.5 outp vcasp xl1p top1} {xl1n.xmpc 24 0.5 outn vcasp xl1n top1}}}
+        {xl1n.xmpc 40 0.3 outn vcasp xl1n top1} {xl1p.xmpc 40 0.3 outp vcasp xl1p top1}
+        {xl1p.xmpc 40 0.3 outp vcasp xl1p top1} {xl1n.xmpc 40 0.3 outn vcasp xl1n top1}}}
     {right -80 {
-        {cmfb2.xpa 2 0.5 da2 da2 vdd top1} {cmfb2.xpb 2 0.5 ctl2 da2 vdd top1}
-        {cmfb2.xpb 2 0.5 ctl2 da2 vdd top1} {cmfb2.xpa 2 0.5 da2 da2 vdd top1}}}
+        {cmfb2.xpa 3 0.3 da2 da2 vdd top1} {cmfb2.xpb 3 0.3 ctl2 da2 vdd top1}
+        {cmfb2.xpb 3 0.3 ctl2 da2 vdd top1} {cmfb2.xpa 3 0.3 da2 da2 vdd top1}}}
 }
-row p3 p 114 {xl1p t1 vdd t2 xl1n t3 pm t0 vrefcm t1 vcn t3 vcasp t4} {
+row p3 p 114 {xl1p t1 vdd t2 xl1n t3 vcasp t4} {
     {centre 0 {
-        {xl1p.xmp 24 0.5 xl1p ctl1 vdd top1} {xl1n.xmp 24 0.5 xl1n ctl1 vdd top1}
-        {xl1n.xmp 24 0.5 xl1n ctl1 vdd top1} {xl1p.xmp 24 0.5 xl1p ctl1 vdd top1}}}
-    {right -69 {
-        {xprc 2 0.5 vcasp vcasp vdd bot1} {xpm1 2 0.5 pm pm vdd top1}
-        {xpm2 2 0.5 vrefcm pm vdd top1} {xpm3 2 0.5 vcn pm vdd top1}}}
+        {xl1p.xmp 40 0.3 xl1p ctl1 vdd top1} {xl1n.xmp 40 0.3 xl1n ctl1 vdd top1}
+        {xl1n.xmp 40 0.3 xl1n ctl1 vdd top1} {xl1p.xmp 40 0.3 xl1p ctl1 vdd top1}}}
+    {right -69 {{xprc 2 0.6 vcasp vcasp vdd bot1}}}
 }
 row p4 p 128 {xl1p t1 vdd t2 xl1n t3} {
     {centre 0 {
-        {xl1n.xmp 24 0.5 xl1n ctl1 vdd top1} {xl1p.xmp 24 0.5 xl1p ctl1 vdd top1}
-        {xl1p.xmp 24 0.5 xl1p ctl1 vdd top1} {xl1n.xmp 24 0.5 xl1n ctl1 vdd top1}}}
+        {xl1n.xmp 40 0.3 xl1n ctl1 vdd top1} {xl1p.xmp 40 0.3 xl1p ctl1 vdd top1}
+        {xl1p.xmp 40 0.3 xl1p ctl1 vdd top1} {xl1n.xmp 40 0.3 xl1n ctl1 vdd top1}}}
 }
-row p5 p 142 {xl2p t1 vdd t2 xl2n t3} {
+row p5 p 142 {xl2p t1 vdd t2 xl2n t3 pm t0 vcn t1 vrefcm t4} {
     {centre 0 {
-        {xl2p.xmp 20 0.5 xl2p ctl2 vdd top1} {xl2n.xmp 20 0.5 xl2n ctl2 vdd top1}
-        {xl2n.xmp 20 0.5 xl2n ctl2 vdd top1} {xl2p.xmp 20 0.5 xl2p ctl2 vdd top1}}}
+        {xl2p.xmp 30 0.3 xl2p ctl2 vdd top1} {xl2n.xmp 30 0.3 xl2n ctl2 vdd top1}
+        {xl2n.xmp 30 0.3 xl2n ctl2 vdd top1} {xl2p.xmp 30 0.3 xl2p ctl2 vdd top1}}}
+    {right -44 {
+        {xpm1 4 1 pm pm vdd bot1} {xpm2 4 1 vrefcm pm vdd bot1} {xpm3 4 1 vcn pm vdd bot1}
+        {xpm3 4 1 vcn pm vdd bot1} {xpm2 4 1 vrefcm pm vdd bot1} {xpm1 4 1 pm pm vdd bot1}}}
 }
-row p6 p 156 {xl2p t1 vdd t2 xl2n t3} {
+row p6 p 156 {xl2p t1 vdd t2 xl2n t3 pm t0 vcn t1 vrefcm t4} {
     {centre 0 {
-        {xl2n.xmp 20 0.5 xl2n ctl2 vdd top1} {xl2p.xmp 20 0.5 xl2p ctl2 vdd top1}
-        {xl2p.xmp 20 0.5 xl2p ctl2 vdd top1} {xl2n.xmp 20 0.5 xl2n ctl2 vdd top1}}}
+        {xl2n.xmp 30 0.3 xl2n ctl2 vdd top1} {xl2p.xmp 30 0.3 xl2p ctl2 vdd top1}
+        {xl2p.xmp 30 0.3 xl2p ctl2 vdd top1} {xl2n.xmp 30 0.3 xl2n ctl2 vdd top1}}}
+    {right -44 {
+        {xpm2 4 1 vrefcm pm vdd bot1} {xpm3 4 1 vcn pm vdd bot1} {xpm1 4 1 pm pm vdd bot1}
+        {xpm1 4 1 pm pm vdd bot1} {xpm3 4 1 vcn pm vdd bot1} {xpm2 4 1 vrefcm pm vdd bot1}}}
 }
-row p7 p 170 {lpp t0 xl2n t1 xl2p t3 lpn t4} {
+row p7 p 170 {lpp t0 xl2n t1 xl2p t3 lpn t4 pm t0 vcn t1 vdd t2 vrefcm t4} {
     {centre 0 {
-        {xl2p.xmpc 20 0.5 lpp vcasp xl2p top1} {xl2n.xmpc 20 0.5 lpn vcasp xl2n top1}
-        {xl2n.xmpc 20 0.5 lpn vcasp xl2n top1} {xl2p.xmpc 20 0.5 lpp vcasp xl2p top1}}}
+        {xl2p.xmpc 30 0.3 lpp vcasp xl2p top1} {xl2n.xmpc 30 0.3 lpn vcasp xl2n top1}
+        {xl2n.xmpc 30 0.3 lpn vcasp xl2n top1} {xl2p.xmpc 30 0.3 lpp vcasp xl2p top1}}}
+    {right -44 {
+        {xpm3 4 1 vcn pm vdd bot1} {xpm1 4 1 pm pm vdd bot1} {xpm2 4 1 vrefcm pm vdd bot1}
+        {xpm2 4 1 vrefcm pm vdd bot1} {xpm1 4 1 pm pm vdd bot1} {xpm3 4 1 vcn pm vdd bot1}}}
 }
-row p8 p 184 {lpp t0 xl2n t1 xl2p t3 lpn t4} {
+row p8 p 184 {lpp t0 xl2n t1 xl2p t3 lpn t4 pm t0 vcn t1 vdd t2 vrefcm t4} {
     {centre 0 {
-        {xl2n.xmpc 20 0.5 lpn vcasp xl2n top1} {xl2p.xmpc 20 0.5 lpp vcasp xl2p top1}
-        {xl2p.xmpc 20 0.5 lpp vcasp xl2p top1} {xl2n.xmpc 20 0.5 lpn vcasp xl2n top1}}}
+        {xl2n.xmpc 30 0.3 lpn vcasp xl2n top1} {xl2p.xmpc 30 0.3 lpp vcasp xl2p top1}
+        {xl2p.xmpc 30 0.3 lpp vcasp xl2p top1} {xl2n.xmpc 30 0.3 lpn vcasp xl2n top1}}}
+    {right -44 {
+        {xpm1 4 1 pm pm vdd bot1} {xpm2 4 1 vrefcm pm vdd bot1} {xpm3 4 1 vcn pm vdd bot1}
+        {xpm3 4 1 vcn pm vdd bot1} {xpm2 4 1 vrefcm pm vdd bot1} {xpm1 4 1 pm pm vdd bot1}}}
 }
 
 # SPINES
 # Vertical Metal4 lines, each with the rows it picks up. Signal spines of the two sides sit
 # at mirrored x. Gate and bias nets run in the channel between the core and the left groups.
+# The node spines only reach gates and the sense resistors; the node current takes the
+# buses further down.
 set spines {
-    {outp -2 {c4 c6a c8 p1 p2}}          {outn 2 {c4 c6a c8 p1 p2}}
-    {lpp -3.5 {c5 c7 p7 p8}}             {lpn 3.5 {c5 c7 p7 p8}}
+    {outp -2 {c4 c6a c8}}                {outn 2 {c4 c6a c8}}
+    {lpp -3.5 {c5 c7}}                   {lpn 3.5 {c5 c7}}
+    {outp -47 {c8}}                      {outn 47 {c8}}
+    {lpp -48.5 {c7}}                     {lpn 48.5 {c7}}
     {x1p -5 {c5 c6a c6b c8}}             {x1n 5 {c5 c6a c6b c8}}
     {x2p -6.5 {c4 c6b c7}}               {x2n 6.5 {c4 c6b c7}}
     {sf -8 {c1 c2 c4}}                   {sf 8 {c1 c2 c4}}
@@ -343,29 +377,23 @@ set spines {
     {gip -14 {c6a}}                      {gin 14 {c6a}}
     {xl1p -18.5 {p1 p2 p3 p4}}           {xl1n 18.5 {p1 p2 p3 p4}}
     {xl2p -20 {p5 p6 p7 p8}}             {xl2n 20 {p5 p6 p7 p8}}
-    {vtail -52.5 {c1 c2 c3}}
-    {vcn -54 {c5 c7 c8 p3}}
+    {vtail -52.5 {c1 c2 c3 c6b}}
+    {vcn -54 {c5 c7 c8 p5 p6 p7 p8}}
     {vcasp -55.5 {c2 p1 p2 p3 p7 p8}}
-    {vrefcm -57 {c1 c4 c5 p3}}
+    {vrefcm -57 {c1 c2 c4 c5 p5 p6 p7 p8}}
     {cm1 -58.5 {c4 c6b}}
     {cm2 -60 {c4 c6b}}
     {ctl1 -61.5 {c4 p1 p3 p4}}
     {ctl2 -63 {c4 p2 p5 p6}}
     {vss -66 {c1 c2 c3 c6b}}             {vss 66 {c1 c2 c3 c6b}}
-    {vdd -66 {p1 p2 p3 p4 p5 p6}}        {vdd 70 {p3 p4 p5 p6}}
+    {vdd -66 {p1 p2 p3 p4 p5 p6 p7 p8}}  {vdd 70 {p3 p4 p5 p6}}
     {sa1 -70.5 {c3 c4}}                  {sb1 -72 {c3 c4}}
     {da1 -73.5 {c4 p1}}
-    {pm -75.5 {c2 p3}}
+    {pm -75.5 {c2 c6b p5 p6 p7 p8}}
     {sa2 -81.5 {c3 c4}}                  {sb2 -83 {c3 c4}}
     {da2 -84.5 {c4 p2}}
 }
-# Extra points (y) that a spine must reach beyond its rows; filled in by the passive parts.
-array set spine_extra {}
 set spine_width 0.6
-
-proc spine_points {net x y} {
-    lappend ::spine_extra($net,$x) $y
-}
 
 # SEGMENTS
 # Each net of a row gets one Metal3 segment per slot, from its first to its last contact and
@@ -373,6 +401,20 @@ proc spine_points {net x y} {
 array set segment {}
 set via2_points {}
 set gate_patches {}
+
+# The node tracks t0 and t4 of rows c7, c8, p1, p2, p7 and p8 carry the signal current to the
+# capacitors. They are widened over the drain stripes, so every drain takes three via2 cuts
+# in an NMOS row and five in a PMOS row. Offsets are from the row centre.
+set node_nets {outp outn lpp lpn}
+set node_rows {c7 c8 p1 p2 p7 p8}
+array set node_track {
+    n,inner 1.05 n,outer 2.22 n,via 1.635 n,via_height 1.16 n,strip 4.2
+    p,inner 2.55 p,outer 4.55 p,via 3.555 p,via_height 1.98 p,strip 6.7
+}
+# In row c7 the lpn pieces stand in the middle, between the lpp pieces, and so lie further
+# from their straps. lpn takes the lower track there, whose strips reach down over row c6b
+# far enough to give lpn the resistance of lpp.
+array set node_reach {c7,t0 6.4}
 
 proc add_to_segment {row slot net x} {
     set key $row,$slot,$net
@@ -402,7 +444,12 @@ foreach piece $pieces {
         set net [expr {$contact % 2 ? $source : $drain}]
         set slot [dict get $sd_slots $net]
         add_to_segment $row $slot $net $x
-        lappend via2_points [list $x [expr {$y + $slot_y($kind,$slot)}]]
+        if {$row in $node_rows && $net in $node_nets} {
+            set sign [expr {$slot eq "t0" ? -1 : 1}]
+            via via2 $x [expr {$y + $sign * $node_track($kind,via)}] 0.2 $node_track($kind,via_height)
+        } else {
+            lappend via2_points [list $x [expr {$y + $slot_y($kind,$slot)}]]
+        }
     }
     for {set finger 0} {$finger < $fingers} {incr finger} {
         set x [expr {$left + ($finger + 0.5) * $step}]
@@ -480,6 +527,13 @@ proc wire {layer net x1 y1 x2 y2} {
     lappend ::wires [list $layer $net $x1 $y1 $x2 $y2]
 }
 
+# Metal drawn by a device cell, checked but not painted again
+set obstacles {}
+
+proc obstacle {layer net x1 y1 x2 y2} {
+    lappend ::obstacles [list $layer $net $x1 $y1 $x2 $y2 "cell"]
+}
+
 # A horizontal Metal3 line from a resistor head to a spine, with its via3 on the spine.
 proc head_to_spine {net x_head y x_spine} {
     set low [expr {min($x_head, $x_spine) - 0.3}]
@@ -522,7 +576,8 @@ head_to_spine sa2 $x_sa2 31.5 -81.5
 head_to_spine sb2 $x_sb2 4.5 -83
 
 # Replica resistors: the upper head meets the replica's source segment in row c5, the lower
-# head drops to the ptap line between rows c3 and c4.
+# head drops to a ptap line below it. XRY is the longer one and stands further out, so the
+# Metal1 run to its ptap line does not cross XRS.
 proc replica_resistor {length x net row ground_y} {
     set cell [res_cell rppd 1 $length]
     set y_top [extend_segment $row $net $x]
@@ -536,14 +591,16 @@ proc replica_resistor {length x net row ground_y} {
     centred m1 $x $ground_y 0.4 0.4
     via via1 $x $ground_y 0.3
 }
-replica_resistor 4.7 -94 sr c5 22.5
-replica_resistor 14 -92 yr c5 22.5
-lappend ptap_extra_left {22.5 -94.3}
+replica_resistor 5.6 -92 sr c5 22.5
+replica_resistor 17.5 -94 yr c5 13.5
+lappend ptap_extra_left {22.5 -92.3} {13.5 -94.3}
 
 # TAPS AND SUPPLY TRUNKS
 # A ptap line lies between every two NMOS rows and an ntap line between every two PMOS
-# rows. Each line is stacked up to the Metal4 trunks at both ends of the rows.
+# rows. Each line is stacked up to the Metal4 trunks at both ends of the rows. The ntap
+# lines reach further left than the ptap lines, which stop short of the resistor meanders.
 set tap_left -90
+set ntap_left -94
 set ptap_lines {}
 for {set index 0} {$index < 10} {incr index} {
     lappend ptap_lines [expr {-4.5 + $n_row_pitch * $index}]
@@ -571,60 +628,257 @@ foreach extra $ptap_extra_left {
     rect m1 $x [expr {$y - 0.13}] $tap_left [expr {$y + 0.13}]
 }
 foreach y $ntap_lines {
-    tap_line nsc nsd $y $tap_left 70.5
+    tap_line nsc nsd $y $ntap_left 70.5
     foreach x {-66 70} {
         stack $x $y m1 m4
         pick_up vdd $x $y
     }
 }
-rect nwell [expr {$tap_left - 2}] 78.0 72.5 192.5
+rect nwell [expr {$ntap_left - 2}] 78.0 72.5 192.5
 
-# JOGS
-# Between the PMOS rows and the capacitors, Metal5 carries each signal spine from its place
-# in the rows to its column between the capacitors.
-set jogs {
-    {outp -2 -54 194}   {outn 2 54 195.5}
-    {lpp -3.5 -18 197}  {lpn 3.5 18 198.5}
-    {gip -14 -36 200}   {gin 14 36 201.5}
-    {vrefcm -57 57 203}
+# NODE BUSES
+# The capacitors stand in three columns at x = -31, 0 and 31 above the PMOS rows. Over every
+# column run TopMetal2 buses of outp, lpp, lpn and outn, 5 um wide at a 7 um pitch, so each
+# capacitor lies under one bus of every node net and meets its own through TopVia2. Over the
+# rows the buses ride on TopMetal1 straps of the same places, which take the node rows
+# through TopVia1. Node 2 fills the lower part of the field; above it the lpp and lpn buses
+# end and the outp and outn buses widen to half a column each. Buses stay at 5 um where they
+# run 2 um apart, because the deck's TM2.bR asks 5 um beside wider lines over 50 um runs.
+set cap_columns {-31 0 31}
+set bus_offset {outp -10.5 lpp -3.5 lpn 3.5 outn 10.5}
+set bus_half 2.5
+set strap_half 2.6
+set bus_bottom 56.4
+set strap_top 195.4
+set field_bottom 197.0
+set band_gap 2.4
+
+proc bus_places {net} {
+    set places {}
+    foreach column $::cap_columns {
+        lappend places [expr {$column + [dict get $::bus_offset $net]}]
+    }
+    return $places
 }
-foreach jog $jogs {
-    lassign $jog net x_from x_to y
-    wire m5 $net [expr {min($x_from, $x_to) - 0.5}] [expr {$y - 0.5}] [expr {max($x_from, $x_to) + 0.5}] [expr {$y + 0.5}]
-    foreach x [list $x_from $x_to] {
-        via via4 $x $y
-        spine_point $net $x $y
+
+# Bands of the field by their MIM edges: node-2 ground pair (26 um, its MIMs 22 um), node-1 floating halves
+# (20 um) and the node-1 ground grid (27 um).
+set band_edges {}
+set y $field_bottom
+foreach height {26 26 20 20 27 27 27} {
+    lappend band_edges [list $y [expr {$y + $height}]]
+    set y [expr {$y + $height + $band_gap}]
+}
+lassign $band_edges band_n1 band_n2 band_f1 band_f2 band_g1 band_g2 band_g3
+set node2_top [lindex $band_n2 1]
+set node1_wide [expr {$node2_top + 2.05}]
+set node1_top [lindex $band_g3 1]
+
+set buses {}
+foreach column $cap_columns {
+    foreach {net offset} $bus_offset {
+        set x [expr {$column + $offset}]
+        if {$net in {lpp lpn}} {
+            lappend buses [list $net [expr {$x - $bus_half}] $bus_bottom [expr {$x + $bus_half}] $node2_top]
+            continue
+        }
+        lappend buses [list $net [expr {$x - $bus_half}] $bus_bottom [expr {$x + $bus_half}] $node1_wide]
+        if {$offset < 0} {
+            lappend buses [list $net [expr {$column - 13}] $node1_wide [expr {$column - 2.5}] $node1_top]
+        } else {
+            lappend buses [list $net [expr {$column + 2.5}] $node1_wide [expr {$column + 13}] $node1_top]
+        }
+    }
+}
+foreach bus $buses {
+    wire m7 {*}$bus
+}
+
+foreach net {outp lpp lpn outn} {
+    foreach x [bus_places $net] {
+        wire m6 $net [expr {$x - $strap_half}] $bus_bottom [expr {$x + $strap_half}] $strap_top
+        via_area via6 [expr {$x - $bus_half}] $bus_bottom [expr {$x + $bus_half}] $strap_top
     }
 }
 
-# CAPACITORS
-# Every capacitor pair is a strip of four pieces, ABBA, centred on x = 0, or for the node-1
-# ground capacitors a three by three grid. Top plates are joined by TopMetal2 straps
-# through TopVia2; bottom plates by Metal5. Each net drops to its Metal4 column through a
-# via stack in a gap between pieces, never under a capacitor.
-proc cap_piece {width length x y} {
-    place [cap_cell $width $length] $x $y
+# TopVia2 from a piece of TopMetal1 of a node net to every bus of that net above it.
+proc to_buses {net x1 y1 x2 y2} {
+    set joined 0
+    foreach bus $::buses {
+        lassign $bus bus_net u1 v1 u2 v2
+        if {$bus_net ne $net} continue
+        set a1 [expr {max($x1, $u1)}]
+        set a2 [expr {min($x2, $u2)}]
+        set b1 [expr {max($y1, $v1)}]
+        set b2 [expr {min($y2, $v2)}]
+        if {$a2 - $a1 >= 1.9 && $b2 - $b1 >= 1.9} {
+            via_area via6 $a1 $b1 $a2 $b2
+            set joined 1
+        }
+    }
+    if {!$joined} {
+        fail "no $net bus over [snap $x1], [snap $y1]"
+    }
 }
 
-proc top_strap {net y x_pieces {x_stack {}}} {
-    set xs $x_pieces
-    if {$x_stack ne ""} {
-        lappend xs $x_stack
+# A capacitor unit by its MIM edges. Its plates join the clash check, and a node net on the
+# top plate is joined to its bus.
+proc mim {x1 y1 x2 y2 top bottom} {
+    place [cap_cell [expr {$x2 - $x1}] [expr {$y2 - $y1}]] [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+    obstacle m5 $bottom [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+    obstacle m6 $top [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    if {$top in $::node_nets} {
+        to_buses $top [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     }
-    set low [expr {[tcl::mathfunc::min {*}$xs] - 1.1}]
-    set high [expr {[tcl::mathfunc::max {*}$xs] + 1.1}]
+}
+
+# A floating piece: the bottom plate runs on Metal5 to a TopMetal1 pad under the bus of the
+# bottom net, 1.75 um clear of the top plate.
+proc floating_piece {x1 y1 x2 y2 top bottom pad_x1 pad_y1 pad_x2 pad_y2} {
+    mim $x1 $y1 $x2 $y2 $top $bottom
+    wire m5 $bottom [expr {min($x1 - 0.6, $pad_x1 - 0.1)}] [expr {min($y1 - 0.6, $pad_y1 - 0.1)}] \
+        [expr {max($x2 + 0.6, $pad_x2 + 0.1)}] [expr {max($y2 + 0.6, $pad_y2 + 0.1)}]
+    wire m6 $bottom $pad_x1 $pad_y1 $pad_x2 $pad_y2
+    via_area via5 [expr {$pad_x1 + 0.32}] [expr {$pad_y1 + 0.32}] [expr {$pad_x2 - 0.32}] [expr {$pad_y2 - 0.32}]
+    to_buses $bottom $pad_x1 $pad_y1 $pad_x2 $pad_y2
+}
+
+# Metal5 of a bottom plate down to Metal3 at (x, y), then along Metal3 to a spine.
+proc plate_to_spine {net x y x_spine} {
+    centred m4 $x $y 2.0 3.0
+    centred m3 $x $y 2.0 3.0
+    via via4 $x $y 1.6 2.0
+    via via3 $x $y 1.6 2.0
+    set low [expr {min($x, $x_spine) - 0.3}]
+    set high [expr {max($x, $x_spine) + 0.3}]
+    wire m3 $net $low [expr {$y - 0.2}] $high [expr {$y + 0.2}]
+    pick_up $net $x_spine $y
+}
+
+# A vss Metal5 plate run out to the vss TopMetal1 column of one side (-1 or 1) at height y.
+proc ground_tie {y sides} {
+    foreach side $sides {
+        set x_column [expr {$side * 66}]
+        set x_edge [expr {$side * 44.6}]
+        wire m5 vss [expr {$side * 67.2}] [expr {$y - 5}] $x_edge [expr {$y + 5}]
+        via_area via5 [expr {$x_column - 0.78}] [expr {$y - 5}] [expr {$x_column + 0.78}] [expr {$y + 5}]
+    }
+}
+
+# NODE-2 GROUND CAPACITORS
+# Two 30 by 22 um units a side. The pair is folded: lpp and lpn in the lower
+# band, lpn and lpp in the upper one, so the two units of a column share one Metal5 plate.
+foreach band [list $band_n1 $band_n2] {left right} {lpp lpn lpn lpp} {
+    lassign $band y1 y2
+    set y2 [expr {$y1 + 22}]
+    mim -46 $y1 -16 $y2 $left vss
+    mim 16 $y1 46 $y2 $right vss
+}
+foreach x {-31 31} {
+    wire m5 vss [expr {$x - 15.6}] [expr {[lindex $band_n1 0] - 0.6}] [expr {$x + 15.6}] [expr {$node2_top + 0.6}]
+}
+foreach band [list $band_n1 $band_n2] {
+    ground_tie [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}] {-1 1}
+}
+
+# NODE-2 FLOATING AND SENSE CAPACITORS
+# In the middle column, upwards: XC2A, XC2B, XC2B and XC2A halves, then two rows of XCS2P
+# and XCS2N halves on cm2. The generator draws no MIM side under 2 um, so the schematic's 20
+# by 1.5 um is drawn as two 5 by 3 um halves of the same area. A 2.6 um top plate holds a
+# single row of TopVia2, so its TopMetal1 is drawn on across the MIM edge, which the kit's
+# deck accepts, to a 5 um pad like the one of the bottom plate.
+set y [expr {$field_bottom + 1.2}]
+foreach net {lpp lpn lpn lpp} {
+    if {$net eq "lpp"} {
+        floating_piece -6 $y -1 [expr {$y + 3}] lpp lpn 0.55 [expr {$y - 1}] 6 [expr {$y + 4}]
+        set x_plate -3.5
+    } else {
+        floating_piece 1 $y 6 [expr {$y + 3}] lpn lpp -6 [expr {$y - 1}] -0.55 [expr {$y + 4}]
+        set x_plate 3.5
+    }
+    wire m6 $net [expr {$x_plate - 2.3}] [expr {$y - 1}] [expr {$x_plate + 2.3}] [expr {$y + 4}]
+    to_buses $net [expr {$x_plate - 2.3}] [expr {$y - 1}] [expr {$x_plate + 2.3}] [expr {$y + 4}]
+    set y [expr {$y + 6.75}]
+}
+set y [expr {$y + 0.8}]
+set sense_low $y
+for {set index 0} {$index < 2} {incr index} {
+    mim -6 $y -1 [expr {$y + 10}] lpp cm2
+    mim 1 $y 6 [expr {$y + 10}] lpn cm2
+    set y [expr {$y + 12.4}]
+}
+set sense_high [expr {$y - 2.4}]
+wire m5 cm2 -6.6 [expr {$sense_low - 0.6}] 6.6 [expr {$sense_high + 0.6}]
+wire m5 cm2 -1 [expr {$sense_high + 0.6}] 1 [expr {$sense_high + 3.2}]
+plate_to_spine cm2 0 [expr {$sense_high + 1.9}] -60
+
+# NODE-1 FLOATING CAPACITORS
+# XC1A (outp over outn) and XC1B (outn over outp), two 10 by 20 um halves each, crossed over
+# the outer columns. Between them, in the middle column, one XCS1P and one XCS1N half a band,
+# their top plates drawn on outwards on TopMetal1 to take more TopVia2 under the wide buses.
+foreach band [list $band_f1 $band_f2] {left right} {outp outn outn outp} {
+    lassign $band y1 y2
+    foreach column {-31 31} net [list $left $right] {
+        if {$net eq "outp"} {
+            floating_piece [expr {$column - 12}] $y1 [expr {$column - 2}] $y2 outp outn \
+                [expr {$column - 0.45}] $y1 [expr {$column + 13}] $y2
+        } else {
+            floating_piece [expr {$column + 2}] $y1 [expr {$column + 12}] $y2 outn outp \
+                [expr {$column - 13}] $y1 [expr {$column + 0.45}] $y2
+        }
+    }
+    set y [expr {($y1 + $y2) / 2.0}]
+    mim -8 [expr {$y - 5}] -3 [expr {$y + 5}] outp cm1
+    mim 3 [expr {$y - 5}] 8 [expr {$y + 5}] outn cm1
+    wire m5 cm1 -8.6 [expr {$y - 5.6}] 8.6 [expr {$y + 5.6}]
+    foreach {net x1 x2} {outp -12.5 -3.2 outn 3.2 12.5} {
+        wire m6 $net $x1 [expr {$y - 4.8}] $x2 [expr {$y + 4.8}]
+        to_buses $net $x1 [expr {$y - 4.8}] $x2 [expr {$y + 4.8}]
+    }
+}
+set y_f1 [expr {([lindex $band_f1 0] + [lindex $band_f1 1]) / 2.0}]
+set y_f2 [expr {([lindex $band_f2 0] + [lindex $band_f2 1]) / 2.0}]
+wire m5 cm1 -1 [expr {$y_f1 + 5.6}] 1 [expr {$y_f2 - 5.6}]
+plate_to_spine cm1 0 [expr {($y_f1 + $y_f2) / 2.0}] -58.5
+
+# NODE-1 GROUND CAPACITORS
+# Three 26 by 27 um units a side on a three by three grid with one empty place in each band.
+# The units of each side sum to the grid centre in x and y. All plates form one vss Metal5
+# plate, bridged across the empty middle place.
+set grid [list $band_g1 {-31 outp 0 outn} $band_g2 {-31 outn 31 outp} $band_g3 {0 outp 31 outn}]
+foreach {band units} $grid {
+    lassign $band y1 y2
+    foreach {x net} $units {
+        mim [expr {$x - 13}] $y1 [expr {$x + 13}] $y2 $net vss
+    }
+}
+lassign $band_g1 g1_low g1_high
+lassign $band_g2 g2_low g2_high
+lassign $band_g3 g3_low g3_high
+set y_g2 [expr {($g2_low + $g2_high) / 2.0}]
+wire m5 vss -17.4 [expr {$g1_low - 0.6}] -13.6 [expr {$g1_high + 0.6}]
+wire m5 vss 13.6 [expr {$g3_low - 0.6}] 17.4 [expr {$g3_high + 0.6}]
+wire m5 vss -44.6 [expr {$g1_high + 0.6}] -17.4 [expr {$g2_low - 0.6}]
+wire m5 vss 17.4 [expr {$g2_high + 0.6}] 44.6 [expr {$g3_low - 0.6}]
+wire m5 vss -5 [expr {$g1_high + 0.6}] 5 [expr {$g3_low - 0.6}]
+wire m5 vss -17.4 [expr {$y_g2 - 5}] 17.4 [expr {$y_g2 + 5}]
+foreach band [list $band_g1 $band_g2 $band_g3] sides {-1 {-1 1} 1} {
+    ground_tie [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}] $sides
+}
+
+# INPUT COUPLING
+# XCIP (inp to gip) and XCIN (inn to gin), 22 by 22 um as two 11 by 22 halves, ABBA, above
+# the node buses. Top plates are joined by TopMetal2 straps, bottom plates by Metal5 lines.
+proc top_strap {net y x_pieces} {
+    set low [expr {[tcl::mathfunc::min {*}$x_pieces] - 1.1}]
+    set high [expr {[tcl::mathfunc::max {*}$x_pieces] + 1.1}]
     wire m7 $net $low [expr {$y - 1.1}] $high [expr {$y + 1.1}]
     foreach x $x_pieces {
         via via6 $x $y 1.9
     }
-    if {$x_stack ne ""} {
-        stack $x_stack $y m4 m7
-        spine_point $net $x_stack $y
-    }
 }
 
-# Bottom plates that meet a Metal5 line of their own net at y, through a tab.
-proc bottom_line {net y x1 x2 {x_pieces {}} {plate_edge {}}} {
+proc bottom_line {net y x1 x2 x_pieces plate_edge} {
     wire m5 $net $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
     foreach x $x_pieces {
         rect m5 [expr {$x - 1.0}] $plate_edge [expr {$x + 1.0}] $y
@@ -636,131 +890,31 @@ proc bottom_pick_up {net x y} {
     spine_point $net $x $y
 }
 
-set cap_channel 7.0
-set cursor 206.0
-
-# Input coupling: CIP (inp to gip) and CIN (inn to gin), 18 by 18 um as two 9 by 18 halves.
-set half 9.6
-set y [expr {$cursor + 3.0 + $half}]
-foreach x {-27 27} {cap_piece 9 18 $x $y}
-foreach x {-9 9} {cap_piece 9 18 $x $y}
+set half 11.6
+set y [expr {$node1_top + 0.6 + 1.2 + 1.5 + $half}]
+foreach {x net_top net_bottom} {-27 inp gip -9 inn gin 9 inn gin 27 inp gip} {
+    mim [expr {$x - 5.5}] [expr {$y - 11}] [expr {$x + 5.5}] [expr {$y + 11}] $net_top $net_bottom
+}
 top_strap inp [expr {$y + 4}] {-27 27}
 top_strap inn [expr {$y - 4}] {-9 9}
 set inp_label [list -18 [expr {$y + 4}]]
 set inn_label [list 0 [expr {$y - 4}]]
 set y_gip [expr {$y + $half + 1.5}]
-bottom_line gip $y_gip -36.5 28 {-27 27} [expr {$y + $half}]
-bottom_pick_up gip -36 $y_gip
+bottom_line gip $y_gip -28 28 {-27 27} [expr {$y + $half}]
+bottom_pick_up gip -14 $y_gip
 set y_gin [expr {$y - $half - 1.5}]
-bottom_line gin $y_gin -10 36.5 {-9 9} [expr {$y - $half}]
-bottom_pick_up gin 36 $y_gin
-set cursor [expr {$y_gip + 0.5}]
-
-# Node-2 sense capacitors, 10 by 10 um as two 5 by 10 halves, bottom plates on cm2.
-set half 5.6
-set y [expr {$cursor + $cap_channel + $half - 1.5}]
-foreach x {-27 27} {cap_piece 5 10 $x $y}
-foreach x {-9 9} {cap_piece 5 10 $x $y}
-top_strap lpp [expr {$y + 2.5}] {-27 27} -18
-top_strap lpn [expr {$y - 2.5}] {-9 9} 18
-bottom_line cm2 $y -60.5 60.5
-bottom_pick_up cm2 -60 $y
-bottom_pick_up cm2 60 $y
-set cursor [expr {$y + $half}]
-
-# Node-2 ground capacitors, two 26 by 28 um units a side. Four such units in one ABBA
-# row would not fit between the outp and outn columns, so the row is folded in two: lpp
-# and lpn in the lower row, lpn and lpp in the upper one. The lpp and lpn stacks sit in the
-# wide gap between the two columns of units.
-set half 13.35
-foreach x_lpp {-35 35} {
-    set y [expr {$cursor + $cap_channel + $half - 1.5}]
-    foreach x {-35 35} {cap_piece 26 28 $x $y}
-    top_strap lpp [expr {$y + 4}] [list $x_lpp] -18
-    top_strap lpn [expr {$y - 4}] [list [expr {-$x_lpp}]] 18
-    lappend ground_lines $y
-    set cursor [expr {$y + $half}]
-}
-
-# Node-2 floating capacitors: XC2A (lpp over lpn) and XC2B (lpn over lpp), two halves each.
-set half 10.6
-set y [expr {$cursor + $cap_channel + $half - 1.5}]
-foreach x {-27 27} {cap_piece 10 20 $x $y}
-foreach x {-9 9} {cap_piece 10 20 $x $y}
-top_strap lpp [expr {$y + 4}] {-27 27} -18
-top_strap lpn [expr {$y - 4}] {-9 9} 18
-bottom_line lpp $y -18.5 -9
-bottom_pick_up lpp -18 $y
-bottom_line lpp $y -9 9
-bottom_line lpn $y 17.5 27
-bottom_pick_up lpn 18 $y
-set y_strap [expr {$y + $half + 1.5}]
-bottom_line lpn $y_strap -28 28 {-27 27} [expr {$y + $half}]
-set cursor [expr {$y_strap + 0.5}]
-
-# Node-1 floating capacitors: XC1A (outp over outn) and XC1B (outn over outp).
-set half 10.6
-set y [expr {$cursor + $cap_channel + $half}]
-foreach x {-27 27} {cap_piece 10 20 $x $y}
-foreach x {-9 9} {cap_piece 10 20 $x $y}
-top_strap outp [expr {$y + 4}] {-27 27} -54
-top_strap outn [expr {$y - 4}] {-9 9} 54
-set y_below [expr {$y - $half - 1.5}]
-bottom_line outp $y_below -54.5 10 {-9 9} [expr {$y - $half}]
-bottom_pick_up outp -54 $y_below
-set y_above [expr {$y + $half + 1.5}]
-bottom_line outn $y_above -28 54.5 {-27 27} [expr {$y + $half}]
-bottom_pick_up outn 54 $y_above
-set cursor [expr {$y_above + 0.5}]
-
-# Node-1 sense capacitors, bottom plates on cm1.
-set half 5.6
-set y [expr {$cursor + $cap_channel + $half - 1.5}]
-foreach x {-27 27} {cap_piece 5 10 $x $y}
-foreach x {-9 9} {cap_piece 5 10 $x $y}
-top_strap outp [expr {$y + 2.5}] {-27 27} -54
-top_strap outn [expr {$y - 2.5}] {-9 9} 54
-bottom_line cm1 $y -59 59
-bottom_pick_up cm1 -58.5 $y
-bottom_pick_up cm1 58.5 $y
-set cursor [expr {$y + $half}]
-
-# Node-1 ground capacitors, three 26 by 11 um units a side on a three by three grid with
-# one empty place in each row. The units of each side sum to the grid centre in x and y.
-set half 6.85
-foreach grid_row {{-36 outp 0 outn} {-36 outn 36 outp} {0 outp 36 outn}} {
-    lassign $grid_row x_one net_one x_two net_two
-    set y [expr {$cursor + $cap_channel + $half - 1.5}]
-    cap_piece 26 11 $x_one $y
-    cap_piece 26 11 $x_two $y
-    if {$net_one eq "outp"} {
-        top_strap outp [expr {$y + 4}] [list $x_one] -54
-        top_strap outn [expr {$y - 4}] [list $x_two] 54
-    } else {
-        top_strap outp [expr {$y + 4}] [list $x_two] -54
-        top_strap outn [expr {$y - 4}] [list $x_one] 54
-    }
-    lappend ground_lines $y
-    set cursor [expr {$y + $half}]
-}
-set cap_top [expr {$cursor + 3.0}]
-
-# Ground plates run out to the vss TopMetal1 columns at both sides.
-foreach y $ground_lines {
-    wire m5 vss -67 [expr {$y - 1.0}] 67 [expr {$y + 1.0}]
-    foreach x {-66 66} {
-        centred m6 $x $y 2.2 2.2
-        via via5 $x $y 0.62
-    }
-}
+bottom_line gin $y_gin -10 14.5 {-9 9} [expr {$y - $half}]
+bottom_pick_up gin 14 $y_gin
+set cap_top [expr {$y_gip + 0.5 + 3.0}]
 
 # SUPPLY GRID
 # Metal4 trunks at x = -66 and 66 (vss) and x = -66 and 70 (vdd) rise through TopVia1 to
-# TopMetal1 columns, which meet TopMetal2 rails: vss below the rows and above the
-# capacitors, vdd between the PMOS rows and the capacitors.
+# TopMetal1 columns. The vss columns meet TopMetal2 rails below the rows and above the
+# capacitors. The buses leave TopMetal2 no room for a vdd rail, so Metal5 strips over the
+# ntap lines between rows p3 and p6 join the two vdd columns.
 set vss_rail_low -9.0
-set vdd_rail 199.0
 set vss_rail_high [expr {$cap_top + 2.0}]
+set vdd_top [expr {[lindex $ntap_lines end] + 1.1}]
 
 foreach y [lrange $ptap_lines 0 end-1] {
     foreach x {-66 66} {
@@ -772,25 +926,25 @@ foreach y $ntap_lines {
         stack $x $y m4 m6
     }
 }
+foreach y [lrange $ntap_lines 3 5] {
+    wire m5 vdd -67.1 [expr {$y - 3}] 71.1 [expr {$y + 3}]
+}
 wire m6 vss -67.1 [expr {$vss_rail_low - 1.1}] -64.9 [expr {[lindex $ptap_lines end-1] + 1.1}]
 wire m6 vss 64.9 [expr {$vss_rail_low - 1.1}] 67.1 [expr {$vss_rail_high + 1.1}]
-wire m6 vss -67.1 [expr {$vdd_rail + 3.5}] -64.9 [expr {$vss_rail_high + 1.1}]
-wire m6 vdd -67.1 [expr {[lindex $ntap_lines 0] - 1.1}] -64.9 [expr {$vdd_rail + 1.1}]
-wire m6 vdd 68.9 [expr {[lindex $ntap_lines 0] - 1.1}] 71.1 [expr {$vdd_rail + 1.1}]
+wire m6 vss -67.1 [expr {$vdd_top + 1.7}] -64.9 [expr {$vss_rail_high + 1.1}]
+wire m6 vdd -67.1 [expr {[lindex $ntap_lines 0] - 1.1}] -64.9 $vdd_top
+wire m6 vdd 68.9 [expr {[lindex $ntap_lines 0] - 1.1}] 71.1 $vdd_top
 wire m7 vss -68 [expr {$vss_rail_low - 2.0}] 68 [expr {$vss_rail_low + 2.0}]
 wire m7 vss -68 [expr {$vss_rail_high - 2.0}] 68 [expr {$vss_rail_high + 2.0}]
-wire m7 vdd -68 [expr {$vdd_rail - 2.0}] 72 [expr {$vdd_rail + 2.0}]
 foreach x {-66 66} {
     via via6 $x $vss_rail_low 1.9
     via via6 $x $vss_rail_high 1.9
 }
-foreach x {-66 70} {
-    via via6 $x $vdd_rail 1.9
-}
 
 # SENSE AND BIAS RESISTORS
 # Vertical rhigh bars beside the capacitors, the p side on the left and the n side on the
-# right. Their heads reach the spines through Metal3.
+# right. Their heads reach the spines through Metal3. The cm and vrefcm spines of the right
+# side are fed across the top of the PMOS rows.
 proc rhigh_bar {length x y_centre net_low x_low net_high x_high} {
     place [res_cell rhigh 0.5 $length] $x $y_centre
     set head [expr {$length / 2.0 + 0.24}]
@@ -801,18 +955,94 @@ proc rhigh_bar {length x y_centre net_low x_low net_high x_high} {
 }
 
 foreach {side sign} {p -1 n 1} {
-    set outer [expr {$sign * 78.0}]
-    rhigh_bar 110 $outer 300 [expr {$side eq "p" ? "outp" : "outn"}] [expr {$sign * 54}] \
+    rhigh_bar 110 [expr {$sign * 78.0}] 300 [expr {$side eq "p" ? "outp" : "outn"}] [expr {$sign * 47}] \
         cm1 [expr {$sign * 58.5}]
-    rhigh_bar 110 [expr {$sign * 80.5}] 272 [expr {$side eq "p" ? "lpp" : "lpn"}] [expr {$sign * 18}] \
+    rhigh_bar 110 [expr {$sign * 80.5}] 272 [expr {$side eq "p" ? "lpp" : "lpn"}] [expr {$sign * 48.5}] \
         cm2 [expr {$sign * 60}]
-    rhigh_bar 73 [expr {$sign * 83.0}] 246 [expr {$side eq "p" ? "gip" : "gin"}] [expr {$sign * 36}] \
+    rhigh_bar 73 [expr {$sign * 83.0}] 246 [expr {$side eq "p" ? "gip" : "gin"}] [expr {$sign * 14}] \
         vrefcm [expr {$sign * 57}]
+}
+
+foreach {net x y} {vrefcm 57 192.6 cm1 58.5 193.6 cm2 60 194.6} {
+    wire m3 $net [expr {-$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
+    pick_up $net [expr {-$x}] $y
+    pick_up $net $x $y
+}
+
+# NODE STRIPS
+# Each node track is widened away from the row, shunted by Metal4 and Metal5 along its whole
+# length and tied to the TopMetal1 straps of its net through TopVia1. Metal4 stops short of
+# the spines of other nets that cross the row.
+proc clear_of_spines {net x1 x2 y1 y2} {
+    set cuts {}
+    foreach key [array names ::spine_range] {
+        lassign [split $key ,] other x
+        if {$other eq $net} continue
+        lassign $::spine_range($key) low high
+        if {$high + 0.61 < $y1 || $low - 0.61 > $y2} continue
+        lappend cuts [list [expr {$x - 0.61}] [expr {$x + 0.61}]]
+    }
+    set pieces {}
+    set start $x1
+    foreach cut [lsort -real -index 0 $cuts] {
+        lassign $cut a b
+        if {$b <= $start || $a >= $x2} continue
+        if {$a - $start >= 1.0} {
+            lappend pieces [list $start $a]
+        }
+        set start [expr {max($start, $b)}]
+    }
+    if {$x2 - $start >= 1.0} {
+        lappend pieces [list $start $x2]
+    }
+    return $pieces
+}
+
+foreach row $node_rows {
+    set kind [dict get $row_kind $row]
+    set y_row [dict get $row_y $row]
+    foreach key [array names segment $row,*] {
+        lassign [split $key ,] - slot net
+        if {$net ni $node_nets} continue
+        set sign [expr {$slot eq "t0" ? -1 : 1}]
+        lassign $segment($key) low high
+        set x1 [expr {$low - 0.3}]
+        set x2 [expr {$high + 0.3}]
+        set inner [expr {$y_row + $sign * $node_track($kind,inner)}]
+        set outer [expr {$y_row + $sign * $node_track($kind,outer)}]
+        set reach $node_track($kind,strip)
+        if {[info exists node_reach($row,$slot)]} {
+            set reach $node_reach($row,$slot)
+        }
+        set edge [expr {$y_row + $sign * $reach}]
+        set near [expr {$y_row + $sign * 0.3}]
+        wire m3 $net $x1 $inner $x2 $outer
+
+        set m4_low [expr {min($inner, $edge)}]
+        set m4_high [expr {max($inner, $edge)}]
+        foreach piece [clear_of_spines $net $x1 $x2 $m4_low $m4_high] {
+            lassign $piece a b
+            wire m4 $net $a $m4_low $b $m4_high
+            via_area via3 [expr {$a + 0.05}] [expr {min($inner, $outer) + 0.005}] \
+                [expr {$b - 0.05}] [expr {max($inner, $outer) - 0.005}]
+            via_area via4 [expr {$a + 0.05}] [expr {$m4_low + 0.005}] [expr {$b - 0.05}] [expr {$m4_high - 0.005}]
+        }
+
+        set m5_low [expr {min($near, $edge)}]
+        set m5_high [expr {max($near, $edge)}]
+        set straps [bus_places $net]
+        set m5_x1 [expr {min($x1, [tcl::mathfunc::min {*}$straps] - $strap_half)}]
+        set m5_x2 [expr {max($x2, [tcl::mathfunc::max {*}$straps] + $strap_half)}]
+        wire m5 $net $m5_x1 $m5_low $m5_x2 $m5_high
+        foreach x $straps {
+            via_area via5 [expr {$x - $strap_half + 0.32}] $m5_low [expr {$x + $strap_half - 0.32}] $m5_high
+        }
+    }
 }
 
 # CHECKS
 # Metal of different nets on one layer must keep clear of each other. Row segments are
-# checked slot by slot, spines and hand-wired lines pairwise.
+# checked slot by slot, spines, hand-wired lines and capacitor plates pairwise.
 set shapes {}
 foreach key [array names segment] {
     lassign [split $key ,] row slot net
@@ -832,6 +1062,8 @@ foreach key [array names spine_range] {
 foreach line $wires {
     lappend shapes [list {*}$line "wire"]
 }
+set painted [llength $shapes]
+lappend shapes {*}$obstacles
 
 array set spacing {m3 0.3 m4 0.3 m5 0.5 m6 1.7 m7 2.0}
 set clashes {}
@@ -852,7 +1084,7 @@ if {[llength $clashes] > 0} {
 }
 
 # PAINT
-foreach shape $shapes {
+foreach shape [lrange $shapes 0 $painted-1] {
     lassign $shape layer net x1 y1 x2 y2
     rect $layer $x1 $y1 $x2 $y2
 }
@@ -869,8 +1101,8 @@ foreach point $via3_points {
     via via3 $x $y
 }
 foreach cut $vias {
-    lassign $cut layer x y size
-    centred $layer $x $y $size $size
+    lassign $cut layer x y width height
+    centred $layer $x $y $width $height
 }
 
 # PORT LABELS
@@ -879,11 +1111,11 @@ proc port_label {name layer x y} {
     label $name c $layer
 }
 port_label vss m7 0 $vss_rail_low
-port_label vdd m7 0 $vdd_rail
+port_label vdd m6 -66 [dict get $row_y p5]
 port_label inp m7 {*}$inp_label
 port_label inn m7 {*}$inn_label
-port_label outp m4 -2 [dict get $row_y p1]
-port_label outn m4 2 [dict get $row_y p1]
+port_label outp m7 -10.5 [expr {$strap_top + 0.8}]
+port_label outn m7 10.5 [expr {$strap_top + 0.8}]
 port_label ibias m4 -52.5 [dict get $row_y c2]
 
 # OUTPUT

@@ -1,92 +1,116 @@
 # Biquad design notes
 
-The biquad is a Gm-C Tow-Thomas bandpass built from tailed, cascoded NMOS pairs with cascoded PMOS loads. Its damping is one pair of unit fingers against fourteen, biased from the same tail reference, so the explicit damping is a ratio of like devices. What is left of 1/Q (the output conductance of the cascoded branches and the integrators' excess phase) is measured below. On the drawn biquad's extracted netlist it holds Q inside its window at tt over the bias span and the mismatch samples, but not at slow_cold with 1.35 times the design current, nor under mismatch at fast_hot.
+The biquad is a Gm-C Tow-Thomas bandpass built from tailed, cascoded NMOS pairs with cascoded PMOS loads. Its damping is two unit fingers against fourteen, biased from the same tail reference, and C2/C1 is a ratio of cap_cmim arrays, so Q and H0 are ratios of like elements. Every bias that sets a V_DS in the stack comes from a replica fed with a copy of the design current I_U, not from the supply, and the stack is sized so that every device keeps about 50 mV over saturation at slow_cold, 1.08 V and 1.35 times I_U. What is left of 1/Q (output conductance and the integrators' excess phase) and of f0's supply shift is measured below.
 
 ## Unit and ratios
 
 Every NMOS in the signal path is built from identical 5 um fingers, because the kit's threshold depends on finger width.
 
-| finger | size | current | used in |
+| finger | size | current at I_U | used in |
 |---|---|---|---|
-| unit | 5u/0.3u | 40 uA | pairs, replica, CMFB input |
-| tail | 5u/0.5u | 10 uA | every tail and the tail reference |
-| cascode | 5u/0.13u | 40 uA | NMOS cascodes and their replica |
-| PMOS load | 10u/0.5u | 7 uA | loads and cascode replica |
+| unit | 5u/0.3u | 40 uA | pairs, replicas, CMFB input |
+| tail | 5u/0.3u | 10 uA | every tail and the tail reference |
+| cascode | 5u/0.2u | 10 uA | NMOS cascodes (four a pair finger) and their replica |
+| PMOS load | 10u/0.3u | 6 to 7 uA | loads |
 
-I_U is 80 uA from core T at code 16 into the tail reference (eight tail fingers), which sits at the tails' own V_DS behind a unit device on the common-mode reference. Core T's reference device is a replica of two unit fingers at I_U, 8 uA/um.
+I_U is 80 uA from core T at code 16 into the tail reference (eight tail fingers), which sits at the tails' own V_DS behind a unit device on the common-mode reference. Core T's reference device is a replica of two unit fingers at I_U.
 
 | element | fingers a side | role |
 |---|---|---|
-| gm_f, gm_fb | 14 | integrators, gm near 6.5 mS |
-| damping pair | 1 | G_D on node 1 |
-| gm_in | 2 | input, sets H0 |
-| common-mode conductance | 1 on each node | moves the node's common-mode pole above the CMFB crossover |
-| NMOS cascodes | 17 (node 1), 14 (node 2) | one for every pair finger below |
+| gm_f, gm_fb | 14 | integrators, gm near 6.9 mS at tt |
+| damping pair | 2 | G_D on node 1 |
+| gm_in | 3 | input, sets H0 with the damping |
+| common-mode conductance | 2 on each node | node's common-mode pole above the CMFB crossover |
+| NMOS cascodes | 76 (node 1), 56 (node 2) | four for every pair finger below |
 
 With gm_f = gm_fb = gm and node capacitances C1 and C2:
 
     f0 = gm / (2 pi sqrt(C1 C2))
-    1/Q = (G_D + G_u) / gm * sqrt(C2/C1) - 2 phi
-    H0 = gm_in / (G_D + G_u)
+    1/Q = G_1/gm sqrt(C2/C1) + G_2/gm sqrt(C1/C2) - (phi_f + phi_fb)
+    H0 = gm_in / G_1 at the peak, about +10 dB
 
-G_u is the whole uncontrolled differential conductance of both nodes and phi the excess phase of each integrator at f0. C1/C2 is a ratio of cap_cmim arrays (3.71 against 4.60 pF a side, 0.81, in cap_cmim alone; the devices and the wiring add to both) and is the final Q trim of the design.
+G_1 is node 1's whole differential conductance (the damping pair and what is left), G_2 node 2's, and phi the excess phase of each integrator at f0. Node 1 carries the 1.2 pF floating pair and three 1.09 pF units to ground a side, node 2 a 0.05 pF floating pair and two 1.03 pF units, so C2/C1 is 0.51 with the devices' and wiring capacitance. Node 2's ground units are the Q trim.
 
-## Bias
+## Bias and headroom
 
-The pairs' common sources sit at I_U Rs (about 0.13 V) above ground because the common-mode reference is one unit V_GS above that drop. A cascode replica at cascode density over I_U Ry sets the NMOS cascode gates, and a PMOS diode at five times the load density sets the PMOS cascode gates, so the main load devices sit one overdrive from the supply. The stack under each node is tail, pair and cascode, and above it the two PMOS devices. At slow_cold with 1.35 times I_U these five devices share 1.08 V, which is where the design runs out of headroom.
+The stack under each node is tail, pair and cascode, and above it the two PMOS loads. The node's common mode is the pairs' V_GS above the tails' V_DS, so at 1.08 V the loads get what is left, 0.36 V at slow_cold and 1.35 times I_U. The sizes were chosen for that point:
 
-## Common mode
+- the tails at 0.3 um, whose vds_sat is 8 mV below that of 0.5 um fingers,
+- the PMOS loads at 0.3 um with 1.7 (node 1) and 1.5 (node 2) times the old finger count, vsd_sat 0.127 V,
+- the NMOS cascodes at 0.2 um with four fingers a pair finger, whose V_GS is 0.51 V against 0.63 V for the old 0.13 um cascode, so that vcn stays within reach of its PMOS feed,
+- Rs (the common-mode reference's resistor) for the tails' V_DS, Ry for the pairs' drains, and the PMOS cascode diode XPRC for the split between the two loads.
 
-The tails remove most of the common-mode gain of the pairs, so the cross-wired loop cannot latch. The CMFB senses each node's common mode through rhigh resistors with cap_cmim across them and drives all load gates through a degenerated pair. The load gates are the dominant pole, and the one-finger common-mode conductance on the sense point puts the node pole well above the crossover.
+| device (p side) | tail | pair | NMOS cascode | main load | load cascode |
+|---|---|---|---|---|---|
+| margin over vds_sat, node 2, mV | 53 | 113 | 134 | 47 | 54 |
+| margin over vds_sat, node 1, mV | 51 | 121 | 132 | 54 | 49 |
 
-| run | cmfb_pm_1 | cmfb_pm_2 | schematic core, cmfb_pm_1 / cmfb_pm_2 |
+Operating point at slow_cold, 1.08 V and 108 uA (bench/blocks/biquad_headroom.spice, schematic, `make blocks`); the input and damping tails read 51 and 53 mV. The node-2 main load keeps 47 mV, 3 mV short of the 50 mV rule; widening the loads to recover it did not fit between the node straps and the bias groups of the drawing. The pairs keep 0.11 V because Ry is set for the pairs' margin at tt and I_U (about 45 mV there), and the drain voltage I_U Ry grows with the current while vds_sat hardly does. XPM3, which feeds vcn, is at the edge of saturation at this one point (0.15 V across it), so vcn sags there.
+
+The bias copies: XTM1 copies I_U at the tails' V_DS behind a unit on vrefcm, like the tail reference itself, and feeds a long PMOS mirror (1 um, 32 fingers) at a low density into vrefcm, vcn and the pm diode. XTMS, a 5u/10u device parallel to XTM1, carries about 4 uA: without it the chain's operating point at slow_cold did not converge, because vrefcm is fed from the branch that its own cascode gates.
+
+## Supply
+
+| f0 shift from 1.08 to 1.32 V, % | 0.75 I_U | I_U | 1.35 I_U |
 |---|---|---|---|
-| tt | 84.16 | 83.97 | 83.79 / 83.38 |
-| slow_cold | 84.58 | 67.98 | 83.93 / 83.26 |
-| fast_hot | 84.42 | 85.09 | 83.79 / 83.72 |
+| tt | 1.14 | 1.22 | 1.75 |
+| slow_cold | 1.14 | 1.36 | 2.89 |
+| fast_hot | 1.20 | 1.19 | 1.32 |
 
-Figures in degrees from `signoff sim signoff/matis.toml cmfb --corner CORNER`, one corner a run. The loop is opened inside the cell, which the drawn biquad does not bring out, so bench/cmfb.tcl writes a copy of the extracted cell in which the gates of each CMFB's input devices are moved from the sense net to a port of their own; the wiring capacitance of the sense net stays on the sense side. The last column is the schematic core, which the bench used before (commit b1b5f9e). Node 2 at slow_cold loses 15 degrees on the extracted cell; that loss was not traced to one capacitance. The closed loop of the extracted biquad is also checked by the start-up bench's cm_quiet row: 0.009, 0.042 and 0.002 mVpp of common-mode swing at tt, slow_cold and fast_hot.
+Project row f0_supply, from bench/biquad_supply.spice (the biquad alone at a fixed current, driven and loaded as in biquad_ac, the supply altered inside one session), `signoff sim signoff/matis_biquad.toml biquad_supply --corner tt,slow_cold,fast_hot`, flat extracted netlist. The drawn design before this one gave 4.8, 6.0 and 4.8 % at I_U and 14.7 % at slow_cold and 1.35 times I_U on the same bench conditions (biquad_ac with `--at vdd=1.08,1.2,1.32`, commit db08ec1). The row's limit is 1 %, so it is open.
+
+The chain's trim deck, which adds core T's own supply dependence, puts the end codes at:
+
+| code 0 / code 31 peak, MHz | 1.08 V | 1.2 V | 1.32 V |
+|---|---|---|---|
+| tt | 167.5 / 225.8 | 169.9 / 230.3 | 171.8 / 233.2 |
+| slow_cold | 144.3 / 195.2 | 146.5 / 198.9 | 148.3 / 201.6 |
+| fast_hot | 194.6 / 256.2 | 197.2 / 262.4 | 199.4 / 264.1 |
+
+`signoff sim signoff/matis.toml trim --corner tt,slow_cold,fast_hot --at vdd=1.08,1.2,1.32`, extracted biquad. Before this redesign code 31 moved from 215.0 to 237.8 MHz at tt and from 186.6 to 202.8 MHz at slow_cold, and code 0 from 191.9 to 203.9 MHz at fast_hot. At each corner's own supply the reach now stands at 195.2 MHz for code 31 at slow_cold and 199.4 MHz for code 0 at fast_hot.
+
+What is left, measured on the schematic at tt and I_U with ideal sources in place of the bias currents: 1.0 % with the PMOS cascode gate as drawn, 0.41 % with that gate held at a fixed voltage, 0.04 % with the cascodes' n-well on their source as well. The PMOS cascode gate follows the supply through XPRC, so the cascodes' V_SD and gate-drain voltage follow it too (about 0.6 %), their drain junction to the supply-tied well adds about 0.3 %, and the copies' length modulation in the PMOS mirror moves vcn by about 10 mV over the supply (+0.75 % of f0 for 10 mV on vcn at tt). At slow_cold and 1.35 times I_U, XPM3 leaves saturation at 1.08 V, which is the 2.9 %. doc/failures.md lists the three attempts.
 
 ## Q budget
 
-The first table is from the schematic, before the layout; the second is the present design on its extracted netlist, where the wiring capacitance adds excess phase and C1/C2 was re-set (doc/failures.md, "Q rose by 40 % on the extracted biquad").
-
-The shares below come from `signoff sim signoff/matis_biquad.toml biquad_ac` at ib_scale 1, and from the same bench on a scratch copy with the damping pair doubled, which gives G_D/gm directly. G_u and phi were not separated in a committed bench. A single-integrator test deck gave 1.3 to 1.5 degrees of excess phase per integrator with the cascode, about 0.05 of 2 phi, which makes G_u/gm near 0.025.
-
-| term | tt | slow_cold | fast_hot | set by |
-|---|---|---|---|---|
-| G_D/gm, damping pair | 0.0634 | 0.0635 | 0.0637 | one finger against fourteen |
-| G_u/gm - 2 phi, everything else | -0.0255 | -0.0230 | -0.0158 | cascode output conductance and excess phase |
-| sense resistors | below 0.0001 | below 0.0001 | 0.0004 | rhigh, 300 kOhm |
-| 1/Q | 0.0379 | 0.0405 | 0.0479 | |
-| Q | 26.4 | 24.7 | 20.9 | |
-
-The ratio term holds to 0.5 % over the corners. The remainder is two large terms of opposite sign, each about 60 % of 1/Q, and its spread (0.010 in 1/Q) is most of the window's (0.017).
-
-| ib_scale | tt | slow_cold | fast_hot |
+| term at tt, I_U | 0 C | 27 C | 70 C |
 |---|---|---|---|
-| 0.75 | 25.9 | 26.5 | 21.0 |
-| 1 | 26.4 | 24.7 | 20.9 |
-| 1.35 | 24.2 | 17.7 | 19.3 |
+| G_1/gm | 0.151 | 0.152 | 0.155 |
+| G_2/gm | 0.0066 | 0.0075 | 0.0098 |
+| phi_f + phi_fb, rad | 0.079 | 0.077 | 0.075 |
+| 1/Q, from the terms | 0.038 | 0.042 | 0.050 |
+| Q, biquad_ac | 26.1 | 23.7 | 20.1 |
 
-Q of the biquad alone from `signoff sim signoff/matis_biquad.toml biquad_ac --corner tt,slow_cold,fast_hot --samples 0 --at ib_scale=0.75,1,1.35` (schematic). Over the ten mismatch samples at each point the spread is 1 to 3 Q units (sigma), and the row biquad_q misses at 22 of 90 values. The worst is slow_cold at 1.35 times I_U, where the pairs leave saturation.
+Node admittances and transconductor phases at each temperature's own f0 (198, 186 and 168 MHz), from the folded extracted netlist with the nodes held by ideal sources; the damping pair's share of G_1/gm is 2/14. The excess phase is large (phi_f 0.053 rad, phi_fb 0.025 rad) and is 0.077 of the 0.152 that the damping gives, so Q rests on a difference of two terms, which is what makes it move. From 0 to 70 C at a fixed current f0 falls by 15 %, the excess phase falls with it and the output conductance rises, and 1/Q rises by 0.012. The earlier design had the same spread (Q 27.6 to 20.0); with twice the damping ratio and C2/C1 at 0.51 the window now holds it at both ends.
 
-| ib_scale | tt | slow_cold | fast_hot |
+| Q, nominal | 0.75 I_U | I_U | 1.35 I_U |
 |---|---|---|---|
-| 0.75 | 23.8 | 24.0 | 19.3 |
-| 1 | 24.4 | 22.1 | 20.0 |
-| 1.35 | 23.2 | 16.6 | 18.9 |
+| tt | 23.7 | 23.7 | 21.6 |
+| slow_cold | 23.1 | 21.9 | 18.3 |
+| fast_hot | 20.7 | 20.9 | 16.1 |
 
-Q of the drawn biquad's extracted netlist (flat, as Magic gives it) from `signoff sim signoff/matis_biquad.toml biquad_ac --corner CORNER --samples 0 --at ib_scale=0.75,1,1.35`, one corner a run, at commit b1b5f9e. Over the ten mismatch samples Q runs 21.1 to 25.8 at tt, 13.4 to 25.9 at slow_cold and 14.1 to 20.2 at fast_hot (the same bench with its samples at each corner). signoff judges biquad_q's samples at tt, where they hold; the project row q_corners holds the window nominally at every corner, and misses at slow_cold with 1.35 times I_U. f0 at ib_scale 1 is 195.6, 183.5 and 196.4 MHz, and H0 +10.3, +9.5 and +8.4 dB.
+| Q over ten mismatch samples | 0.75 I_U | I_U | 1.35 I_U |
+|---|---|---|---|
+| tt | 20.0 to 25.3 | 20.7 to 25.1 | 19.6 to 22.8 |
+| slow_cold | 19.8 to 24.3 | 18.7 to 23.1 | 13.8 to 19.7 |
+| fast_hot | 17.5 to 22.1 | 18.4 to 21.9 | 11.9 to 18.3 |
+
+`signoff sim signoff/matis_biquad.toml biquad_ac --corner tt,slow_cold,fast_hot`, flat extracted netlist, fixed seeds. signoff judges biquad_q at tt, where all 30 values hold. q_corners misses at slow_cold and fast_hot with 1.35 times I_U. Under mismatch, Q falls below 18.5 at both corners at the top of the current span, worse at fast_hot than the drawn design before (14.1 to 20.2 there); in the chain fast_hot trims to code 0, near 0.75 I_U, where the samples run 17.5 to 22.1.
+
+A series rppd with the floating integrating capacitors (a damping of w0 R C, proportional to f0 like the excess phase) held Q at 25.5 and 21.4 at 0 and 70 C on the schematic, but made Q fall with the current by 25 % over the span, which would have moved biquad_q out of its window, so it was dropped (doc/failures.md).
+
+## Common mode
+
+The tails remove most of the common-mode gain of the pairs. The CMFB senses each node's common mode through rhigh resistors with cap_cmim across them and drives all load gates through a degenerated pair; its PMOS mirror is built from load fingers at the load density, so the mirror's diode sits at the load gates' voltage and the CMFB has no systematic offset. The load gates are the dominant pole. Two unit fingers a side on each sense point give the node's common mode its conductance: with one, the shorter and wider loads raised the loop's crossover to about 25 MHz, where a lightly damped common-mode pole of the two coupled nodes left 6 degrees of margin at tt and 0.75 I_U.
+
+The CMFB margins and the start-up figures on the extracted cell are in the datasheet and README from the CI run. On the schematic core they are 78 to 86 degrees at the three corners, and the start-up bench settles in 68 to 182 ns with at most 0.2 mVpp of common-mode swing.
 
 ## Extracted netlist
 
-signoff extracts the drawn biquad flat, with every gate finger a device: 1,158 MOS instances. The chain simulates it with the fingers of each device folded back into one instance with m=N (layout/merge_fingers.tcl, `make extracted`), which keeps every wiring capacitor and gives the same nominal figures (Q 24.436 and f0 195.63 MHz at tt both ways) about seven times faster. Under mismatch a folded instance draws one w and l sample for all its fingers, so the chain's mismatch rows see a wider Q spread than the flat netlist (22.0 to 26.4 against 22.7 to 25.8 at tt over the same ten seeds). biquad_q is judged on the flat netlist.
+signoff extracts the drawn biquad flat, with every gate finger a device: 1,904 MOS instances. The chain simulates it with the fingers of each device folded back into one instance with m=N (layout/merge_fingers.tcl, `make extracted`), which keeps every wiring capacitor and gives the same nominal figures; under mismatch a folded instance draws one w and l sample for all its fingers, so the chain's mismatch spread is wider than the flat netlist's.
 
-## Large signal
-
-The pairs' gm compresses with the differential swing at their gates. At 75 mVpp at the chain's output the peak moves down by about 1 % and the gain at 200 MHz drops by 1.5 dB (transient bench at tt, before its drive was set back to 40 mVpp). HD3 at 100 mVpp in low range is -58.1 dBc at tt, -55.0 at slow_cold and -56.7 at fast_hot (hd3 bench, extracted biquad in the chain, S2's degeneration at 4.8 kOhm).
+signoff extracts capacitance only. An RC extraction of the first redraw (`parasitics = "rc"` in a scratch copy of the configuration, 34,104 resistors, 26 minutes for one biquad_ac run on the flat netlist) gave Q 1.8 at tt: the nodes reached their capacitors through 0.6 um Metal4 spines, about 25 to 40 Ohm, and resistance in series with a node's capacitance is damping of w0 R C. On the earlier netlist 1, 5 and 30 Ohm in series with the node capacitors took Q from 24.4 to 20.2, 11.9 and 3.3. The layout now brings each node to its capacitors on TopMetal1 and TopMetal2 straps with via arrays, estimated at 0.26 Ohm effective and 0.6 Ohm to the farthest plate from the kit's sheet and via resistances. By the series-resistance runs above that lowers Q at tt by about 1, which the simulated figures do not include. The RC extraction of the final drawing was not run.
 
 ## Noise and gain
 
-H0 is +10.3 dB at tt on the extracted netlist. With it the chain's input-referred noise is 1.384 nV/rtHz at tt, 1.425 at slow_cold and 1.402 at fast_hot (`signoff sim signoff/matis.toml noise --corner CORNER`, extracted biquad, commit b1b5f9e), so the biquad's share has fallen well below the preamplifier's. The biquad draws 4.0 mA at tt (idd_ma of bench/blocks/biquad_ac.spice, schematic, which has no buffer).
+H0 is +9.7 dB at tt on the extracted netlist. The chain's noise, gain and HD3 figures with this biquad are in the datasheet and README from the CI run.

@@ -26,7 +26,7 @@ The first chain sweep gave 161.6 to 231.9 MHz with a largest step of 2.38 MHz. T
 
 On the drawn biquad's extracted netlist, with the DAC's unit re-cut (XR l = 358 um) to re-centre the span, the trim bench gives 169.6 to 230.3 MHz with a largest step of 2.085 MHz at tt. With 801 points in place of the bench's 201 it gives 2.082 MHz, and the steps fall from 2.08 MHz (codes 0 to 1) to 1.75 MHz (codes 30 to 31), a stronger bend than the schematic's 2.05 to 1.85 MHz.
 
-trim_step stays open. A node capacitance dominated by cap_cmim would straighten the law.
+trim_step stayed open at 2.085 MHz on that drawing. On the redrawn biquad (supply-flat bias, low-resistance node straps), with G0 at 14.97 um and the unit at 358 um, the trim bench gives 169.9 to 230.3 MHz with a largest step of 1.989 MHz at tt, so the row is met; the law was not straightened on purpose, and why it bends less now was not traced.
 
 ## Core T did not start at slow_cold on a 200 ns ramp
 
@@ -54,6 +54,7 @@ At slow_cold the top code could not reach 200 MHz, and at fast_hot the bottom co
 | attempt 3, G0 in 17 series segments | 169.8 / 230.2 | 143.5 / 193.0 | 200.6 / 271.7 | 1.992 |
 | new biquad, tail reference at the tails' V_DS | 169.8 / 230.3 | 140.5 / 186.9 | 204.8 / 280.1 | 2.045 |
 | drawn biquad, extracted, trim re-centred | 169.6 / 230.3 | 140.7 / 186.6 | 203.9 / 279.5 | 2.085 |
+| supply-flat biquad, redrawn, extracted, trim re-centred | 169.9 / 230.3 | 144.3 / 195.2 | 199.4 / 264.1 | 1.989 |
 
 | design | corner | gain_high | gain_low | drop 197.5 / 202.5 | rej 170 / 230 | Q |
 |---|---|---|---|---|---|---|
@@ -96,6 +97,48 @@ Fix: none in the circuit yet. The transient bench drives the EMF for about 40 mV
 The first drawn biquad (DRC clean, LVS matched) gave Q 41.8 at tt on its extracted netlist against 29.5 on the schematic without wire loads (biquad_ac at ib_scale 1). Removing groups of extracted capacitors showed the cause: capacitance across the NMOS cascodes (drain to source) and on their source nodes adds excess phase to both integrators. With all wiring capacitance removed the extracted Q was 30.1. Drawing the source and drain stripes over only half of each finger halved the worst coupling (outp to the cascode source, 129 to 63 fF) and brought tt from 59 to 41.8.
 
 Fix: C1/C2 re-sized on the extracted netlist. The first re-size (node-1 ground units 26 by 12.5 um, node-2 units 26 by 25.5 um) gave Q 17.6 to 26.7 over the three corners and 0.75 to 1.35 times I_U, and 21.9 to 28.6 over the mismatch samples at tt, 4 of 30 over 27. The present one (node 1: three units of 26 by 11 um a side, node 2: two of 26 by 28 um) lowers Q by about 6 %: 23.2 to 24.4 at tt, 16.6 to 24.0 at slow_cold and 18.9 to 20.0 at fast_hot over 0.75 to 1.35 times I_U, and 21.1 to 25.8 over the ten samples at tt (`signoff sim signoff/matis_biquad.toml biquad_ac`, one corner each, commit b1b5f9e). The wiring capacitance also lowered f0 by about 3 %, which the trim takes up.
+
+## Biquad f0 moved with the supply (RV-1, RV-2)
+
+The drawn biquad alone at a fixed current moved its f0 by 4.8 % (tt), 6.0 % (slow_cold) and 4.8 % (fast_hot) from 1.08 to 1.32 V at the design current, and by 14.7 % at slow_cold with 1.35 times I_U, where Q fell to 16.6 at 1.08 V (`signoff sim signoff/matis_biquad.toml biquad_ac --corner tt,slow_cold,fast_hot --samples 0 --at vdd=1.08,1.2,1.32`, extracted netlist, commit db08ec1). An operating point at slow_cold, 1.08 V and 1.35 times I_U (schematic) showed the causes:
+
+- The PMOS copies feeding the common-mode reference and the cascode replica ran at other V_DS than the diode they copy. Their current moved with the supply (124 to 143 uA into vrefcm), and the one feeding vcn sat in triode at 1.08 V, so vcn ran from 0.96 to 1.13 V.
+- The bias copies XTM1 and XTM2 ran 20 to 35 % above I_U, because their V_DS (0.38 to 0.6 V) was far from the tail reference's (0.17 V).
+- At 1.08 V the pairs had 0.145 V of V_DS against a vds_sat of 0.169 V, the main PMOS loads 0.137 V against 0.149 V, while the NMOS cascodes kept 0.40 V.
+
+Sensitivity runs on the schematic with the bias nodes held by ideal sources put f0 at +0.75 % for 10 mV more on vcn and -0.43 % for 5 mV more on vrefcm at tt: the pair's V_DS, not the node's common mode, moves f0 (both nodes 10 mV up together moved f0 by -0.02 %).
+
+The redesign re-shares the stack (tails at 0.3 um, NMOS cascodes at 0.2 um with four fingers a pair finger, PMOS loads at 0.3 um with 1.5 times the fingers, the CMFB's diode a replica of the loads) so that every stacked device keeps about 50 mV over vds_sat at slow_cold, 1.08 V and 1.35 times I_U (bench/blocks/biquad_headroom.spice: 48.7 mV at least, on the node-1 load cascode). The attempts at the supply row (project row f0_supply, schematic figures from bench/biquad_supply.spice at the nine corner and current points):
+
+- Attempt 1: the re-shared stack, bias copies at exactly I_U (XTM1 cascoded by a unit on vrefcm, like XTD), a long PMOS mirror at a low density. 1.6 to 2.8 %. The pairs sat only 11 mV over vds_sat at tt and I_U, because their V_DS is I_U Ry, which scales with the current while vds_sat hardly does, and there f0 follows the pair's V_DS steeply.
+- Attempt 2: the PMOS cascode gate referred to a replica of vcn (a load-type diode below a second cascode replica) instead of the supply, so that the cascodes' V_DS does not follow the supply. 1.5 to 2.3 % at tt, because the load cascodes were left 13 to 35 mV over saturation and the second replica's feed drifts as vcn's does.
+- Attempt 3: attempt 1 with Ry raised from 3.9 to 4.7 kOhm, which puts the pairs about 45 mV over vds_sat at tt and I_U and 0.11 V at slow_cold and 1.35 times I_U. 1.2 to 1.8 %, and 2.6 % at slow_cold with 1.35 times I_U, where XPM3 has only 0.15 V and leaves saturation at 1.08 V. Kept.
+
+On the final drawing (flat extracted netlist, project row f0_supply) the shift is 1.14 to 1.36 % at 0.75 and 1 times I_U at the three corners, 1.75 % (tt), 2.89 % (slow_cold) and 1.32 % (fast_hot) at 1.35 times I_U.
+
+Also tried and dropped: a PMOS source follower as vcn's driver (its V_SG is 0.5 V at slow_cold, so vcn came out 0.97 to 1.01 V), one feed for the whole bias string (3.7 %), a cascoded input for the PMOS mirror (the cascode sat in triode above 1.08 V), and mirror lengths of 2 and 4 um (the copy still moves 3 % between 0.15 and 0.39 V of V_SD, because it sits at the edge of saturation at the low end).
+
+The remainder, measured at tt and I_U with ideal sources in place of the bias currents: 1.0 % with the real PMOS cascode gate, 0.41 % with that gate held to ground, 0.04 % with the cascodes' n-well also on their source. So about 0.6 % comes from the PMOS cascode gate that follows the supply, 0.3 % from the cascodes' drain junction to the supply-tied well, and the rest from the bias copies' length modulation. The row stays open (signoff/pending) with these figures.
+
+## Biquad Q moved with temperature (RV-9)
+
+At tt and the design current the drawn biquad gave Q 27.6 at 0 C and 20.0 at 70 C. Node admittances and transconductor phases, measured at each temperature's own f0 with the nodes held by ideal sources, split the change: at a fixed current f0 falls by about 16 % from 0 to 70 C, the integrators' excess phase falls with it, and the cascoded branches' output conductance rises by about 40 %. Both raise 1/Q at 70 C, by about 0.012 in all, and the excess phase (0.025 rad an integrator on the old schematic, 0.038 with the 0.2 um cascodes of the new stack, 0.04 to 0.05 on the extracted netlist) is of the same order as the whole damping.
+
+- Attempt 1: an rppd of 34 Ohm in series with each floating integrating capacitor, whose damping w0 R C follows f0 like the excess phase. On the schematic Q ran 25.5 and 21.4 at 0 and 70 C (was 48 and 36 without it), but on the extracted netlist Q fell with the current, 37.8 to 29.2 from 0.75 to 1.35 times I_U at 34 Ohm, and centring Q would have moved biquad_q's samples out of the window. Dropped.
+- Attempt 2: 0.3 um cascodes to cut the output conductance. The excess phase rose to 0.048 rad and Q to 300. Dropped.
+- Attempt 3, kept: twice the ratio damping (two fingers against fourteen, gm_in three fingers for the same H0) and C2/C1 lowered to 0.51 to bring Q back. The temperature spread of 1/Q is unchanged, but it is now a smaller share of 1/Q: Q is 26.1 at 0 C and 20.1 at 70 C on the extracted netlist (project row q_temperature, met), 23.7 at 27 C. The price is a larger fall of Q with current at slow_cold and fast_hot (project row q_corners, 16.1 at fast_hot and 1.35 times I_U).
+
+## Biquad common mode rang after the stack was re-shared
+
+With the shorter, wider PMOS loads the chain's cmfb bench gave 25.8 and 17.4 degrees at tt (84.2 and 84.0 before), and the start-up bench left 61 mVpp of common-mode swing at tt. A loop-gain sweep of the biquad alone showed a lightly damped pole pair near 25 MHz, with 6 degrees of margin at tt and 0.75 times I_U. The loads' larger gm had moved the loop's crossover up to the node's common-mode pole, which the one-finger common-mode conductance sets. A larger CMFB degeneration (2 and 3 times) and decoupling the bias nodes did not help; a second common-mode finger on each side did: 78 to 86 degrees at the three corners, start-up in 68 to 182 ns with at most 0.2 mVpp of swing (schematic core). The extra 0.16 mA a side costs the loads about 3 mV of headroom.
+
+## Chain operating point at slow_cold did not converge
+
+With XTM1 cascoded by a unit on vrefcm (so that it copies I_U at the tails' V_DS), the chain's operating point at slow_cold failed in gmin and source stepping, and the cmfb and start-up benches stopped there. vrefcm is fed from XTM1's branch, which then waits for vrefcm, as does the tail reference's own cascode, so the branch also has a state with no current. A weak pull-up on vrefcm did not help the solver. Fix: XTMS, a 5u/10u device from pm to ground on vtail, gives the branch 4 uA of its own; the operating point then converges at every corner.
+
+## Node wiring resistance hid in the capacitance-only extraction
+
+signoff extracts capacitance only. A one-off RC extraction of the first redraw gave Q 1.8 at tt. The nodes reached their capacitors through 0.6 um Metal4 spines, Metal5 jogs and Metal4 columns, about 25 to 40 Ohm, and on the earlier netlist 1, 5 and 30 Ohm in series with the node capacitors took Q from 24.4 to 20.2, 11.9 and 3.3. The drawn design before this one had the same wiring, so its silicon Q would have been far below the figures on record. Fix: the nodes run to the capacitor field on TopMetal1 and TopMetal2 straps with via arrays, estimated at 0.26 Ohm effective and 0.6 Ohm to the farthest plate. The RC extraction of the final drawing was not run (one biquad_ac run took 26 minutes on it), so the remaining resistance is an estimate.
 
 ## Crossing corners outside the Q window and the trim's reach
 
