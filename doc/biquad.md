@@ -103,7 +103,7 @@ A series rppd with the floating integrating capacitors (a damping of w0 R C, pro
 
 The tails remove most of the common-mode gain of the pairs. The CMFB senses each node's common mode through rhigh resistors with cap_cmim across them and drives all load gates through a degenerated pair; its PMOS mirror is built from load fingers at the load density, so the mirror's diode sits at the load gates' voltage and the CMFB has no systematic offset. The load gates are the dominant pole. Two unit fingers a side on each sense point give the node's common mode its conductance: with one, the shorter and wider loads raised the loop's crossover to about 25 MHz, where a lightly damped common-mode pole of the two coupled nodes left 6 degrees of margin at tt and 0.75 I_U.
 
-The CMFB margins and the start-up figures on the extracted cell are in the datasheet and README from the CI run. On the schematic core they are 78 to 86 degrees at the three corners, and the start-up bench settles in 68 to 182 ns with at most 0.2 mVpp of common-mode swing.
+In the chain with the extracted cell the CMFB margins are 77.1 / 77.8 degrees (node 1 / node 2) at tt, 74.3 / 62.6 at slow_cold and 78.6 / 86.9 at fast_hot, start-up settles in 106 to 228 ns, and the common-mode swing after the kick is at most 0.25 mVpp (clean-clone CI run of commit 3a04339). On the schematic core the margins were 78 to 86 degrees.
 
 ## Extracted netlist
 
@@ -113,4 +113,4 @@ signoff extracts capacitance only. An RC extraction of the first redraw (`parasi
 
 ## Noise and gain
 
-H0 is +9.7 dB at tt on the extracted netlist. The chain's noise, gain and HD3 figures with this biquad are in the datasheet and README from the CI run.
+H0 is +9.7 dB at tt on the extracted netlist (+10.3 dB before). In the chain the input-referred noise is 1.37, 1.41 and 1.38 nV/rtHz at tt, slow_cold and fast_hot, high range 44.4 dB and low range 20.7 dB at tt, and HD3 at 100 mVpp in low range -51.4 dBc at tt and -50.6 dBc at slow_cold (clean-clone CI run of commit 3a04339). The biquad draws more than before (chain power 20.2 mW at tt against 18.9 mW), mostly in the doubled common-mode fingers and the wider loads.
