@@ -12,8 +12,8 @@
 
 * CASCODED PMOS LOADS, ONE SIDE
 * Fingers stay at 10 um, because wider PMOS fingers fall into another model bin with
-* 0.13 V more threshold. Short and wide for a low vsd_sat: both loads run near 7.5 uA a
-* finger at I_U, the common-mode conductance's current included.
+* 0.13 V more threshold. Short and wide for a low vsd_sat: the loads run near 6.9 (node 1)
+* and 7.5 uA (node 2) a finger at I_U, the common-mode conductance's current included.
 .subckt matis_biquad_load1 vdd out ctl vcasp
 XMP x ctl vdd vdd sg13_lv_pmos w=1600u l=0.3u ng=160     ; node 1
 XMPC out vcasp x vdd sg13_lv_pmos w=1600u l=0.3u ng=160

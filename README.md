@@ -17,7 +17,7 @@ MATIS is the receive channel of an MRI microspectroscopy chip on IHP SG13G2. It 
 | matis_bias | vdd vss trim4 trim3 trim2 trim1 trim0 ib_pre ib_buf ib_bq | two beta-multiplier cores with start-up, rppd conductance DAC on core T, whose reference device is a replica of the biquad's unit |
 | matis_buffer | vdd vss inp inn outp outn ibias | NMOS source followers into 0.5 pF per side, with a start-up boost on their re-bias |
 
-The biquad's transconductors are all built from one 5 um NMOS finger at one current density. Its damping is two fingers against the integrators' fourteen, biased from the same tail reference, and C2/C1 is a ratio of cap_cmim arrays, so Q and H0 are ratios of like elements. Every bias that sets a V_DS in its stack comes from a replica fed with a copy of the design current, and the stack keeps 47 to 134 mV over saturation on every device at slow_cold, 1.08 V and 1.35 times the design current, so its f0 at a fixed current moves by 1.1 to 1.4 % over the supply range (2.9 % at slow_cold and 1.35 times the current) instead of 5 to 15 %. doc/biquad.md gives the sizes, the headroom, the supply and Q budgets and what is left of each. The biquad is drawn (layout/matis_biquad.tcl, picture in doc/layout_matis_biquad.png) with its nodes brought to the capacitors on the top metals, and the chain simulates its extracted netlist.
+The biquad's transconductors are all built from one 5 um NMOS finger at one current density. Its damping is two fingers against the integrators' fourteen, biased from the same tail reference, and C2/C1 is a ratio of cap_cmim arrays, so Q and H0 are ratios of like elements. Every bias that sets a V_DS in its stack comes from a replica fed with a copy of the design current, and the stack keeps 47 to 134 mV over saturation on every device at slow_cold, 1.08 V and 1.35 times the design current, so its f0 at a fixed current moves by 1.1 to 1.8 % over the supply range (2.9 % at slow_cold and 1.35 times the current) instead of 5 to 15 %, still over the 1 % the project row asks. doc/biquad.md gives the sizes, the headroom, the supply and Q budgets and what is left of each. The biquad is drawn (layout/matis_biquad.tcl, picture in doc/layout_matis_biquad.png) with its nodes brought to the capacitors on the top metals, and the chain simulates its extracted netlist.
 
 ## Results
 

@@ -69,7 +69,7 @@ The chain's trim deck, which adds core T's own supply dependence, puts the end c
 
 `signoff sim signoff/matis.toml trim --corner tt,slow_cold,fast_hot --at vdd=1.08,1.2,1.32`, extracted biquad. Before this redesign code 31 moved from 215.0 to 237.8 MHz at tt and from 186.6 to 202.8 MHz at slow_cold, and code 0 from 191.9 to 203.9 MHz at fast_hot. At each corner's own supply the reach now stands at 195.2 MHz for code 31 at slow_cold and 199.4 MHz for code 0 at fast_hot.
 
-What is left, measured on the schematic at tt and I_U with ideal sources in place of the bias currents: 1.0 % with the PMOS cascode gate as drawn, 0.41 % with that gate held at a fixed voltage, 0.04 % with the cascodes' n-well on their source as well. The PMOS cascode gate follows the supply through XPRC, so the cascodes' V_SD and gate-drain voltage follow it too (about 0.6 %), their drain junction to the supply-tied well adds about 0.3 %, and the copies' length modulation in the PMOS mirror moves vcn by about 10 mV over the supply (+0.75 % of f0 for 10 mV on vcn at tt). At slow_cold and 1.35 times I_U, XPM3 leaves saturation at 1.08 V, which is the 2.9 %. doc/failures.md lists the three attempts.
+What is left, measured on the schematic at tt and I_U with ideal sources in place of the bias currents (scratch decks, not committed): 1.0 % with the PMOS cascode gate as drawn, 0.41 % with that gate held at a fixed voltage, 0.04 % with the cascodes' n-well on their source as well. The PMOS cascode gate follows the supply through XPRC, so the cascodes' V_SD and gate-drain voltage follow it too (about 0.6 %), their drain junction to the supply-tied well adds about 0.3 %, and the copies' length modulation in the PMOS mirror moves vcn by about 10 mV over the supply (+0.75 % of f0 for 10 mV on vcn at tt). At slow_cold and 1.35 times I_U, XPM3 leaves saturation at 1.08 V, which is the 2.9 %. doc/failures.md lists the three attempts.
 
 ## Q budget
 
@@ -81,7 +81,7 @@ What is left, measured on the schematic at tt and I_U with ideal sources in plac
 | 1/Q, from the terms | 0.038 | 0.042 | 0.050 |
 | Q, biquad_ac | 26.1 | 23.7 | 20.1 |
 
-Node admittances and transconductor phases at each temperature's own f0 (198, 186 and 168 MHz), from the folded extracted netlist with the nodes held by ideal sources; the damping pair's share of G_1/gm is 2/14. The excess phase is large (phi_f 0.053 rad, phi_fb 0.025 rad) and is 0.077 of the 0.152 that the damping gives, so Q rests on a difference of two terms, which is what makes it move. From 0 to 70 C at a fixed current f0 falls by 15 %, the excess phase falls with it and the output conductance rises, and 1/Q rises by 0.012. The earlier design had the same spread (Q 27.6 to 20.0); with twice the damping ratio and C2/C1 at 0.51 the window now holds it at both ends.
+Node admittances and transconductor phases at each temperature's own f0 (198, 186 and 168 MHz), from the folded extracted netlist with the nodes held by ideal sources (a scratch deck, not committed); the damping pair's share of G_1/gm is 2/14. The excess phase is large (phi_f 0.053 rad, phi_fb 0.025 rad) and is 0.077 of the 0.152 that the damping gives, so Q rests on a difference of two terms, which is what makes it move. From 0 to 70 C at a fixed current f0 falls by 15 %, the excess phase falls with it and the output conductance rises, and 1/Q rises by 0.012. The earlier design had the same spread (Q 27.6 to 20.0); with twice the damping ratio and C2/C1 at 0.51 the window now holds it at both ends.
 
 | Q, nominal | 0.75 I_U | I_U | 1.35 I_U |
 |---|---|---|---|

@@ -106,9 +106,9 @@ The drawn biquad alone at a fixed current moved its f0 by 4.8 % (tt), 6.0 % (slo
 - The bias copies XTM1 and XTM2 ran 20 to 35 % above I_U, because their V_DS (0.38 to 0.6 V) was far from the tail reference's (0.17 V).
 - At 1.08 V the pairs had 0.145 V of V_DS against a vds_sat of 0.169 V, the main PMOS loads 0.137 V against 0.149 V, while the NMOS cascodes kept 0.40 V.
 
-Sensitivity runs on the schematic with the bias nodes held by ideal sources put f0 at +0.75 % for 10 mV more on vcn and -0.43 % for 5 mV more on vrefcm at tt: the pair's V_DS, not the node's common mode, moves f0 (both nodes 10 mV up together moved f0 by -0.02 %).
+Sensitivity runs on the schematic with the bias nodes held by ideal sources (scratch decks, not committed) put f0 at +0.75 % for 10 mV more on vcn and -0.43 % for 5 mV more on vrefcm at tt: the pair's V_DS, not the node's common mode, moves f0 (both nodes 10 mV up together moved f0 by -0.02 %).
 
-The redesign re-shares the stack (tails at 0.3 um, NMOS cascodes at 0.2 um with four fingers a pair finger, PMOS loads at 0.3 um with 1.5 times the fingers, the CMFB's diode a replica of the loads) so that every stacked device keeps about 50 mV over vds_sat at slow_cold, 1.08 V and 1.35 times I_U (bench/blocks/biquad_headroom.spice: 48.7 mV at least, on the node-1 load cascode). The attempts at the supply row (project row f0_supply, schematic figures from bench/biquad_supply.spice at the nine corner and current points):
+The redesign re-shares the stack (tails at 0.3 um, NMOS cascodes at 0.2 um with four fingers a pair finger, PMOS loads at 0.3 um with 1.5 times the fingers, the CMFB's diode a replica of the loads) so that every stacked device keeps about 50 mV over vds_sat at slow_cold, 1.08 V and 1.35 times I_U (bench/blocks/biquad_headroom.spice: 48.7 mV at least, on the node-1 load cascode). The attempts at the supply row (project row f0_supply; schematic figures from a scratch copy of bench/biquad_supply.spice run outside signoff at the nine corner and current points):
 
 - Attempt 1: the re-shared stack, bias copies at exactly I_U (XTM1 cascoded by a unit on vrefcm, like XTD), a long PMOS mirror at a low density. 1.6 to 2.8 %. The pairs sat only 11 mV over vds_sat at tt and I_U, because their V_DS is I_U Ry, which scales with the current while vds_sat hardly does, and there f0 follows the pair's V_DS steeply.
 - Attempt 2: the PMOS cascode gate referred to a replica of vcn (a load-type diode below a second cascode replica) instead of the supply, so that the cascodes' V_DS does not follow the supply. 1.5 to 2.3 % at tt, because the load cascodes were left 13 to 35 mV over saturation and the second replica's feed drifts as vcn's does.
@@ -122,7 +122,7 @@ The remainder, measured at tt and I_U with ideal sources in place of the bias cu
 
 ## Biquad Q moved with temperature (RV-9)
 
-At tt and the design current the drawn biquad gave Q 27.6 at 0 C and 20.0 at 70 C. Node admittances and transconductor phases, measured at each temperature's own f0 with the nodes held by ideal sources, split the change: at a fixed current f0 falls by about 16 % from 0 to 70 C, the integrators' excess phase falls with it, and the cascoded branches' output conductance rises by about 40 %. Both raise 1/Q at 70 C, by about 0.012 in all, and the excess phase (0.025 rad an integrator on the old schematic, 0.038 with the 0.2 um cascodes of the new stack, 0.04 to 0.05 on the extracted netlist) is of the same order as the whole damping.
+At tt and the design current the drawn biquad gave Q 27.6 at 0 C and 20.0 at 70 C. Node admittances and transconductor phases, measured at each temperature's own f0 with the nodes held by ideal sources (a scratch deck, not committed), split the change: at a fixed current f0 falls by about 16 % from 0 to 70 C, the integrators' excess phase falls with it, and the cascoded branches' output conductance rises by about 40 %. Both raise 1/Q at 70 C, by about 0.012 in all, and the excess phase (0.025 rad an integrator on the old schematic, 0.038 with the 0.2 um cascodes of the new stack, 0.04 to 0.05 on the extracted netlist) is of the same order as the whole damping.
 
 - Attempt 1: an rppd of 34 Ohm in series with each floating integrating capacitor, whose damping w0 R C follows f0 like the excess phase. On the schematic Q ran 25.5 and 21.4 at 0 and 70 C (was 48 and 36 without it), but on the extracted netlist Q fell with the current, 37.8 to 29.2 from 0.75 to 1.35 times I_U at 34 Ohm, and centring Q would have moved biquad_q's samples out of the window. Dropped.
 - Attempt 2: 0.3 um cascodes to cut the output conductance. The excess phase rose to 0.048 rad and Q to 300. Dropped.
@@ -130,7 +130,7 @@ At tt and the design current the drawn biquad gave Q 27.6 at 0 C and 20.0 at 70 
 
 ## Biquad common mode rang after the stack was re-shared
 
-With the shorter, wider PMOS loads the chain's cmfb bench gave 25.8 and 17.4 degrees at tt (84.2 and 84.0 before), and the start-up bench left 61 mVpp of common-mode swing at tt. A loop-gain sweep of the biquad alone showed a lightly damped pole pair near 25 MHz, with 6 degrees of margin at tt and 0.75 times I_U. The loads' larger gm had moved the loop's crossover up to the node's common-mode pole, which the one-finger common-mode conductance sets. A larger CMFB degeneration (2 and 3 times) and decoupling the bias nodes did not help; a second common-mode finger on each side did: 78 to 86 degrees at the three corners, start-up in 68 to 182 ns with at most 0.2 mVpp of swing (schematic core). The extra 0.16 mA a side costs the loads about 3 mV of headroom.
+With the shorter, wider PMOS loads the chain's cmfb bench gave 25.8 and 17.4 degrees at tt (84.2 and 84.0 before), and the start-up bench left 61 mVpp of common-mode swing at tt. A loop-gain sweep of the biquad alone (a scratch deck with the loops opened as in bench/cmfb.spice, not committed) showed a lightly damped pole pair near 25 MHz, with 6 degrees of margin at tt and 0.75 times I_U. The loads' larger gm had moved the loop's crossover up to the node's common-mode pole, which the one-finger common-mode conductance sets. A larger CMFB degeneration (2 and 3 times) and decoupling the bias nodes did not help; a second common-mode finger on each side did: 78 to 86 degrees at the three corners, start-up in 68 to 182 ns with at most 0.2 mVpp of swing (schematic core). The extra 0.16 mA a side costs the loads about 3 mV of headroom.
 
 ## Chain operating point at slow_cold did not converge
 
@@ -138,7 +138,7 @@ With XTM1 cascoded by a unit on vrefcm (so that it copies I_U at the tails' V_DS
 
 ## Node wiring resistance hid in the capacitance-only extraction
 
-signoff extracts capacitance only. A one-off RC extraction of the first redraw gave Q 1.8 at tt. The nodes reached their capacitors through 0.6 um Metal4 spines, Metal5 jogs and Metal4 columns, about 25 to 40 Ohm, and on the earlier netlist 1, 5 and 30 Ohm in series with the node capacitors took Q from 24.4 to 20.2, 11.9 and 3.3. The drawn design before this one had the same wiring, so its silicon Q would have been far below the figures on record. Fix: the nodes run to the capacitor field on TopMetal1 and TopMetal2 straps with via arrays, estimated at 0.26 Ohm effective and 0.6 Ohm to the farthest plate. The RC extraction of the final drawing was not run (one biquad_ac run took 26 minutes on it), so the remaining resistance is an estimate.
+signoff extracts capacitance only. A one-off RC extraction of the first redraw (`parasitics = "rc"` in a scratch copy of signoff/matis_biquad.toml, not committed) gave Q 1.8 at tt. The nodes reached their capacitors through 0.6 um Metal4 spines, Metal5 jogs and Metal4 columns, about 25 to 40 Ohm, and on the earlier netlist (a scratch copy with resistors added) 1, 5 and 30 Ohm in series with the node capacitors took Q from 24.4 to 20.2, 11.9 and 3.3. The drawn design before this one had the same wiring, so its silicon Q would have been far below the figures on record. Fix: the nodes run to the capacitor field on TopMetal1 and TopMetal2 straps with via arrays, estimated at 0.26 Ohm effective and 0.6 Ohm to the farthest plate. The RC extraction of the final drawing was not run (one biquad_ac run took 26 minutes on it), so the remaining resistance is an estimate.
 
 ## Crossing corners outside the Q window and the trim's reach
 
