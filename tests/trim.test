@@ -31,5 +31,29 @@ test trim-peak-outside-window {a code whose peak lies outside the window fails t
     matis::trim::peaks [list $plot] {7} v(outp) v(outn) v(inp) v(inn)
 } -returnCodes error -match glob -result {*code 7*no peak*}
 
+test trim-spread {spread of f0 over the supply as a share of the nominal} -body {
+    format %.4f [matis::trim::spread_pct {198.0e6 200.0e6 201.0e6} 200.0e6]
+} -result 1.5000
+
+test trim-spread-order {the same spread with the frequencies in the other order} -body {
+    format %.4f [matis::trim::spread_pct {201.0e6 200.0e6 198.0e6} 200.0e6]
+} -result 1.5000
+
+test trim-spread-reference {the spread scales with the reference, not the first value} -body {
+    format %.4f [matis::trim::spread_pct {100.0e6 102.0e6} 200.0e6]
+} -result 1.0000
+
+test trim-spread-one {one frequency has no spread} -body {
+    matis::trim::spread_pct {200.0e6} 200.0e6
+} -returnCodes error -match glob -result {*two frequencies*}
+
+test trim-spread-garbled {a missing peak fails} -body {
+    matis::trim::spread_pct {200.0e6 nan} 200.0e6
+} -returnCodes error -match glob -result {*not a positive number*}
+
+test trim-spread-zero-reference {a zero reference fails} -body {
+    matis::trim::spread_pct {200.0e6 201.0e6} 0
+} -returnCodes error -match glob -result {*not a positive number*}
+
 cleanScratch
 cleanupTests

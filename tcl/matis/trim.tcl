@@ -40,3 +40,18 @@ proc ::matis::trim::peaks {plots codes outp outn inp inn} {
     }
     return $peaks
 }
+
+# Spread of a few peak frequencies (max minus min) as a percentage of a reference, for
+# f0 at a fixed code over the supply or temperature.
+proc ::matis::trim::spread_pct {freqs reference} {
+    if {[llength $freqs] < 2} {
+        error "a spread needs two frequencies or more"
+    }
+    foreach f [concat $freqs [list $reference]] {
+        if {![string is double -strict $f] || $f != $f || $f <= 0} {
+            error "peak frequency '$f' is not a positive number"
+        }
+    }
+    set sorted [lsort -real $freqs]
+    return [expr {100.0 * ([lindex $sorted end] - [lindex $sorted 0]) / $reference}]
+}
