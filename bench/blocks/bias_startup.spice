@@ -45,8 +45,8 @@ XLbq lbq lbq 0 0 sg13_lv_nmos w=5u l=0.5u
 let ipre_design = 98.8e-6
 let ibuf_design = 102.5e-6
 let ibq_design = vector(2)
-let ibq_design[0] = 76.0e-6
-let ibq_design[1] = 129.4e-6
+let ibq_design[0] = 69.9e-6
+let ibq_design[1] = 112.9e-6
 
 foreach ramp 200n 1m
   let k = 0
