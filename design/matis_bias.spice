@@ -1,7 +1,7 @@
 * ONE TRIM UNIT
 .subckt matis_bias_slice top gate vss
-XR top d vss rppd w=0.5u l=187u b=0                     ; Gu/G0 puts codes 0 and 31 at 170.0 and 231.8 MHz at tt
-XS d gate vss vss sg13_lv_nmos w=5.6u l=0.13u             ; about 0.5 % of the unit
+XR top d vss rppd w=0.5u l=187.2u b=0                       ; with G0, codes 0 and 31 at 169.95 and 231.79 MHz (trim bench, tt)
+XS d gate vss vss sg13_lv_nmos w=5.6u l=0.13u             ; 0.13 % of the unit, so its move with vdd leaves G alone
 .ends matis_bias_slice
 
 .subckt matis_bias vdd vss trim4 trim3 trim2 trim1 trim0 ib_pre ib_buf ib_bq
@@ -33,30 +33,35 @@ XP15 ib_buf vcp dpp vdd sg13_lv_pmos w=64u l=0.5u ng=16
 * and its drain I_U Ry above ground, both from rppd copies of Rs and Ry, as the pairs' do.
 * Its gm then follows the DAC conductance the way the biquad's gm does, over the code as
 * well as over temperature and supply, so the law needs no correction element.
-XT1 d1 ngt s1 vss sg13_lv_nmos w=10u l=0.3u ng=2          ; the unit, 80 uA at code 16
-XT1C dt1 vct d1 vss sg13_lv_nmos w=200u l=0.2u ng=40       ; cascoded diode, at the replica's density
+XT1 d1 ngt s1 vss sg13_lv_nmos w=10u l=0.3u ng=2          ; the unit, two fingers at I_U
+XT1C dt1 vct d1 vss sg13_lv_nmos w=200u l=0.2u ng=40      ; at XTR1's density
 XRS1a s1 vss vss rppd w=1u l=5.6u b=0                     ; two of XRS, carry XT1 and XTR1
 XRS1b s1 vss vss rppd w=1u l=5.6u b=0
-XRL dt1 ngt vss rppd w=0.5u l=62u b=0
-XRD ngt d1 vss rppd w=0.5u l=197u b=0
+
+* The gate is taken a quarter of the way down from the cascode's drain to XT1's drain. At
+* fast_hot and code 0 the unit's V_GS is only 0.15 V above its V_DS, too little for a cascode
+* whose own drain is the gate. The divider current returns into d1, so XT1 still carries
+* exactly the mirror current.
+XRL dt1 ngt vss rppd w=0.5u l=62u b=0                     ; 31 kOhm
+XRD ngt d1 vss rppd w=0.5u l=197u b=0                     ; 100 kOhm, 2.5 uA at slow_cold
 
 * XT2's cascode replica is referred to XT2's own source, so XT2 runs at XT1's V_DS whatever the
 * code, supply and temperature, and DIBL does not move K. XRS2 carries I_U, as XRS1 does, so
 * the two Rs drops cancel in the loop and only the DAC sets the current.
 XT2a d2 ngt s2 vss sg13_lv_nmos w=10u l=0.3u ng=2         ; two units at half the current, K = 4
 XT2b d2 ngt s2 vss sg13_lv_nmos w=10u l=0.3u ng=2
-XT2C pgt vct2 d2 vss sg13_lv_nmos w=200u l=1u ng=40       ; long, because its drain follows vdd
+XT2C pgt vct2 d2 vss sg13_lv_nmos w=200u l=1u ng=40      ; long, because its drain follows vdd
 XRS2 s2 srt vss rppd w=1u l=5.6u b=0                      ; as XRS1, carries I_U (XT2 and XTR2)
 
 * cascode replicas
 * The feeds are plain PMOS copies, because a cascode does not fit above vct at 1.08 V. They
 * are long so that their current moves little with the supply.
-XTR1 vct vct yt1 vss sg13_lv_nmos w=200u l=0.2u ng=40      ; cascode fingers at half of XMRC's density
+XTR1 vct vct yt1 vss sg13_lv_nmos w=200u l=0.2u ng=40     ; an eighth of XMRC's density, for a low vct
 XRY1 yt1 s1 vss rppd w=1u l=11.36u b=0                    ; Ry - Rs, 3.1 kOhm
-XTR2 vct2 vct2 yt2 vss sg13_lv_nmos w=200u l=1u ng=40     ; half of I_U
+XTR2 vct2 vct2 yt2 vss sg13_lv_nmos w=200u l=1u ng=40     ; half of I_U, at XT2C's density
 XRY2 yt2 s2 vss rppd w=1u l=23.3u b=0                     ; 2 (Ry - Rs), 6.2 kOhm
 XT6 vct pgt vdd vdd sg13_lv_pmos w=896u l=2u ng=112       ; I_U
-XT7 vct2 pgt vdd vdd sg13_lv_pmos w=448u l=2u ng=56      ; half of I_U
+XT7 vct2 pgt vdd vdd sg13_lv_pmos w=448u l=2u ng=56       ; half of I_U
 
 * PMOS mirror
 * The diode and the copies into XT1 and ib_bq are cascoded at one density.
@@ -64,13 +69,15 @@ XT4 at4 pgt vdd vdd sg13_lv_pmos w=256u l=1u ng=32        ; diode at half of I_U
 XT4C pgt pct at4 vdd sg13_lv_pmos w=192u l=0.5u ng=32
 XT3 at3 pgt vdd vdd sg13_lv_pmos w=512u l=1u ng=64        ; I_U into XT1
 XT3C dt1 pct at3 vdd sg13_lv_pmos w=384u l=0.5u ng=64
-XTPC pct pct vdd vdd sg13_lv_pmos w=1u l=1u               ; leaves 0.18 to 0.29 V on the mirror devices
-XTPN pct ngt vss vss sg13_lv_nmos w=0.5u l=4u             ; a few uA, long since ngt now carries I_U Rs
+XTPC pct pct vdd vdd sg13_lv_pmos w=4u l=1u               ; leaves 0.18 to 0.29 V on the mirror devices
+XTPN pct ngt vss vss sg13_lv_nmos w=0.5u l=1u             ; about 9 uA
 
 * core T start-up
+* XT13 senses the replica, whose gate is low in every dead state. It is long, so that the
+* start-up holds until vct is well up.
 XT11 pgt sut vss vss sg13_lv_nmos w=1u l=0.5u             ; pulls the PMOS gates down while sut is high
 XT12 sut vss vdd vdd sg13_lv_pmos w=0.15u l=10u           ; weak pull-up, 0.6 uA residual
-XT13 sut vct vss vss sg13_lv_nmos w=1u l=1u               ; senses the replica, which has no current in any dead state
+XT13 sut vct vss vss sg13_lv_nmos w=1u l=4u               ; sinks far more than the pull-up once the core runs
 XT14 pct sut vss vss sg13_lv_nmos w=1u l=0.5u             ; cascodes fully on until the core runs
 
 * ib_bq source, 1:1 with XT3
@@ -82,8 +89,8 @@ XT5C ib_bq pct at5 vdd sg13_lv_pmos w=384u l=0.5u ng=64
 * Every bit is a whole number of identical rppd units, each with its own switch slice, so the
 * weights stay binary whatever the switch resistance. Gu/G0 comes from a sweep of the whole chain.
 * The DAC carries I_U (XT2 and XTR2), twice the conductance of a DAC under XT2 alone.
-XR0 srt dg0 vss rppd w=3.646u l=14.97u b=0                ; G0, centres the span
-XS0 dg0 vdd vss vss sg13_lv_nmos w=559u l=0.13u ng=152      ; always on, Ron/R as in the units
+XR0 srt dg0 vss rppd w=3.654u l=14.97u b=0               ; G0, centres the span
+XS0 dg0 vdd vss vss sg13_lv_nmos w=560u l=0.13u ng=152    ; always on, Ron/R as in the units
 
 * trim4, 16 units
 XU4_0 srt trim4 vss matis_bias_slice

@@ -76,6 +76,101 @@ while code < 32
   let code = code + 1
 end
 
+* SUPPLY
+* ib_bq at 1.08 and 1.32 V with the trim pins on the supply, as a share of its value above
+let iends = vector(2)
+foreach c 0 16 31
+  let b4 = floor($c/16)
+  let b3 = floor($c/8) - 2*floor($c/16)
+  let b2 = floor($c/4) - 2*floor($c/8)
+  let b1 = floor($c/2) - 2*floor($c/4)
+  let b0 = $c - 2*floor($c/2)
+  let k = 0
+  foreach supply 1.08 1.32
+    let v4 = $supply*b4
+    let v3 = $supply*b3
+    let v2 = $supply*b2
+    let v1 = $supply*b1
+    let v0 = $supply*b0
+    alter vdd dc = $supply
+    alter vt4 dc = $&v4
+    alter vt3 dc = $&v3
+    alter vt2 dc = $&v2
+    alter vt1 dc = $&v1
+    alter vt0 dc = $&v0
+    op
+    let iends[k] = i(vbq)
+    destroy
+    let k = k + 1
+  end
+  let a = 100*(iends[1] - iends[0])/ibq[$c]
+  echo "ib_bq_supply_pct_$c = $&a"
+end
+
+* HEADROOM
+* V_DS over vdsat of every core T device in the signal loop, at codes 0 and 31 and the
+* corner's own supply
+foreach c 0 31
+  let b = floor($c/31)
+  let v = level[0]*b
+  alter vt4 dc = $&v
+  alter vt3 dc = $&v
+  alter vt2 dc = $&v
+  alter vt1 dc = $&v
+  alter vt0 dc = $&v
+  let lv = level[0]
+  alter vdd dc = $&lv
+  op
+  let worst = 1
+  let m = @n.xbias.xt1.nsg13_lv_nmos[vds] - @n.xbias.xt1.nsg13_lv_nmos[vdss]
+  echo "headroom_xt1_$c = $&m"
+  let worst = worst + (m - worst)*(m lt worst)
+  let m = @n.xbias.xt1c.nsg13_lv_nmos[vds] - @n.xbias.xt1c.nsg13_lv_nmos[vdss]
+  echo "headroom_xt1c_$c = $&m"
+  let worst = worst + (m - worst)*(m lt worst)
+  let m = @n.xbias.xt2a.nsg13_lv_nmos[vds] - @n.xbias.xt2a.nsg13_lv_nmos[vdss]
+  echo "headroom_xt2a_$c = $&m"
+  let worst = worst + (m - worst)*(m lt worst)
+  let m = @n.xbias.xt2b.nsg13_lv_nmos[vds] - @n.xbias.xt2b.nsg13_lv_nmos[vdss]
+  echo "headroom_xt2b_$c = $&m"
+  let worst = worst + (m - worst)*(m lt worst)
+  let m = @n.xbias.xt2c.nsg13_lv_nmos[vds] - @n.xbias.xt2c.nsg13_lv_nmos[vdss]
+  echo "headroom_xt2c_$c = $&m"
+  let worst = worst + (m - worst)*(m lt worst)
+  let m = @n.xbias.xtr1.nsg13_lv_nmos[vds] - @n.xbias.xtr1.nsg13_lv_nmos[vdss]
+  echo "headroom_xtr1_$c = $&m"
+  let worst = worst + (m - worst)*(m lt worst)
+  let m = @n.xbias.xtr2.nsg13_lv_nmos[vds] - @n.xbias.xtr2.nsg13_lv_nmos[vdss]
+  echo "headroom_xtr2_$c = $&m"
+  let worst = worst + (m - worst)*(m lt worst)
+  let m = abs(@n.xbias.xt3.nsg13_lv_pmos[vds]) - abs(@n.xbias.xt3.nsg13_lv_pmos[vdss])
+  echo "headroom_xt3_$c = $&m"
+  let worst = worst + (m - worst)*(m lt worst)
+  let m = abs(@n.xbias.xt3c.nsg13_lv_pmos[vds]) - abs(@n.xbias.xt3c.nsg13_lv_pmos[vdss])
+  echo "headroom_xt3c_$c = $&m"
+  let worst = worst + (m - worst)*(m lt worst)
+  let m = abs(@n.xbias.xt4.nsg13_lv_pmos[vds]) - abs(@n.xbias.xt4.nsg13_lv_pmos[vdss])
+  echo "headroom_xt4_$c = $&m"
+  let worst = worst + (m - worst)*(m lt worst)
+  let m = abs(@n.xbias.xt4c.nsg13_lv_pmos[vds]) - abs(@n.xbias.xt4c.nsg13_lv_pmos[vdss])
+  echo "headroom_xt4c_$c = $&m"
+  let worst = worst + (m - worst)*(m lt worst)
+  let m = abs(@n.xbias.xt5.nsg13_lv_pmos[vds]) - abs(@n.xbias.xt5.nsg13_lv_pmos[vdss])
+  echo "headroom_xt5_$c = $&m"
+  let worst = worst + (m - worst)*(m lt worst)
+  let m = abs(@n.xbias.xt5c.nsg13_lv_pmos[vds]) - abs(@n.xbias.xt5c.nsg13_lv_pmos[vdss])
+  echo "headroom_xt5c_$c = $&m"
+  let worst = worst + (m - worst)*(m lt worst)
+  let m = abs(@n.xbias.xt6.nsg13_lv_pmos[vds]) - abs(@n.xbias.xt6.nsg13_lv_pmos[vdss])
+  echo "headroom_xt6_$c = $&m"
+  let worst = worst + (m - worst)*(m lt worst)
+  let m = abs(@n.xbias.xt7.nsg13_lv_pmos[vds]) - abs(@n.xbias.xt7.nsg13_lv_pmos[vdss])
+  echo "headroom_xt7_$c = $&m"
+  let worst = worst + (m - worst)*(m lt worst)
+  echo "headroom_min_$c = $&worst"
+  destroy
+end
+
 * TRIM LINEARITY
 print gm ibq
 let steps = gm[1,31] - gm[0,30]
