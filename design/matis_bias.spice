@@ -55,7 +55,9 @@ XRS2 s2 srt vss rppd w=1u l=5.6u b=0                      ; as XRS1, carries I_U
 
 * cascode replicas
 * The feeds are plain PMOS copies, because a cascode does not fit above vct at 1.08 V. They
-* are long so that their current moves little with the supply.
+* are long so that their current moves little with the supply. Above about 115 uA at 1.08 V
+* (code 31 at ss and 70 C, or at ff) vct leaves XT6 no headroom, XT1's V_DS collapses and the
+* core settles 5 % or more above its law, so those points are outside core T's range.
 XTR1 vct vct yt1 vss sg13_lv_nmos w=200u l=0.2u ng=40     ; an eighth of XMRC's density, for a low vct
 XRY1 yt1 s1 vss rppd w=1u l=11.36u b=0                    ; Ry - Rs, 3.1 kOhm
 XTR2 vct2 vct2 yt2 vss sg13_lv_nmos w=200u l=1u ng=40     ; half of I_U, at XT2C's density
