@@ -1,6 +1,6 @@
 * ONE TRIM UNIT
 .subckt matis_bias_slice top gate vss
-XR top d vss rppd w=0.5u l=186.64u b=0                       ; with G0, codes 0 and 31 at 169.96 and 231.82 MHz (trim bench, tt)
+XR top d vss rppd w=0.5u l=186.64u b=0                       ; with G0, codes 0 and 31 at 169.95 and 231.84 MHz (trim bench, tt)
 XS d gate vss vss sg13_lv_nmos w=5.6u l=0.13u             ; 0.13 % of the unit, so its move with vdd leaves G alone
 .ends matis_bias_slice
 
@@ -42,7 +42,7 @@ XRS1b s1 vss vss rppd w=1u l=5.6u b=0
 * fast_hot and code 0 the unit's V_GS is only 0.15 V above its V_DS, too little for a cascode
 * whose own drain is the gate. The divider current returns into d1, so XT1 still carries
 * exactly the mirror current.
-XRL dt1 ngt vss rppd w=0.5u l=62u b=0                     ; 32 kOhm
+XRL dt1 ngt vss rppd w=0.5u l=75u b=0                     ; 38 kOhm
 XRD ngt d1 vss rppd w=0.5u l=197u b=0                     ; 100 kOhm, 2.5 uA at slow_cold
 
 * XT2's cascode replica is referred to XT2's own source, so XT2 runs at XT1's V_DS whatever the
@@ -91,7 +91,7 @@ XT5C ib_bq pct at5 vdd sg13_lv_pmos w=384u l=0.5u ng=64
 * Every bit is a whole number of identical rppd units, each with its own switch slice, so the
 * weights stay binary whatever the switch resistance. Gu/G0 comes from a sweep of the whole chain.
 * The DAC carries I_U (XT2 and XTR2), twice the conductance of a DAC under XT2 alone.
-XR0 srt dg0 vss rppd w=3.663u l=14.97u b=0               ; G0, centres the span
+XR0 srt dg0 vss rppd w=3.666u l=14.97u b=0               ; G0, centres the span
 XS0 dg0 vdd vss vss sg13_lv_nmos w=561u l=0.13u ng=152    ; always on, Ron/R as in the units
 
 * trim4, 16 units
