@@ -38,7 +38,7 @@ XT1C dt1 vct d1 vss sg13_lv_nmos w=200u l=0.2u ng=40      ; at XTR1's density
 XRS1a s1 vss vss rppd w=1u l=5.6u b=0                     ; two of XRS, carry XT1 and XTR1
 XRS1b s1 vss vss rppd w=1u l=5.6u b=0
 
-* The gate is taken a quarter of the way down from the cascode's drain to XT1's drain. At
+* The gate is taken about a quarter of the way down from the cascode's drain to XT1's drain. At
 * fast_hot and code 0 the unit's V_GS is only 0.15 V above its V_DS, too little for a cascode
 * whose own drain is the gate. The divider current returns into d1, so XT1 still carries
 * exactly the mirror current.
@@ -67,11 +67,11 @@ XT7 vct2 pgt vdd vdd sg13_lv_pmos w=448u l=2u ng=56       ; half of I_U
 
 * PMOS mirror
 * The diode and the copies into XT1 and ib_bq are cascoded at one density.
-XT4 at4 pgt vdd vdd sg13_lv_pmos w=256u l=1u ng=32        ; diode at half of I_U, wide for a low V_SG
+XT4 at4 pgt vdd vdd sg13_lv_pmos w=256u l=1u ng=32        ; diode at half of I_U, wide so XT2C fits at slow_cold
 XT4C pgt pct at4 vdd sg13_lv_pmos w=192u l=0.5u ng=32
 XT3 at3 pgt vdd vdd sg13_lv_pmos w=512u l=1u ng=64        ; I_U into XT1
 XT3C dt1 pct at3 vdd sg13_lv_pmos w=384u l=0.5u ng=64
-XTPC pct pct vdd vdd sg13_lv_pmos w=4u l=1u               ; leaves 0.18 to 0.29 V on the mirror devices
+XTPC pct pct vdd vdd sg13_lv_pmos w=4u l=1u               ; with XTPN, sets the mirror devices' V_SD
 XTPN pct ngt vss vss sg13_lv_nmos w=0.5u l=1u             ; about 9 uA
 
 * core T start-up
