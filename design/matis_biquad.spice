@@ -3,25 +3,28 @@
 * Every NMOS in the signal path is built from identical 5 um fingers, because the kit's
 * threshold moves with finger width. At the design current (I_U = 80 uA from core T) a unit
 * finger is 5u/0.3u at 40 uA, a tail finger 5u/0.3u at 10 uA and a cascode finger 5u/0.2u
-* at 10 uA, four for every pair finger. gm, damping and H0 are finger counts.
+* at about 13 uA, three for every pair finger. gm, damping and H0 are finger counts.
 
 * The stack under each node (tail, pair, cascode) and above it (two PMOS) shares 1.08 V at
-* slow_cold and 1.35 times I_U with 47 to 134 mV over saturation on every device
-* (bench/blocks/biquad_headroom.spice). Every bias that sets a V_DS in the NMOS stack comes
-* from a replica fed with a copy of I_U, not from the supply.
+* slow_cold and 1.35 times I_U with 45 to 151 mV over saturation on every device
+* (bench/blocks/biquad_headroom.spice, schematic). Every bias that sets a V_DS in the stack
+* comes from a replica, referred to ground or to the common-mode reference, not to the supply.
 
 * CASCODED PMOS LOADS, ONE SIDE
 * Fingers stay at 10 um, because wider PMOS fingers fall into another model bin with
 * 0.13 V more threshold. Short and wide for a low vsd_sat: the loads run near 6.9 (node 1)
 * and 7.5 uA (node 2) a finger at I_U, the common-mode conductance's current included.
-.subckt matis_biquad_load1 vdd out ctl vcasp
+* The cascodes sit in an n-well of their own on cascode_well, a replica of their source
+* potential. On vdd their drain junction moved f0 with the supply, and on their own source
+* it put a negative conductance on the node.
+.subckt matis_biquad_load1 vdd out ctl vcasp well
 XMP x ctl vdd vdd sg13_lv_pmos w=1600u l=0.3u ng=160     ; node 1
-XMPC out vcasp x vdd sg13_lv_pmos w=1600u l=0.3u ng=160
+XMPC out vcasp x well sg13_lv_pmos w=1600u l=0.3u ng=160
 .ends matis_biquad_load1
 
-.subckt matis_biquad_load2 vdd out ctl vcasp
+.subckt matis_biquad_load2 vdd out ctl vcasp well
 XMP x ctl vdd vdd sg13_lv_pmos w=1200u l=0.3u ng=120     ; node 2
-XMPC out vcasp x vdd sg13_lv_pmos w=1200u l=0.3u ng=120
+XMPC out vcasp x well sg13_lv_pmos w=1200u l=0.3u ng=120
 .ends matis_biquad_load2
 
 * COMMON-MODE FEEDBACK
@@ -50,15 +53,14 @@ XTD td vtail vss vss sg13_lv_nmos w=40u l=0.3u ng=8          ; eight tail finger
 * XTM1 copies I_U at the tails' V_DS like XTD, behind a unit on vrefcm like XTC. vrefcm is fed
 * from this same branch, so XTMS gives pm a small current of its own: without it the
 * chain's operating point at slow_cold did not converge, and the branch could rest at zero.
-* The PMOS mirror is long and at a low density. XPM3 keeps about 0.15 V at slow_cold, 1.08 V
-* and 1.35 times I_U, where it is at the edge of saturation.
+* The PMOS mirror is long and at a low density. XPM3 is left 92 mV at slow_cold, 1.08 V and
+* 1.35 times I_U, 33 mV below its vdss, so vcn sags by about 50 mV at that one point.
 XTM1 tm1 vtail vss vss sg13_lv_nmos w=40u l=0.3u ng=8
 XTMC1 pm vrefcm tm1 vss sg13_lv_nmos w=10u l=0.3u ng=2
 XTMS pm vtail vss vss sg13_lv_nmos w=5u l=10u                ; 4 uA at slow_cold, start path for pm
 XPM1 pm pm vdd vdd sg13_lv_pmos w=320u l=1u ng=32
-XPM2 vrefcm pm vdd vdd sg13_lv_pmos w=320u l=1u ng=32
+XPM2 vrefcm pm vdd vdd sg13_lv_pmos w=330u l=1u ng=33
 XPM3 vcn pm vdd vdd sg13_lv_pmos w=320u l=1u ng=32
-XTM2 vcasp vtail vss vss sg13_lv_nmos w=40u l=0.3u ng=8
 
 * Common-mode reference
 * One unit's V_GS above I_U Rs, so every pair's common source (and its tail) sits at the
@@ -68,18 +70,33 @@ XRS sr vss vss rppd w=1u l=5.6u b=0                          ; 1.6 kOhm
 
 * NMOS cascode gate
 * A cascode replica at the cascodes' density over I_U Ry puts every pair's drain I_U Ry
-* above ground, about 45 mV over the pairs' vds_sat at tt and I_U and 0.11 V at slow_cold and
-* 1.35 times I_U, where XPM3 is left 0.15 V. The replica runs at the cascodes' density with
-* the common-mode conductance's current included, five fingers for I_U.
-XMRC vcn vcn yr vss sg13_lv_nmos w=25u l=0.2u ng=5
-XRY yr vss vss rppd w=1u l=17.5u b=0                         ; 4.7 kOhm
+* above ground. Ry shares the pair's V_GS between pair and cascode: a larger Ry starves the
+* cascodes at fast_hot and 1.35 times I_U, a smaller one the pairs at 0.75 times I_U. The
+* replica runs at the cascodes' density with the common-mode conductance's current included,
+* four fingers for I_U.
+XMRC vcn vcn yr vss sg13_lv_nmos w=20u l=0.2u ng=4
+XRY yr vss vss rppd w=1u l=16.2u b=0                         ; 4.36 kOhm
 
 * PMOS cascode gate
-* A diode at a higher density than the loads splits the 0.36 V left above the node between
-* the two load devices, 47 to 54 mV over vsd_sat at slow_cold, 1.08 V and 1.35 times I_U.
-* The gate follows the supply, so the cascodes' V_SD does too, which is most of what is left
-* of f0's supply shift.
-XPRC vcasp vcasp vdd vdd sg13_lv_pmos w=20u l=0.6u ng=2
+* A diode of load fingers hangs from the common-mode reference at about 1/85 of the loads'
+* density, so the cascodes' V_SD is the V_SG difference of the two densities and follows
+* neither the supply nor the current. The sink is a tail finger made about 50 times longer.
+XPR vcasp_ref vcasp_ref vrefcm vrefcm sg13_lv_pmos w=240u l=0.3u ng=24   ; own n-well on vrefcm
+XTM2 vcasp_ref vtail vss vss sg13_lv_nmos w=5u l=14u                    ; 1.9 uA at tt and I_U
+
+* Cascode well and gate driver
+* vcasp_ref carries 2 uA and cannot hold the 13 pF of cascode gates, which the supply ramp
+* lifts to 0.8 V, so vcasp is driven through two load-finger stages: a follower from
+* vcasp_ref puts cascode_well at the cascodes' source potential, and a diode down from it
+* gives vcasp back. XPX runs below the follower's density, which sets the cascodes' V_SD
+* a few mV higher. XTM3's current comes from the PMOS mirror, as XPM5's does, so the
+* follower's share does not move with the supply.
+XPM5 cascode_well pm vdd vdd sg13_lv_pmos w=240u l=1u ng=24           ; 3/4 I_U
+XPW vss vcasp_ref cascode_well cascode_well sg13_lv_pmos w=40u l=0.3u ng=4
+XPX vcasp vcasp cascode_well cascode_well sg13_lv_pmos w=70u l=0.3u ng=7
+XPM6 vcasp_sink pm vdd vdd sg13_lv_pmos w=40u l=1u ng=4              ; I_U/8
+XND vcasp_sink vcasp_sink vss vss sg13_lv_nmos w=5u l=0.3u ng=1
+XTM3 vcasp vcasp_sink vss vss sg13_lv_nmos w=15u l=0.3u ng=3
 
 * INPUT COUPLING
 XCIP inp gip cap_cmim w=22u l=22u                            ; 0.73 pF, 20x the gm_in gates
@@ -110,20 +127,23 @@ XMFP x2p outp sf vss sg13_lv_nmos w=70u l=0.3u ng=14
 XMFN x2n outn sf vss sg13_lv_nmos w=70u l=0.3u ng=14
 XTF sf vtail vss vss sg13_lv_nmos w=560u l=0.3u ng=112
 
-* NMOS CASCODES, FOUR FINGERS FOR EVERY PAIR FINGER BELOW
-* At 0.2 um and a quarter of the pair's density the cascode's V_GS is about 0.1 V below that
-* of a 0.13 um finger at the pair's density (0.51 against 0.63 V at slow_cold), which keeps
-* vcn within reach of its feed at 1.08 V.
-XK1P outp vcn x1p vss sg13_lv_nmos w=380u l=0.2u ng=76
-XK1N outn vcn x1n vss sg13_lv_nmos w=380u l=0.2u ng=76
-XK2P lpp vcn x2p vss sg13_lv_nmos w=280u l=0.2u ng=56
-XK2N lpn vcn x2n vss sg13_lv_nmos w=280u l=0.2u ng=56
+* NMOS CASCODES, THREE FINGERS FOR EVERY PAIR FINGER BELOW
+* Their C_gs on the pair's drain, over their gm, is most of each integrator's excess phase,
+* which grows with f0 and so spreads Q over process and temperature. With Q re-centred each
+* time, four fingers a pair finger gave Q 19.2 to 29.1 at 0 and 70 C over tt, ss and ff at
+* I_U, three give 19.6 to 28.6, and two gave 18.6 to 26.0 but f0 moved 1.5 % over the supply
+* at slow_cold and 1.35 times I_U, where the higher vcn takes XPM3 further out of saturation
+* (schematic, scratch decks outside signoff).
+XK1P outp vcn x1p vss sg13_lv_nmos w=285u l=0.2u ng=57
+XK1N outn vcn x1n vss sg13_lv_nmos w=285u l=0.2u ng=57
+XK2P lpp vcn x2p vss sg13_lv_nmos w=210u l=0.2u ng=42
+XK2N lpn vcn x2n vss sg13_lv_nmos w=210u l=0.2u ng=42
 
 * LOADS
-Xl1p vdd outp ctl1 vcasp matis_biquad_load1
-Xl1n vdd outn ctl1 vcasp matis_biquad_load1
-Xl2p vdd lpp ctl2 vcasp matis_biquad_load2
-Xl2n vdd lpn ctl2 vcasp matis_biquad_load2
+Xl1p vdd outp ctl1 vcasp cascode_well matis_biquad_load1
+Xl1n vdd outn ctl1 vcasp cascode_well matis_biquad_load1
+Xl2p vdd lpp ctl2 vcasp cascode_well matis_biquad_load2
+Xl2n vdd lpn ctl2 vcasp cascode_well matis_biquad_load2
 
 * COMMON-MODE SENSE AND FEEDBACK
 * The capacitors make the sense point follow the common mode at every frequency.
@@ -150,26 +170,27 @@ XG2N x2n sense2 vss vss sg13_lv_nmos w=10u l=0.3u ng=2
 * NODE 1 CAPACITORS
 * cap_cmim is 1.5 fF/um2 and 40 aF/um of edge. A floating pair counts twice a side for the
 * differential mode; the ground share gives each node its common-mode capacitance. Node 1
-* carries 2.41 pF of floating pair and 3 x 1.09 pF to ground a side, node 2 a small floating
-* pair and 2 x 1.03 pF to ground, so C2/C1 is 0.51 with the devices' and wiring capacitance.
-* With two damping fingers that ratio sets Q, and sqrt(C1 C2) with gm sets f0. Node 2's ground
-* units are the Q trim: 4 um less of their length raises Q at tt by about 3.
+* carries 2.41 pF of floating pair and 3 x 1.30 pF to ground a side, node 2 a small floating
+* pair and 2 x 0.77 pF to ground. With two damping fingers C2/C1 sets Q, and sqrt(C1 C2) with
+* gm sets f0. Less excess phase needed a lower C2/C1 for the same Q, and C1 grew with it to
+* keep f0. Node 2's ground units are the Q trim: 2 um less of their length raises Q at tt by
+* about 2.
 XC1A outp outn cap_cmim w=20u l=20u                          ; 0.60 pF, floating halves, plates swapped
 XC1B outn outp cap_cmim w=20u l=20u
-XC1GP1 outp vss cap_cmim w=26u l=27u                         ; 1.09 pF, three a side: ground share of C1
-XC1GP2 outp vss cap_cmim w=26u l=27u
-XC1GP3 outp vss cap_cmim w=26u l=27u
-XC1GN1 outn vss cap_cmim w=26u l=27u
-XC1GN2 outn vss cap_cmim w=26u l=27u
-XC1GN3 outn vss cap_cmim w=26u l=27u
+XC1GP1 outp vss cap_cmim w=30u l=28u                         ; 1.30 pF, three a side: ground share of C1
+XC1GP2 outp vss cap_cmim w=30u l=28u
+XC1GP3 outp vss cap_cmim w=30u l=28u
+XC1GN1 outn vss cap_cmim w=30u l=28u
+XC1GN2 outn vss cap_cmim w=30u l=28u
+XC1GN3 outn vss cap_cmim w=30u l=28u
 
 * NODE 2 CAPACITORS
 XC2A lpp lpn cap_cmim w=20u l=1.5u                           ; 0.05 pF, floating halves, plates swapped
 XC2B lpn lpp cap_cmim w=20u l=1.5u
-XC2GP1 lpp vss cap_cmim w=30u l=22u                          ; 1.03 pF, two a side: ground share of C2, the Q trim
-XC2GP2 lpp vss cap_cmim w=30u l=22u
-XC2GN1 lpn vss cap_cmim w=30u l=22u
-XC2GN2 lpn vss cap_cmim w=30u l=22u
+XC2GP1 lpp vss cap_cmim w=30u l=16.5u                        ; 0.77 pF, two a side: ground share of C2, the Q trim
+XC2GP2 lpp vss cap_cmim w=30u l=16.5u
+XC2GN1 lpn vss cap_cmim w=30u l=16.5u
+XC2GN2 lpn vss cap_cmim w=30u l=16.5u
 
 .ends matis_biquad_core
 

@@ -24,7 +24,7 @@ RLP outp vss 200k
 RLN outn vss 200k
 
 .control
-save v(outp) v(outn) v(xdut.xcore.lpp) v(xdut.xcore.lpn) v(ib) i(VDD) v(xdut.xcore.ctl1) v(xdut.xcore.ctl2) v(xdut.xcore.vcasp) v(xdut.xcore.vcn) v(xdut.xcore.vrefcm)
+save v(outp) v(outn) v(xdut.xcore.lpp) v(xdut.xcore.lpn) v(ib) i(VDD) v(xdut.xcore.ctl1) v(xdut.xcore.ctl2) v(xdut.xcore.vcasp) v(xdut.xcore.cascode_well) v(xdut.xcore.vcn) v(xdut.xcore.vrefcm)
 
 * OPERATING POINT
 * cm1_err_mv and cm2_err_mv: each node's common mode against the CMFB's reference vrefcm
@@ -37,6 +37,7 @@ echo "cm1_err_mv = $&cm1_err_mv"
 echo "cm2_err_mv = $&cm2_err_mv"
 echo "ctl1_v = $&v(xdut.xcore.ctl1)"
 echo "vcasp_v = $&v(xdut.xcore.vcasp)"
+echo "cascode_well_v = $&v(xdut.xcore.cascode_well)"
 echo "vcn_v = $&v(xdut.xcore.vcn)"
 echo "idd_ma = $&idd_ma"
 

@@ -21,8 +21,9 @@ CLN outn 0 0.07p
 RLP outp 0 200k
 RLN outn 0 200k
 
-* Margin of each stacked device of the p side over its saturation voltage (PSP's vdss),
-* in mV, and the smallest of them.
+* Margin over PSP's vdss in mV, for the p side of the signal stack and for every bias
+* device that carries a copy of I_U. min_margin_mv covers the signal stack, bias_min_mv
+* the bias devices, diodes included.
 .control
 op
 let tail_f_mv = 1000*(@n.xdut.xcore.xtf.nsg13_lv_nmos[vds] - @n.xdut.xcore.xtf.nsg13_lv_nmos[vdss])
@@ -39,6 +40,21 @@ let load_2_mv = 1000*(@n.xdut.xcore.xl2p.xmp.nsg13_lv_pmos[vds] - @n.xdut.xcore.
 let load_cascode_2_mv = 1000*(@n.xdut.xcore.xl2p.xmpc.nsg13_lv_pmos[vds] - @n.xdut.xcore.xl2p.xmpc.nsg13_lv_pmos[vdss])
 let load_1_mv = 1000*(@n.xdut.xcore.xl1p.xmp.nsg13_lv_pmos[vds] - @n.xdut.xcore.xl1p.xmp.nsg13_lv_pmos[vdss])
 let load_cascode_1_mv = 1000*(@n.xdut.xcore.xl1p.xmpc.nsg13_lv_pmos[vds] - @n.xdut.xcore.xl1p.xmpc.nsg13_lv_pmos[vdss])
+let tail_ref_mv = 1000*(@n.xdut.xcore.xtd.nsg13_lv_nmos[vds] - @n.xdut.xcore.xtd.nsg13_lv_nmos[vdss])
+let tail_ref_cascode_mv = 1000*(@n.xdut.xcore.xtc.nsg13_lv_nmos[vds] - @n.xdut.xcore.xtc.nsg13_lv_nmos[vdss])
+let copy_mv = 1000*(@n.xdut.xcore.xtm1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xtm1.nsg13_lv_nmos[vdss])
+let copy_cascode_mv = 1000*(@n.xdut.xcore.xtmc1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xtmc1.nsg13_lv_nmos[vdss])
+let vrefcm_feed_mv = 1000*(@n.xdut.xcore.xpm2.nsg13_lv_pmos[vds] - @n.xdut.xcore.xpm2.nsg13_lv_pmos[vdss])
+let vcn_feed_mv = 1000*(@n.xdut.xcore.xpm3.nsg13_lv_pmos[vds] - @n.xdut.xcore.xpm3.nsg13_lv_pmos[vdss])
+let vcasp_ref_diode_mv = 1000*(@n.xdut.xcore.xpr.nsg13_lv_pmos[vds] - @n.xdut.xcore.xpr.nsg13_lv_pmos[vdss])
+let vcasp_ref_sink_mv = 1000*(@n.xdut.xcore.xtm2.nsg13_lv_nmos[vds] - @n.xdut.xcore.xtm2.nsg13_lv_nmos[vdss])
+let well_feed_mv = 1000*(@n.xdut.xcore.xpm5.nsg13_lv_pmos[vds] - @n.xdut.xcore.xpm5.nsg13_lv_pmos[vdss])
+let well_follower_mv = 1000*(@n.xdut.xcore.xpw.nsg13_lv_pmos[vds] - @n.xdut.xcore.xpw.nsg13_lv_pmos[vdss])
+let vcasp_diode_mv = 1000*(@n.xdut.xcore.xpx.nsg13_lv_pmos[vds] - @n.xdut.xcore.xpx.nsg13_lv_pmos[vdss])
+let vcasp_sink_feed_mv = 1000*(@n.xdut.xcore.xpm6.nsg13_lv_pmos[vds] - @n.xdut.xcore.xpm6.nsg13_lv_pmos[vdss])
+let vcasp_sink_diode_mv = 1000*(@n.xdut.xcore.xnd.nsg13_lv_nmos[vds] - @n.xdut.xcore.xnd.nsg13_lv_nmos[vdss])
+let vcasp_sink_mv = 1000*(@n.xdut.xcore.xtm3.nsg13_lv_nmos[vds] - @n.xdut.xcore.xtm3.nsg13_lv_nmos[vdss])
+
 let margins = vector(14)
 let margins[0] = tail_f_mv
 let margins[1] = pair_f_mv
@@ -55,6 +71,23 @@ let margins[11] = load_cascode_2_mv
 let margins[12] = load_1_mv
 let margins[13] = load_cascode_1_mv
 let min_margin_mv = vecmin(margins)
+let bias_margins = vector(14)
+let bias_margins[0] = tail_ref_mv
+let bias_margins[1] = tail_ref_cascode_mv
+let bias_margins[2] = copy_mv
+let bias_margins[3] = copy_cascode_mv
+let bias_margins[4] = vrefcm_feed_mv
+let bias_margins[5] = vcn_feed_mv
+let bias_margins[6] = vcasp_ref_diode_mv
+let bias_margins[7] = vcasp_ref_sink_mv
+let bias_margins[8] = well_feed_mv
+let bias_margins[9] = well_follower_mv
+let bias_margins[10] = vcasp_diode_mv
+let bias_margins[11] = vcasp_sink_feed_mv
+let bias_margins[12] = vcasp_sink_diode_mv
+let bias_margins[13] = vcasp_sink_mv
+let bias_min_mv = vecmin(bias_margins)
+
 echo "tail_f_mv = $&tail_f_mv"
 echo "pair_f_mv = $&pair_f_mv"
 echo "cascode_2_mv = $&cascode_2_mv"
@@ -69,6 +102,21 @@ echo "load_2_mv = $&load_2_mv"
 echo "load_cascode_2_mv = $&load_cascode_2_mv"
 echo "load_1_mv = $&load_1_mv"
 echo "load_cascode_1_mv = $&load_cascode_1_mv"
+echo "tail_ref_mv = $&tail_ref_mv"
+echo "tail_ref_cascode_mv = $&tail_ref_cascode_mv"
+echo "copy_mv = $&copy_mv"
+echo "copy_cascode_mv = $&copy_cascode_mv"
+echo "vrefcm_feed_mv = $&vrefcm_feed_mv"
+echo "vcn_feed_mv = $&vcn_feed_mv"
+echo "vcasp_ref_diode_mv = $&vcasp_ref_diode_mv"
+echo "vcasp_ref_sink_mv = $&vcasp_ref_sink_mv"
+echo "well_feed_mv = $&well_feed_mv"
+echo "well_follower_mv = $&well_follower_mv"
+echo "vcasp_diode_mv = $&vcasp_diode_mv"
+echo "vcasp_sink_feed_mv = $&vcasp_sink_feed_mv"
+echo "vcasp_sink_diode_mv = $&vcasp_sink_diode_mv"
+echo "vcasp_sink_mv = $&vcasp_sink_mv"
 echo "min_margin_mv = $&min_margin_mv"
+echo "bias_min_mv = $&bias_min_mv"
 .endc
 .end
