@@ -221,13 +221,13 @@ row c1 n 0 {sf t1 sfb t3 vss t2 vtail t4 td t0} {
         {xtfb 28 0.3 sfb vtail vss top1} {xtf 28 0.3 sf vtail vss top1}}}
     {right -69 {{xtd 8 0.3 td vtail vss top1} {xtc 2 0.3 vtail vrefcm td bot1}}}
 }
-row c2 n 9 {sf t1 sfb t3 vss t2 pm t0 tm1 t3 vcasp t4} {
+row c2 n 9 {sf t1 sfb t3 vss t2 pm t0 tm1 t3 vcasp_ref t4} {
     {centre 0 {
         {xtfb 28 0.3 sfb vtail vss top1} {xtf 28 0.3 sf vtail vss top1}
         {xtf 28 0.3 sf vtail vss top1} {xtfb 28 0.3 sfb vtail vss top1}}}
     {right -69 {
         {xtm1 8 0.3 tm1 vtail vss top1} {xtmc1 2 0.3 pm vrefcm tm1 bot1}
-        {xtm2 8 0.3 vcasp vtail vss top1}}}
+        {xtm2 1 14 vcasp_ref vtail vss top1}}}
 }
 row c3 n 18 {sin t1 sdm t3 vss t2 sa1 t0 sb1 t4 sa2 t0 sb2 t4} {
     {centre 0 {
@@ -255,7 +255,7 @@ row c5 n 36 {x1n t4 x1p t0 sfb t2 sr t0 vcn t1 vrefcm t3 yr t4} {
     {centre 0 {
         {xmbp 7 0.3 x1n lpp sfb top1} {xmbn 7 0.3 x1p lpn sfb bot1}
         {xmbn 7 0.3 x1p lpn sfb bot1} {xmbp 7 0.3 x1n lpp sfb top1}}}
-    {right -69 {{xmr 2 0.3 vrefcm vrefcm sr top1} {xmrc 5 0.2 vcn vcn yr bot1}}}
+    {right -69 {{xmr 2 0.3 vrefcm vrefcm sr top1} {xmrc 4 0.2 vcn vcn yr bot1}}}
 }
 # Single fingers on eleven places with the middle one left empty. The gm_in fingers sit at
 # places -3, 1, 2 (XMIP) and -2, -1, 3 (XMIN), so the pair shares its centroid, and every
@@ -271,30 +271,35 @@ row c6a n 45 {x1p t0 sdm t1 sin t2 x1n t4} {
         {xmin 1 0.3 x1p gin sin bot1} {xmdp 1 0.3 x1p outp sdm top2}
         {xmdn 1 0.3 x1n outn sdm bot2}}}
 }
-row c6b n 54 {x1p t0 x2p t1 vss t2 x2n t3 x1n t4 pm t0} {
+row c6b n 54 {x1p t0 x2p t1 vss t2 x2n t3 x1n t4 pm t0 vcasp_sink t1 vcasp t3} {
     {centre 0 {
         {xg1p 2 0.3 x1p cm1 vss top1} {xg2p 2 0.3 x2p cm2 vss bot1}
         {xg2n 2 0.3 x2n cm2 vss bot1} {xg1n 2 0.3 x1n cm1 vss top1}}}
-    {right -69 {{xtms 1 10 pm vtail vss top2}}}
+    {right -69 {
+        {xnd 1 0.3 vcasp_sink vcasp_sink vss top1} {xtm3 3 0.3 vcasp vcasp_sink vss top1}
+        {xtms 1 10 pm vtail vss top2}}}
 }
 row c7 n 63 {lpn t0 x2p t1i x2n t3i lpp t4} {
     {centre 0 {
-        {xk2p 28 0.2 lpp vcn x2p top1} {xk2n 28 0.2 lpn vcn x2n top1}
-        {xk2n 28 0.2 lpn vcn x2n top1} {xk2p 28 0.2 lpp vcn x2p top1}}}
+        {xk2p 21 0.2 lpp vcn x2p top1} {xk2n 21 0.2 lpn vcn x2n top1}
+        {xk2n 21 0.2 lpn vcn x2n top1} {xk2p 21 0.2 lpp vcn x2p top1}}}
 }
-# Seventy-six fingers a side in two ABBA groups of nineteen.
+# Fifty-seven fingers a side cannot form mirrored ABBA groups, so the eight pieces of 13 to 15
+# fingers are sized to put both centroids within 0.01 um of each other.
 row c8 n 72 {outp t0 x1n t1i x1p t3i outn t4} {
     {centre 0 {
-        {xk1p 19 0.2 outp vcn x1p top1} {xk1n 19 0.2 outn vcn x1n top1}
-        {xk1n 19 0.2 outn vcn x1n top1} {xk1p 19 0.2 outp vcn x1p top1}
-        {xk1p 19 0.2 outp vcn x1p top1} {xk1n 19 0.2 outn vcn x1n top1}
-        {xk1n 19 0.2 outn vcn x1n top1} {xk1p 19 0.2 outp vcn x1p top1}}}
+        {xk1p 14 0.2 outp vcn x1p top1} {xk1n 13 0.2 outn vcn x1n top1}
+        {xk1p 14 0.2 outp vcn x1p top1} {xk1n 15 0.2 outn vcn x1n top1}
+        {xk1n 15 0.2 outn vcn x1n top1} {xk1p 15 0.2 outp vcn x1p top1}
+        {xk1n 14 0.2 outn vcn x1n top1} {xk1p 14 0.2 outp vcn x1p top1}}}
 }
 
 # PMOS ROWS
-# The four loads of a node form a cross-quad over two rows: ABBA, then BAAB.
-# The bias mirror XPM1 to XPM3 fills the left ends of rows p5 to p8 in four-finger pieces,
-# mirrored within a row and rotated from row to row.
+# The four loads of a node form a cross-quad over two rows: ABBA, then BAAB. The cascode rows
+# p1, p2, p7 and p8 sit in n-wells on cascode_well, the load rows p3 to p6 in the vdd well.
+# The bias mirror XPM1 to XPM3 fills the left ends of rows p3 to p6 in four-finger pieces,
+# mirrored within a row and rotated from row to row, flanked by XPM5 and XPM6. XPM2's 33rd
+# finger stands alone in the middle of row p3.
 set p_row_pitch 14.0
 set pmos_rows {p1 p2 p3 p4 p5 p6 p7 p8}
 
@@ -314,48 +319,63 @@ row p2 p 100 {outp t0 xl1n t1 xl1p t3 outn t4 da2 t1 vdd t2 ctl2 t3} {
         {cmfb2.xpa 3 0.3 da2 da2 vdd top1} {cmfb2.xpb 3 0.3 ctl2 da2 vdd top1}
         {cmfb2.xpb 3 0.3 ctl2 da2 vdd top1} {cmfb2.xpa 3 0.3 da2 da2 vdd top1}}}
 }
-row p3 p 114 {xl1p t1 vdd t2 xl1n t3 vcasp t4} {
+row p3 p 114 {xl1p t1 vdd t2 xl1n t3 vcn t0 pm t1 vrefcm t3 cascode_well t4} {
     {centre 0 {
         {xl1p.xmp 40 0.3 xl1p ctl1 vdd top1} {xl1n.xmp 40 0.3 xl1n ctl1 vdd top1}
         {xl1n.xmp 40 0.3 xl1n ctl1 vdd top1} {xl1p.xmp 40 0.3 xl1p ctl1 vdd top1}}}
-    {right -69 {{xprc 2 0.6 vcasp vcasp vdd bot1}}}
+    {right -56.9 {
+        {xpm5 4 1 cascode_well pm vdd bot1}
+        {xpm1 4 1 pm pm vdd bot1} {xpm2 4 1 vrefcm pm vdd bot1} {xpm3 4 1 vcn pm vdd bot1}
+        {xpm2 1 1 vrefcm pm vdd bot1}
+        {xpm3 4 1 vcn pm vdd bot1} {xpm2 4 1 vrefcm pm vdd bot1} {xpm1 4 1 pm pm vdd bot1}
+        {xpm5 4 1 cascode_well pm vdd bot1}}}
 }
-row p4 p 128 {xl1p t1 vdd t2 xl1n t3} {
+row p4 p 128 {xl1p t1 vdd t2 xl1n t3 vcn t0 pm t1 vrefcm t3 cascode_well t4} {
     {centre 0 {
         {xl1n.xmp 40 0.3 xl1n ctl1 vdd top1} {xl1p.xmp 40 0.3 xl1p ctl1 vdd top1}
         {xl1p.xmp 40 0.3 xl1p ctl1 vdd top1} {xl1n.xmp 40 0.3 xl1n ctl1 vdd top1}}}
+    {right -56.9 {
+        {xpm5 4 1 cascode_well pm vdd bot1}
+        {xpm2 4 1 vrefcm pm vdd bot1} {xpm3 4 1 vcn pm vdd bot1} {xpm1 4 1 pm pm vdd bot1}
+        {xpm1 4 1 pm pm vdd bot1} {xpm3 4 1 vcn pm vdd bot1} {xpm2 4 1 vrefcm pm vdd bot1}
+        {xpm5 4 1 cascode_well pm vdd bot1}}}
 }
-row p5 p 142 {xl2p t1 vdd t2 xl2n t3 pm t0 vcn t1 vrefcm t4} {
+row p5 p 142 {xl2p t1 vdd t2 xl2n t3 vcn t0 pm t1 vrefcm t3 vcasp_sink t4} {
     {centre 0 {
         {xl2p.xmp 30 0.3 xl2p ctl2 vdd top1} {xl2n.xmp 30 0.3 xl2n ctl2 vdd top1}
         {xl2n.xmp 30 0.3 xl2n ctl2 vdd top1} {xl2p.xmp 30 0.3 xl2p ctl2 vdd top1}}}
-    {right -44 {
-        {xpm1 4 1 pm pm vdd bot1} {xpm2 4 1 vrefcm pm vdd bot1} {xpm3 4 1 vcn pm vdd bot1}
-        {xpm3 4 1 vcn pm vdd bot1} {xpm2 4 1 vrefcm pm vdd bot1} {xpm1 4 1 pm pm vdd bot1}}}
-}
-row p6 p 156 {xl2p t1 vdd t2 xl2n t3 pm t0 vcn t1 vrefcm t4} {
-    {centre 0 {
-        {xl2n.xmp 30 0.3 xl2n ctl2 vdd top1} {xl2p.xmp 30 0.3 xl2p ctl2 vdd top1}
-        {xl2p.xmp 30 0.3 xl2p ctl2 vdd top1} {xl2n.xmp 30 0.3 xl2n ctl2 vdd top1}}}
-    {right -44 {
-        {xpm2 4 1 vrefcm pm vdd bot1} {xpm3 4 1 vcn pm vdd bot1} {xpm1 4 1 pm pm vdd bot1}
-        {xpm1 4 1 pm pm vdd bot1} {xpm3 4 1 vcn pm vdd bot1} {xpm2 4 1 vrefcm pm vdd bot1}}}
-}
-row p7 p 170 {lpp t0 xl2n t1 xl2p t3 lpn t4 pm t0 vcn t1 vdd t2 vrefcm t4} {
-    {centre 0 {
-        {xl2p.xmpc 30 0.3 lpp vcasp xl2p top1} {xl2n.xmpc 30 0.3 lpn vcasp xl2n top1}
-        {xl2n.xmpc 30 0.3 lpn vcasp xl2n top1} {xl2p.xmpc 30 0.3 lpp vcasp xl2p top1}}}
-    {right -44 {
+    {right -56.9 {
+        {xpm6 4 1 vcasp_sink pm vdd bot1}
         {xpm3 4 1 vcn pm vdd bot1} {xpm1 4 1 pm pm vdd bot1} {xpm2 4 1 vrefcm pm vdd bot1}
         {xpm2 4 1 vrefcm pm vdd bot1} {xpm1 4 1 pm pm vdd bot1} {xpm3 4 1 vcn pm vdd bot1}}}
 }
-row p8 p 184 {lpp t0 xl2n t1 xl2p t3 lpn t4 pm t0 vcn t1 vdd t2 vrefcm t4} {
+row p6 p 156 {xl2p t1 vdd t2 xl2n t3 vcn t0 pm t1 vrefcm t3 cascode_well t4} {
+    {centre 0 {
+        {xl2n.xmp 30 0.3 xl2n ctl2 vdd top1} {xl2p.xmp 30 0.3 xl2p ctl2 vdd top1}
+        {xl2p.xmp 30 0.3 xl2p ctl2 vdd top1} {xl2n.xmp 30 0.3 xl2n ctl2 vdd top1}}}
+    {right -56.9 {
+        {xpm5 4 1 cascode_well pm vdd bot1}
+        {xpm1 4 1 pm pm vdd bot1} {xpm2 4 1 vrefcm pm vdd bot1} {xpm3 4 1 vcn pm vdd bot1}
+        {xpm3 4 1 vcn pm vdd bot1} {xpm2 4 1 vrefcm pm vdd bot1} {xpm1 4 1 pm pm vdd bot1}
+        {xpm5 4 1 cascode_well pm vdd bot1}}}
+}
+
+# The cascode gate driver XPW and XPX joins the node-2 cascodes in their well. The diode XPR
+# has a well of its own on vrefcm further left, half of its fingers in each row.
+
+row p7 p 170 {lpp t0 xl2n t1 xl2p t3 lpn t4 vss t2 cascode_well t3 vcasp_ref t1 vrefcm t4} {
+    {centre 0 {
+        {xl2p.xmpc 30 0.3 lpp vcasp xl2p top1} {xl2n.xmpc 30 0.3 lpn vcasp xl2n top1}
+        {xl2n.xmpc 30 0.3 lpn vcasp xl2n top1} {xl2p.xmpc 30 0.3 lpp vcasp xl2p top1}}}
+    {right -43.3 {{xpw 4 0.3 vss vcasp_ref cascode_well bot1}}}
+    {right -54.5 {{xpr 12 0.3 vcasp_ref vcasp_ref vrefcm bot1}}}
+}
+row p8 p 184 {lpp t0 xl2n t1 xl2p t3 lpn t4 vcasp t2 cascode_well t3 vcasp_ref t1 vrefcm t4} {
     {centre 0 {
         {xl2n.xmpc 30 0.3 lpn vcasp xl2n top1} {xl2p.xmpc 30 0.3 lpp vcasp xl2p top1}
         {xl2p.xmpc 30 0.3 lpp vcasp xl2p top1} {xl2n.xmpc 30 0.3 lpn vcasp xl2n top1}}}
-    {right -44 {
-        {xpm1 4 1 pm pm vdd bot1} {xpm2 4 1 vrefcm pm vdd bot1} {xpm3 4 1 vcn pm vdd bot1}
-        {xpm3 4 1 vcn pm vdd bot1} {xpm2 4 1 vrefcm pm vdd bot1} {xpm1 4 1 pm pm vdd bot1}}}
+    {right -43.3 {{xpx 7 0.3 vcasp vcasp cascode_well top1}}}
+    {right -54.5 {{xpr 12 0.3 vcasp_ref vcasp_ref vrefcm bot1}}}
 }
 
 # SPINES
@@ -377,19 +397,23 @@ set spines {
     {gip -14 {c6a}}                      {gin 14 {c6a}}
     {xl1p -18.5 {p1 p2 p3 p4}}           {xl1n 18.5 {p1 p2 p3 p4}}
     {xl2p -20 {p5 p6 p7 p8}}             {xl2n 20 {p5 p6 p7 p8}}
+    {cascode_well -51 {p3 p4 p6 p7 p8}}
     {vtail -52.5 {c1 c2 c3 c6b}}
-    {vcn -54 {c5 c7 c8 p5 p6 p7 p8}}
-    {vcasp -55.5 {c2 p1 p2 p3 p7 p8}}
-    {vrefcm -57 {c1 c2 c4 c5 p5 p6 p7 p8}}
+    {vcn -54 {c5 c7 c8 p3 p4 p5 p6}}
+    {vcasp_ref -55.5 {c2 p7 p8}}
+    {vrefcm -57 {c1 c2 c4 c5 p3 p4 p5 p6 p7 p8}}
     {cm1 -58.5 {c4 c6b}}
     {cm2 -60 {c4 c6b}}
     {ctl1 -61.5 {c4 p1 p3 p4}}
     {ctl2 -63 {c4 p2 p5 p6}}
+    {vcasp -64.5 {c6b p1 p2 p7 p8}}
     {vss -66 {c1 c2 c3 c6b}}             {vss 66 {c1 c2 c3 c6b}}
-    {vdd -66 {p1 p2 p3 p4 p5 p6 p7 p8}}  {vdd 70 {p3 p4 p5 p6}}
+    {vdd -66 {p1 p2 p3 p4 p5 p6}}        {vdd 70 {p3 p4 p5 p6}}
+    {vss -68 {p7}}
     {sa1 -70.5 {c3 c4}}                  {sb1 -72 {c3 c4}}
     {da1 -73.5 {c4 p1}}
-    {pm -75.5 {c2 c6b p5 p6 p7 p8}}
+    {pm -75.5 {c2 c6b p3 p4 p5 p6}}
+    {vcasp_sink -77 {c6b p5}}
     {sa2 -81.5 {c3 c4}}                  {sb2 -83 {c3 c4}}
     {da2 -84.5 {c4 p2}}
 }
@@ -592,22 +616,16 @@ proc replica_resistor {length x net row ground_y} {
     via via1 $x $ground_y 0.3
 }
 replica_resistor 5.6 -92 sr c5 22.5
-replica_resistor 17.5 -94 yr c5 13.5
+replica_resistor 16.2 -94 yr c5 13.5
 lappend ptap_extra_left {22.5 -92.3} {13.5 -94.3}
 
 # TAPS AND SUPPLY TRUNKS
-# A ptap line lies between every two NMOS rows and an ntap line between every two PMOS
-# rows. Each line is stacked up to the Metal4 trunks at both ends of the rows. The ntap
-# lines reach further left than the ptap lines, which stop short of the resistor meanders.
+# A ptap line lies between every two NMOS rows, stacked up to the Metal4 vss trunks at both
+# ends. It stops short of the resistor meanders.
 set tap_left -90
-set ntap_left -94
 set ptap_lines {}
 for {set index 0} {$index < 10} {incr index} {
     lappend ptap_lines [expr {-4.5 + $n_row_pitch * $index}]
-}
-set ntap_lines {}
-for {set index 0} {$index < 9} {incr index} {
-    lappend ntap_lines [expr {79 + $p_row_pitch * $index}]
 }
 
 proc tap_line {contact diffusion y x1 x2} {
@@ -627,24 +645,145 @@ foreach extra $ptap_extra_left {
     lassign $extra y x
     rect m1 $x [expr {$y - 0.13}] $tap_left [expr {$y + 0.13}]
 }
-foreach y $ntap_lines {
-    tap_line nsc nsd $y $ntap_left 70.5
-    foreach x {-66 70} {
+
+# N-WELLS
+# Five wells on three nets: vdd under the loads, the mirror and the CMFB devices, cascode_well
+# under rows p1 and p2 and again under rows p7 and p8, and vrefcm under XPR. Wells of
+# different nets keep the kit's 1.8 um apart, so the ntap lines between rows p2 and p3 and
+# between rows p6 and p7 are left out, and the vdd well reaches under rows p1 and p2 only left
+# of the cascodes. Each well has its own ntap lines, stacked up to a Metal4 spine of its net.
+proc piece_edges {rows} {
+    set low 1e9
+    set high -1e9
+    foreach piece $::pieces {
+        lassign $piece row - - fingers length - - - - centre
+        if {$row ni $rows} continue
+        set half [expr {[piece_span $length $fingers] / 2.0}]
+        set low [expr {min($low, $centre - $half)}]
+        set high [expr {max($high, $centre + $half)}]
+    }
+    return [list $low $high]
+}
+
+proc pmos_body {device} {
+    if {[string match *.xmpc $device] || $device in {xpw xpx}} {
+        return cascode_well
+    }
+    if {$device eq "xpr"} {
+        return vrefcm
+    }
+    return vdd
+}
+
+set vdd_left [expr {[lindex [piece_edges {p3 p4 p5 p6}] 0] - 0.8}]
+set wells [list \
+    [list vdd $vdd_left 108.5 72.5 161.5] \
+    {vdd -96 78 -58.5 108.5} \
+    {cascode_well -56.5 78 56.5 105.5} \
+    {cascode_well -52 164.5 43 192.5} \
+    {vrefcm -63.2 164.5 -54 192.5}]
+
+# Ntap lines: y, x1, x2, net and the spines they are stacked to
+set ntap_lines [list \
+    {79 -94 -62 vdd {-66}} {93 -94 -62 vdd {-66}} \
+    {79 -56 56 cascode_well {-51}} {93 -56 56 cascode_well {-51}} \
+    [list 121 [expr {$vdd_left + 0.5}] 70.5 vdd {-66 70}] \
+    [list 135 [expr {$vdd_left + 0.5}] 70.5 vdd {-66 70}] \
+    [list 149 [expr {$vdd_left + 0.5}] 70.5 vdd {-66 70}] \
+    {177 -51.5 42.5 cascode_well {-51}} {191 -51.5 42.5 cascode_well {-51}} \
+    {177 -62.8 -54.4 vrefcm {-57}} {191 -62.8 -54.4 vrefcm {-57}}]
+set ntap_top 191
+
+foreach line $ntap_lines {
+    lassign $line y x1 x2 net ties
+    tap_line nsc nsd $y $x1 $x2
+    foreach x $ties {
         stack $x $y m1 m4
-        pick_up vdd $x $y
+        pick_up $net $x $y
     }
 }
-rect nwell [expr {$ntap_left - 2}] 78.0 72.5 192.5
+foreach well $wells {
+    rect nwell {*}[lrange $well 1 4]
+}
+
+# XPW's drain reaches vss through a spine of its own from the top ptap line.
+stack -68 [lindex $ptap_lines end] m1 m3
+pick_up vss -68 [lindex $ptap_lines end]
+
+# Every PMOS piece lies in a well of its body net, every NMOS piece and every well of another
+# net keep their distance, and every ntap line lies in a well of its own net.
+proc box_inside {inner outer margin} {
+    lassign $inner a1 b1 a2 b2
+    lassign $outer x1 y1 x2 y2
+    return [expr {$a1 - $x1 >= $margin - 1e-6 && $b1 - $y1 >= $margin - 1e-6 &&
+                  $x2 - $a2 >= $margin - 1e-6 && $y2 - $b2 >= $margin - 1e-6}]
+}
+
+proc box_gap {first second} {
+    lassign $first a1 b1 a2 b2
+    lassign $second x1 y1 x2 y2
+    return [expr {max($x1 - $a2, $a1 - $x2, $y1 - $b2, $b1 - $y2)}]
+}
+
+set well_faults {}
+foreach piece $pieces {
+    lassign $piece row kind device fingers length - - - - centre y
+    set half [expr {[piece_span $length $fingers] / 2.0 + 0.15}]
+    set height [expr {$kind eq "p" ? 5.0 : 2.5}]
+    set active [list [expr {$centre - $half}] [expr {$y - $height}] [expr {$centre + $half}] [expr {$y + $height}]]
+    if {$kind eq "n"} {
+        foreach well $wells {
+            if {[box_gap $active [lrange $well 1 4]] < 0.31} {
+                lappend well_faults "$device in row $row is within 0.31 um of the [lindex $well 0] well"
+            }
+        }
+        continue
+    }
+    set body [pmos_body $device]
+    set held 0
+    foreach well $wells {
+        if {[lindex $well 0] eq $body && [box_inside $active [lrange $well 1 4] 0.31]} {
+            set held 1
+        }
+    }
+    if {!$held} {
+        lappend well_faults "$device in row $row lacks 0.31 um of $body well around it"
+    }
+}
+foreach first $wells {
+    foreach second $wells {
+        if {[lindex $first 0] ne [lindex $second 0] && [box_gap [lrange $first 1 4] [lrange $second 1 4]] < 1.8} {
+            lappend well_faults "[lindex $first 0] and [lindex $second 0] wells closer than 1.8 um"
+        }
+    }
+}
+foreach line $ntap_lines {
+    lassign $line y x1 x2 net
+    set diffusion [list [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]]
+    set held 0
+    foreach well $wells {
+        if {[lindex $well 0] eq $net && [box_inside $diffusion [lrange $well 1 4] 0.24]} {
+            set held 1
+        }
+    }
+    if {!$held} {
+        lappend well_faults "ntap line at y = $y, x = $x1 lacks a $net well"
+    }
+}
+if {[llength $well_faults] > 0} {
+    fail "wells:\n  [join [lsort -unique $well_faults] "\n  "]"
+}
 
 # NODE BUSES
-# The capacitors stand in three columns at x = -31, 0 and 31 above the PMOS rows. Over every
+# The capacitors stand in three columns at x = -32, 0 and 32 above the PMOS rows. Over every
 # column run TopMetal2 buses of outp, lpp, lpn and outn, 5 um wide at a 7 um pitch, so each
 # capacitor lies under one bus of every node net and meets its own through TopVia2. Over the
 # rows the buses ride on TopMetal1 straps of the same places, which take the node rows
 # through TopVia1. Node 2 fills the lower part of the field; above it the lpp and lpn buses
 # end and the outp and outn buses widen to half a column each. Buses stay at 5 um where they
 # run 2 um apart, because the deck's TM2.bR asks 5 um beside wider lines over 50 um runs.
-set cap_columns {-31 0 31}
+set cap_columns {-32 0 32}
+set unit_half 15.0
 set bus_offset {outp -10.5 lpp -3.5 lpn 3.5 outn 10.5}
 set bus_half 2.5
 set strap_half 2.6
@@ -661,11 +800,12 @@ proc bus_places {net} {
     return $places
 }
 
-# Bands of the field by their MIM edges: node-2 ground pair (26 um, its MIMs 22 um), node-1 floating halves
-# (20 um) and the node-1 ground grid (27 um).
+# Bands of the field by their MIM edges: node-2 ground pair (26 um, which the middle column's
+# floating and sense capacitors need), node-1 floating halves (20 um) and the node-1 ground
+# grid (28 um).
 set band_edges {}
 set y $field_bottom
-foreach height {26 26 20 20 27 27 27} {
+foreach height {26 26 20 20 28 28 28} {
     lappend band_edges [list $y [expr {$y + $height}]]
     set y [expr {$y + $height + $band_gap}]
 }
@@ -766,16 +906,19 @@ proc ground_tie {y sides} {
 }
 
 # NODE-2 GROUND CAPACITORS
-# Two 30 by 22 um units a side. The pair is folded: lpp and lpn in the lower
+# Two 30 by 16.5 um units a side. The pair is folded: lpp and lpn in the lower
 # band, lpn and lpp in the upper one, so the two units of a column share one Metal5 plate.
+lassign $cap_columns column_left - column_right
 foreach band [list $band_n1 $band_n2] {left right} {lpp lpn lpn lpp} {
     lassign $band y1 y2
-    set y2 [expr {$y1 + 22}]
-    mim -46 $y1 -16 $y2 $left vss
-    mim 16 $y1 46 $y2 $right vss
+    set y2 [expr {$y1 + 16.5}]
+    foreach x [list $column_left $column_right] net [list $left $right] {
+        mim [expr {$x - $unit_half}] $y1 [expr {$x + $unit_half}] $y2 $net vss
+    }
 }
-foreach x {-31 31} {
-    wire m5 vss [expr {$x - 15.6}] [expr {[lindex $band_n1 0] - 0.6}] [expr {$x + 15.6}] [expr {$node2_top + 0.6}]
+foreach x [list $column_left $column_right] {
+    wire m5 vss [expr {$x - $unit_half - 0.6}] [expr {[lindex $band_n1 0] - 0.6}] \
+        [expr {$x + $unit_half + 0.6}] [expr {$node2_top + 0.6}]
 }
 foreach band [list $band_n1 $band_n2] {
     ground_tie [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}] {-1 1}
@@ -818,7 +961,7 @@ plate_to_spine cm2 0 [expr {$sense_high + 1.9}] -60
 # their top plates drawn on outwards on TopMetal1 to take more TopVia2 under the wide buses.
 foreach band [list $band_f1 $band_f2] {left right} {outp outn outn outp} {
     lassign $band y1 y2
-    foreach column {-31 31} net [list $left $right] {
+    foreach column [list $column_left $column_right] net [list $left $right] {
         if {$net eq "outp"} {
             floating_piece [expr {$column - 12}] $y1 [expr {$column - 2}] $y2 outp outn \
                 [expr {$column - 0.45}] $y1 [expr {$column + 13}] $y2
@@ -842,26 +985,29 @@ wire m5 cm1 -1 [expr {$y_f1 + 5.6}] 1 [expr {$y_f2 - 5.6}]
 plate_to_spine cm1 0 [expr {($y_f1 + $y_f2) / 2.0}] -58.5
 
 # NODE-1 GROUND CAPACITORS
-# Three 26 by 27 um units a side on a three by three grid with one empty place in each band.
+# Three 30 by 28 um units a side on a three by three grid with one empty place in each band.
 # The units of each side sum to the grid centre in x and y. All plates form one vss Metal5
 # plate, bridged across the empty middle place.
-set grid [list $band_g1 {-31 outp 0 outn} $band_g2 {-31 outn 31 outp} $band_g3 {0 outp 31 outn}]
+set grid [list $band_g1 [list $column_left outp 0 outn] $band_g2 [list $column_left outn $column_right outp] \
+    $band_g3 [list 0 outp $column_right outn]]
 foreach {band units} $grid {
     lassign $band y1 y2
     foreach {x net} $units {
-        mim [expr {$x - 13}] $y1 [expr {$x + 13}] $y2 $net vss
+        mim [expr {$x - $unit_half}] $y1 [expr {$x + $unit_half}] $y2 $net vss
     }
 }
 lassign $band_g1 g1_low g1_high
 lassign $band_g2 g2_low g2_high
 lassign $band_g3 g3_low g3_high
 set y_g2 [expr {($g2_low + $g2_high) / 2.0}]
-wire m5 vss -17.4 [expr {$g1_low - 0.6}] -13.6 [expr {$g1_high + 0.6}]
-wire m5 vss 13.6 [expr {$g3_low - 0.6}] 17.4 [expr {$g3_high + 0.6}]
-wire m5 vss -44.6 [expr {$g1_high + 0.6}] -17.4 [expr {$g2_low - 0.6}]
-wire m5 vss 17.4 [expr {$g2_high + 0.6}] 44.6 [expr {$g3_low - 0.6}]
+set plate_inner [expr {$column_right - $unit_half - 0.6}]
+set plate_outer [expr {$column_right + $unit_half + 0.6}]
+wire m5 vss -$plate_inner [expr {$g1_low - 0.6}] [expr {-$unit_half - 0.6}] [expr {$g1_high + 0.6}]
+wire m5 vss [expr {$unit_half + 0.6}] [expr {$g3_low - 0.6}] $plate_inner [expr {$g3_high + 0.6}]
+wire m5 vss -$plate_outer [expr {$g1_high + 0.6}] -$plate_inner [expr {$g2_low - 0.6}]
+wire m5 vss $plate_inner [expr {$g2_high + 0.6}] $plate_outer [expr {$g3_low - 0.6}]
 wire m5 vss -5 [expr {$g1_high + 0.6}] 5 [expr {$g3_low - 0.6}]
-wire m5 vss -17.4 [expr {$y_g2 - 5}] 17.4 [expr {$y_g2 + 5}]
+wire m5 vss -$plate_inner [expr {$y_g2 - 5}] $plate_inner [expr {$y_g2 + 5}]
 foreach band [list $band_g1 $band_g2 $band_g3] sides {-1 {-1 1} 1} {
     ground_tie [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}] $sides
 }
@@ -914,26 +1060,29 @@ set cap_top [expr {$y_gip + 0.5 + 3.0}]
 # ntap lines between rows p3 and p6 join the two vdd columns.
 set vss_rail_low -9.0
 set vss_rail_high [expr {$cap_top + 2.0}]
-set vdd_top [expr {[lindex $ntap_lines end] + 1.1}]
+set vdd_top [expr {$ntap_top + 1.1}]
+set vdd_bottom [expr {[lindex $ntap_lines 0 0] - 1.1}]
 
 foreach y [lrange $ptap_lines 0 end-1] {
     foreach x {-66 66} {
         stack $x $y m4 m6
     }
 }
-foreach y $ntap_lines {
-    foreach x {-66 70} {
+foreach line $ntap_lines {
+    lassign $line y - - net ties
+    if {$net ne "vdd"} continue
+    foreach x $ties {
         stack $x $y m4 m6
     }
-}
-foreach y [lrange $ntap_lines 3 5] {
-    wire m5 vdd -67.1 [expr {$y - 3}] 71.1 [expr {$y + 3}]
+    if {70 in $ties} {
+        wire m5 vdd -67.1 [expr {$y - 3}] 71.1 [expr {$y + 3}]
+    }
 }
 wire m6 vss -67.1 [expr {$vss_rail_low - 1.1}] -64.9 [expr {[lindex $ptap_lines end-1] + 1.1}]
 wire m6 vss 64.9 [expr {$vss_rail_low - 1.1}] 67.1 [expr {$vss_rail_high + 1.1}]
 wire m6 vss -67.1 [expr {$vdd_top + 1.7}] -64.9 [expr {$vss_rail_high + 1.1}]
-wire m6 vdd -67.1 [expr {[lindex $ntap_lines 0] - 1.1}] -64.9 $vdd_top
-wire m6 vdd 68.9 [expr {[lindex $ntap_lines 0] - 1.1}] 71.1 $vdd_top
+wire m6 vdd -67.1 $vdd_bottom -64.9 $vdd_top
+wire m6 vdd 68.9 $vdd_bottom 71.1 $vdd_top
 wire m7 vss -68 [expr {$vss_rail_low - 2.0}] 68 [expr {$vss_rail_low + 2.0}]
 wire m7 vss -68 [expr {$vss_rail_high - 2.0}] 68 [expr {$vss_rail_high + 2.0}]
 foreach x {-66 66} {
