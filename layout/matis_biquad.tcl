@@ -360,9 +360,8 @@ row p6 p 156 {xl2p t1 vdd t2 xl2n t3 vcn t0 pm t1 vrefcm t3 cascode_well t4} {
         {xpm5 4 1 cascode_well pm vdd bot1}}}
 }
 
-# The cascode gate driver XPW and XPX joins the node-2 cascodes in their well. The diode XPR
+# The cascode gate drivers XPW and XPX join the node-2 cascodes in their well. The diode XPR
 # has a well of its own on vrefcm further left, half of its fingers in each row.
-
 row p7 p 170 {lpp t0 xl2n t1 xl2p t3 lpn t4 vss t2 cascode_well t3 vcasp_ref t1 vrefcm t4} {
     {centre 0 {
         {xl2p.xmpc 30 0.3 lpp vcasp xl2p top1} {xl2n.xmpc 30 0.3 lpn vcasp xl2n top1}
