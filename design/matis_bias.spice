@@ -1,6 +1,6 @@
 * ONE TRIM UNIT
 .subckt matis_bias_slice top gate vss
-XR top d vss rppd w=0.5u l=186.64u b=0                       ; with G0, codes 0 and 31 at 169.95 and 231.84 MHz (trim bench, tt)
+XR top d vss rppd w=0.5u l=194.7u b=0                        ; with G0, codes 0 and 31 at 169.9 and 230.9 MHz, steps 1.953 to 1.994 MHz (trim bench, tt, extracted biquad)
 XS d gate vss vss sg13_lv_nmos w=5.6u l=0.13u             ; 0.13 % of the unit, so its move with vdd leaves G alone
 .ends matis_bias_slice
 
@@ -58,10 +58,10 @@ XRS2 s2 srt vss rppd w=1u l=5.6u b=0                      ; as XRS1, carries I_U
 * are long so that their current moves little with the supply. Above about 115 uA at 1.08 V
 * (code 31 at ss and 70 C, or at ff) vct leaves XT6 no headroom, XT1's V_DS collapses and the
 * core settles 5 % or more above its law, so those points are outside core T's range.
-XTR1 vct vct yt1 vss sg13_lv_nmos w=200u l=0.2u ng=40     ; an eighth of XMRC's density, for a low vct
-XRY1 yt1 s1 vss rppd w=1u l=11.63u b=0                    ; Ry - Rs, 3.06 kOhm
+XTR1 vct vct yt1 vss sg13_lv_nmos w=200u l=0.2u ng=40     ; a tenth of XMRC's density, for a low vct
+XRY1 yt1 s1 vss rppd w=1u l=10.33u b=0                    ; Ry - Rs, 2.72 kOhm
 XTR2 vct2 vct2 yt2 vss sg13_lv_nmos w=200u l=1u ng=40     ; half of I_U, at XT2C's density
-XRY2 yt2 s2 vss rppd w=1u l=23.53u b=0                    ; 2 (Ry - Rs), 6.11 kOhm
+XRY2 yt2 s2 vss rppd w=1u l=20.93u b=0                    ; 2 (Ry - Rs), 5.45 kOhm
 XT6 vct pgt vdd vdd sg13_lv_pmos w=896u l=2u ng=112       ; I_U
 XT7 vct2 pgt vdd vdd sg13_lv_pmos w=448u l=2u ng=56       ; half of I_U
 
@@ -91,7 +91,7 @@ XT5C ib_bq pct at5 vdd sg13_lv_pmos w=384u l=0.5u ng=64
 * Every bit is a whole number of identical rppd units, each with its own switch slice, so the
 * weights stay binary whatever the switch resistance. Gu/G0 comes from a sweep of the whole chain.
 * The DAC carries I_U (XT2 and XTR2), twice the conductance of a DAC under XT2 alone.
-XR0 srt dg0 vss rppd w=3.666u l=14.97u b=0               ; G0, centres the span
+XR0 srt dg0 vss rppd w=3.65u l=14.97u b=0               ; G0, centres the span
 XS0 dg0 vdd vss vss sg13_lv_nmos w=561u l=0.13u ng=152    ; always on, Ron/R as in the units
 
 * trim4, 16 units
