@@ -1,6 +1,6 @@
 # Biquad design notes
 
-The biquad is a Gm-C Tow-Thomas bandpass built from tailed, cascoded NMOS pairs with cascoded PMOS loads. Its damping is two unit fingers against fourteen, biased from the same tail reference, and C2/C1 is a ratio of cap_cmim arrays, so Q and H0 are ratios of like elements. Every bias that sets a V_DS in the stack comes from a replica fed with a copy of the design current I_U, not from the supply, and the stack is sized so that every device keeps about 50 mV over saturation at slow_cold, 1.08 V and 1.35 times I_U. What is left of 1/Q (output conductance and the integrators' excess phase) and of f0's supply shift is measured below.
+The biquad is a Gm-C Tow-Thomas bandpass built from tailed, cascoded NMOS pairs with cascoded PMOS loads. Its damping is two unit fingers against fourteen, biased from the same tail reference, and C2/C1 is a ratio of cap_cmim arrays, so Q and H0 are ratios of like elements. Every bias that sets a V_DS in the stack comes from a replica, referred to ground or to the common-mode reference and fed with a copy of the design current I_U, so nothing on a node sees the supply. The stack is sized so that every signal device keeps about 50 mV over saturation at slow_cold, 1.08 V and 1.35 times I_U. What is left of 1/Q (output conductance and the integrators' excess phase) and of f0's supply shift is measured below.
 
 ## Unit and ratios
 
@@ -10,7 +10,7 @@ Every NMOS in the signal path is built from identical 5 um fingers, because the 
 |---|---|---|---|
 | unit | 5u/0.3u | 40 uA | pairs, replicas, CMFB input |
 | tail | 5u/0.3u | 10 uA | every tail and the tail reference |
-| cascode | 5u/0.2u | 10 uA | NMOS cascodes (four a pair finger) and their replica |
+| cascode | 5u/0.2u | 13 uA | NMOS cascodes (three a pair finger) and their replica |
 | PMOS load | 10u/0.3u | 6 to 7 uA | loads |
 
 I_U is 80 uA from core T at code 16 into the tail reference (eight tail fingers), which sits at the tails' own V_DS behind a unit device on the common-mode reference. Core T's reference device is a replica of two unit fingers at I_U.
@@ -21,7 +21,7 @@ I_U is 80 uA from core T at code 16 into the tail reference (eight tail fingers)
 | damping pair | 2 | G_D on node 1 |
 | gm_in | 3 | input, sets H0 with the damping |
 | common-mode conductance | 2 on each node | node's common-mode pole above the CMFB crossover |
-| NMOS cascodes | 76 (node 1), 56 (node 2) | four for every pair finger below |
+| NMOS cascodes | 57 (node 1), 42 (node 2) | three for every pair finger below |
 
 With gm_f = gm_fb = gm and node capacitances C1 and C2:
 
@@ -29,47 +29,47 @@ With gm_f = gm_fb = gm and node capacitances C1 and C2:
     1/Q = G_1/gm sqrt(C2/C1) + G_2/gm sqrt(C1/C2) - (phi_f + phi_fb)
     H0 = gm_in / G_1 at the peak, about +10 dB
 
-G_1 is node 1's whole differential conductance (the damping pair and what is left), G_2 node 2's, and phi the excess phase of each integrator at f0. Node 1 carries the 1.2 pF floating pair and three 1.09 pF units to ground a side, node 2 a 0.05 pF floating pair and two 1.03 pF units, so C2/C1 is 0.51 with the devices' and wiring capacitance. Node 2's ground units are the Q trim.
+G_1 is node 1's whole differential conductance (the damping pair and what is left), G_2 node 2's, and phi the excess phase of each integrator at f0. Node 1 carries the 1.2 pF floating pair and three 1.30 pF units to ground a side, node 2 a 0.05 pF floating pair and two 0.77 pF units. Node 2's ground units are the Q trim.
 
 ## Bias and headroom
 
 The stack under each node is tail, pair and cascode, and above it the two PMOS loads. The node's common mode is the pairs' V_GS above the tails' V_DS, so at 1.08 V the loads get what is left, 0.36 V at slow_cold and 1.35 times I_U. The sizes were chosen for that point:
 
 - the tails at 0.3 um, whose vds_sat is 8 mV below that of 0.5 um fingers,
-- the PMOS loads at 0.3 um with 1.7 (node 1) and 1.5 (node 2) times the old finger count, vsd_sat 0.127 V,
-- the NMOS cascodes at 0.2 um with four fingers a pair finger, whose V_GS is 0.51 V against 0.63 V for the old 0.13 um cascode, so that vcn stays within reach of its PMOS feed,
-- Rs (the common-mode reference's resistor) for the tails' V_DS, Ry for the pairs' drains, and the PMOS cascode diode XPRC for the split between the two loads.
+- the PMOS loads at 0.3 um, vsd_sat 0.127 V,
+- the NMOS cascodes at 0.2 um with three fingers a pair finger, a compromise between their V_GS, which vcn's feed must reach at 1.08 V, and their C_gs on the pairs' drains, which is most of the integrators' excess phase (see Q budget),
+- Rs (the common-mode reference's resistor) for the tails' V_DS and Ry for the pairs' drains (4.36 kOhm).
 
-| device (p side) | tail | pair | NMOS cascode | main load | load cascode |
+The bias copies: XTM1 copies I_U at the tails' V_DS behind a unit on vrefcm, like the tail reference itself, and feeds a long PMOS mirror (1 um fingers at a low density) into vrefcm, vcn, the pm diode and the cascode-gate drivers. XTMS, a 5u/10u device parallel to XTM1, carries about 4 uA: without it the chain's operating point at slow_cold did not converge, because vrefcm is fed from the branch that its own cascode gates.
+
+The PMOS cascode gate and well are referred to the common-mode reference, not to the supply:
+
+- XPR, a diode of load fingers at about 1/85 of the loads' density, hangs from vrefcm on a 2 uA sink (XTM2, a tail finger 14 um long). Its gate vcasp_ref sits one V_SG below vrefcm, so the cascodes' V_SD is the V_SG difference of the two densities and follows neither the supply nor the current.
+- vcasp_ref cannot drive 13 pF of cascode gates, so a follower of load fingers (XPW) from vcasp_ref gives cascode_well, a low-impedance level at the cascodes' source potential, and a diode of load fingers (XPX) down from it gives vcasp. Their currents are copies of I_U from the PMOS mirror (XPM5, XPM6 into XND and XTM3).
+- The load cascodes sit in an n-well of their own on cascode_well. On vdd their drain junction moved f0 with the supply. On their own source the drain junction would sit across a cascode whose source carries pF of C_gs, which by hand estimate is a negative conductance of about -66 uS a side on node 1. cascode_well is quiet (a follower output), so the junction only adds capacitance to the node.
+
+Margin over PSP's vdss, p side, from bench/blocks/biquad_headroom.spice (slow_cold, 1.08 V, 1.35 times I_U) and bench/blocks/biquad_headroom_fast.spice (fast_hot, 1.32 V, 0.75 times I_U), schematic, `make blocks`:
+
+| margin, mV | tail | pair | NMOS cascode | main load | load cascode |
 |---|---|---|---|---|---|
-| margin over vds_sat, node 2, mV | 53 | 113 | 134 | 47 | 54 |
-| margin over vds_sat, node 1, mV | 51 | 121 | 132 | 54 | 49 |
+| node 2, slow_cold 1.35 I_U | 52 | 90 | 151 | 45 | 55 |
+| node 1, slow_cold 1.35 I_U | 51 | 98 | 150 | 52 | 51 |
+| node 2, fast_hot 0.75 I_U | -46 | -11 | 47 | 516 | 64 |
+| node 1, fast_hot 0.75 I_U | -46 | -7 | 45 | 520 | 61 |
 
-Operating point at slow_cold, 1.08 V and 108 uA (bench/blocks/biquad_headroom.spice, schematic, `make blocks`); the input and damping tails read 51 and 53 mV. The node-2 main load keeps 47 mV, 3 mV short of the 50 mV rule; widening the loads to recover it did not fit between the node straps and the bias groups of the drawing. The pairs keep 0.11 V because Ry is set for the pairs' margin at tt and I_U (about 45 mV there), and the drain voltage I_U Ry grows with the current while vds_sat hardly does. XPM3, which feeds vcn, is at the edge of saturation at this one point (0.15 V across it), so vcn sags there.
-
-The bias copies: XTM1 copies I_U at the tails' V_DS behind a unit on vrefcm, like the tail reference itself, and feeds a long PMOS mirror (1 um, 32 fingers) at a low density into vrefcm, vcn and the pm diode. XTMS, a 5u/10u device parallel to XTM1, carries about 4 uA: without it the chain's operating point at slow_cold did not converge, because vrefcm is fed from the branch that its own cascode gates.
+At slow_cold every signal device keeps 45 mV or more (the node-2 main load is the lowest), and of the bias devices only vcn's feed XPM3 is out of saturation (-33 mV, 92 mV across it), so vcn sags at that one point. At fast_hot the NMOS side is below vdss on tails and pairs, while the loads have 0.5 V to spare. The stack's levels are I_U Rs and I_U Ry, proportional to the current, while PSP's vdss in weak and moderate inversion hardly moves with the current and grows with temperature (about 0.13 V at 70 C). So 0.75 times I_U at 70 C leaves the tails about 0.1 V against 0.14 V, and 50 mV at both ends would need levels that follow vdss rather than the current. This is not met and is listed in signoff/pending. The tails still copy I_U there, because the tail reference XTD sits at the tails' own V_DS behind XTC; what is lost is the tails' output resistance and with it part of the common-mode rejection.
 
 ## Supply
 
 | f0 shift from 1.08 to 1.32 V, % | 0.75 I_U | I_U | 1.35 I_U |
 |---|---|---|---|
-| tt | 1.14 | 1.22 | 1.75 |
-| slow_cold | 1.14 | 1.36 | 2.89 |
-| fast_hot | 1.20 | 1.19 | 1.32 |
+| tt | 0.57 | 0.48 | 0.57 |
+| slow_cold | 0.51 | 0.48 | 1.04 |
+| fast_hot | 0.64 | 0.54 | 0.51 |
 
-Project row f0_supply, from bench/biquad_supply.spice (the biquad alone at a fixed current, driven and loaded as in biquad_ac, the supply altered inside one session), `signoff sim signoff/matis_biquad.toml biquad_supply --corner tt,slow_cold,fast_hot`, flat extracted netlist. The drawn design before this one gave 4.8, 6.0 and 4.8 % at I_U and 14.7 % at slow_cold and 1.35 times I_U on the same bench conditions (biquad_ac with `--at vdd=1.08,1.2,1.32`, commit db08ec1). The row's limit is 1 %, so it is open.
+Project row f0_supply, from bench/biquad_supply.spice (the biquad alone at a fixed current, driven and loaded as in biquad_ac, the supply altered inside one session), `signoff sim signoff/matis_biquad.toml biquad_supply --corner tt,slow_cold,fast_hot --samples 0`, flat extracted netlist of the redrawn biquad. The drawing before this one gave 1.14 to 1.36 % at 0.75 and 1 times I_U and 1.75 / 2.89 / 1.32 % at 1.35 times I_U. The one point over the 1 % limit is slow_cold at 1.35 times I_U, where vcn's feed XPM3 leaves saturation at 1.08 V (1.2 to 1.08 V alone moves f0 by 0.79 % there, 1.2 to 1.32 V by 0.25 %). On the schematic the same point reads 0.999 %.
 
-The chain's trim deck, which adds core T's own supply dependence, puts the end codes at:
-
-| code 0 / code 31 peak, MHz | 1.08 V | 1.2 V | 1.32 V |
-|---|---|---|---|
-| tt | 167.5 / 225.8 | 169.9 / 230.3 | 171.8 / 233.2 |
-| slow_cold | 144.3 / 195.2 | 146.5 / 198.9 | 148.3 / 201.6 |
-| fast_hot | 194.6 / 256.2 | 197.2 / 262.4 | 199.4 / 264.1 |
-
-`signoff sim signoff/matis.toml trim --corner tt,slow_cold,fast_hot --at vdd=1.08,1.2,1.32`, extracted biquad. Before this redesign code 31 moved from 215.0 to 237.8 MHz at tt and from 186.6 to 202.8 MHz at slow_cold, and code 0 from 191.9 to 203.9 MHz at fast_hot. At each corner's own supply the reach now stands at 195.2 MHz for code 31 at slow_cold and 199.4 MHz for code 0 at fast_hot.
-
-What is left, measured on the schematic at tt and I_U with ideal sources in place of the bias currents (scratch decks, not committed): 1.0 % with the PMOS cascode gate as drawn, 0.41 % with that gate held at a fixed voltage, 0.04 % with the cascodes' n-well on their source as well. The PMOS cascode gate follows the supply through XPRC, so the cascodes' V_SD and gate-drain voltage follow it too (about 0.6 %), their drain junction to the supply-tied well adds about 0.3 %, and the copies' length modulation in the PMOS mirror moves vcn by about 10 mV over the supply (+0.75 % of f0 for 10 mV on vcn at tt). At slow_cold and 1.35 times I_U, XPM3 leaves saturation at 1.08 V, which is the 2.9 %. doc/failures.md lists the three attempts.
+The chain adds core T's own supply dependence. The drift bench (bench/drift.spice, project row f0_supply_chain) moves the supply inside one session at codes 0, 16 and 31; its figures are in the chain's notes below.
 
 ## Q budget
 

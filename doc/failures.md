@@ -120,6 +120,8 @@ Also tried and dropped: a PMOS source follower as vcn's driver (its V_SG is 0.5 
 
 The remainder, measured at tt and I_U with ideal sources in place of the bias currents: 1.0 % with the real PMOS cascode gate, 0.41 % with that gate held to ground, 0.04 % with the cascodes' n-well also on their source. So about 0.6 % comes from the PMOS cascode gate that follows the supply, 0.3 % from the cascodes' drain junction to the supply-tied well, and the rest from the bias copies' length modulation. The row stays open (signoff/pending) with these figures.
 
+Attempt 4 (SF-2, SF-3): the PMOS cascode gate from a diode of load fingers hung from vrefcm (XPR) through a follower and a second diode (XPW, XPX), the cascodes in an n-well of their own on the follower's output cascode_well, and XPRC removed. On the redrawn biquad's flat extracted netlist the row gives 0.48 to 0.64 % at every corner and current but one, 1.04 % at slow_cold and 1.35 times I_U (0.999 % on the schematic), where vcn's feed XPM3 still leaves saturation at 1.08 V (92 mV across it against a vdss of 125 mV). Lowering vcn there needs a smaller Ry or cascodes at a lower density: the first takes the pairs further under vdss at fast_hot and 0.75 times I_U, where they already sit below it (bench/blocks/biquad_headroom_fast.spice), and the second adds excess phase (see "Biquad Q over temperature at every process"). The row stays open with that one point.
+
 ## Biquad Q moved with temperature (RV-9)
 
 At tt and the design current the drawn biquad gave Q 27.6 at 0 C and 20.0 at 70 C. Node admittances and transconductor phases, measured at each temperature's own f0 with the nodes held by ideal sources (a scratch deck, not committed), split the change: at a fixed current f0 falls by about 16 % from 0 to 70 C, the integrators' excess phase falls with it, and the cascoded branches' output conductance rises by about 40 %. Both raise 1/Q at 70 C, by about 0.012 in all, and the excess phase (0.025 rad an integrator on the old schematic, 0.038 with the 0.2 um cascodes of the new stack, 0.04 to 0.05 on the extracted netlist) is of the same order as the whole damping.
@@ -127,6 +129,30 @@ At tt and the design current the drawn biquad gave Q 27.6 at 0 C and 20.0 at 70 
 - Attempt 1: an rppd of 34 Ohm in series with each floating integrating capacitor, whose damping w0 R C follows f0 like the excess phase. On the schematic Q ran 25.5 and 21.4 at 0 and 70 C (was 48 and 36 without it), but on the extracted netlist Q fell with the current, 37.8 to 29.2 from 0.75 to 1.35 times I_U at 34 Ohm, and centring Q would have moved biquad_q's samples out of the window. Dropped.
 - Attempt 2: 0.3 um cascodes to cut the output conductance. The excess phase rose to 0.048 rad and Q to 300. Dropped.
 - Attempt 3, kept: twice the ratio damping (two fingers against fourteen, gm_in three fingers for the same H0) and C2/C1 lowered to 0.51 to bring Q back. The temperature spread of 1/Q is unchanged, but it is now a smaller share of 1/Q: Q is 26.1 at 0 C and 20.1 at 70 C on the extracted netlist (project row q_temperature, met), 23.7 at 27 C. The price is a larger fall of Q with current at slow_cold and fast_hot (project row q_corners, 16.1 at fast_hot and 1.35 times I_U).
+
+## Biquad Q over temperature at every process (SF-5, SF-7)
+
+With q_temperature run at every corner (each corner's process, passives and supply, at 0 and 70 C), the supply-flat drawing gave Q 31.8 at ff and 0 C and 18.4 at ss and 70 C (biquad alone at I_U). Q rests on a difference: the integrators' excess phase cancels about half of the damping, and it grows with f0, which at a fixed current is highest at ff and 0 C. The NMOS cascodes' C_gs on the pairs' drains, over their gm, is most of that excess phase, so the attempts cut the cascodes' finger count and re-set C2/C1 (and C1 with it, for f0) for Q near 23 each time. Figures at I_U on the schematic with the new cascode bias, Q at 0 and 70 C over tt, ss and ff (scratch decks outside signoff):
+
+- Attempt 1: four cascode fingers a pair finger, as drawn before. Q 19.2 to 29.1.
+- Attempt 2: three fingers. Q 19.6 to 28.6. Kept and drawn.
+- Attempt 3: two fingers. Q 18.6 to 26.0, inside the window, but vcn rises with the cascodes' V_GS and takes XPM3 further out of saturation, so f0 moved 1.5 % over the supply at slow_cold and 1.35 times I_U. Dropped for the supply row.
+
+On the redrawn biquad's flat extracted netlist (`signoff sim signoff/matis_biquad.toml biquad_ac --corner tt,slow_cold,fast_hot --samples 0`) Q is 26.1 / 20.6 at tt, 23.7 / 20.0 at slow_cold and 29.2 / 20.6 at fast_hot (0 / 70 C), so q_temperature misses at fast_hot and 0 C only; q_corners now holds at every corner (19.0 to 24.3). The row stays open. The excess phase left would have to come down further without raising vcn; no way to do that within this stack at 1.08 V was found.
+
+## Core T followed the supply and added its own temperature drift (SF-1, SF-5)
+
+Core T's reference device XT1 was a diode on vss while the biquad's pairs sit with their sources I_U Rs above ground and their drains I_U Ry above it, and XT2's drain was held by a weak-inversion reference that added about -300 ppm/K to f0 at a fixed code. ib_bq moved by 2.0 to 2.7 % from 1.08 to 1.32 V at a fixed code (bench/blocks/bias_op.spice at tt, slow_cold and fast_hot headers), and the chain's f0 at codes 0, 16 and 31 moved by 3.0 to 3.2 % over the supply and 3.6 to 5.2 % from 0 to 70 C (drift bench at the three corners, before the change).
+
+Fix: XT1 and XT2 run at the pairs' V_DS and source potential. XT1 sits on two copies of Rs and under a cascode whose replica (XTR1 over Ry - Rs, referred to XT1's source) holds its drain at the pairs' level; XT2 sits on a copy of Rs and under a cascode referred to its own source, so DIBL no longer moves K; the DAC carries I_U, and its switches are four times wider, so their resistance no longer moves G with the supply. ib_bq now moves 0 to 0.52 % over the supply at codes 0 and 16, and the chain's f0 0.81 to 0.93 % (drift bench, `signoff sim signoff/matis.toml drift`, one corner each). Tried on the way and dropped:
+
+- An NMOS diode on XT2 and a PMOS diode on XT1's branch to give the cascodes room: the loop gain is 1/K at zero current, so the design point was the unstable one and the core rested at 2 uA.
+- XT1's replica resistor to ground with a single Rs under XT1: a second state at 1.08 and 1.32 V (XT1 in triode, about 300 uA), because XT1's source rises with the current while its drain reference saturates. Referring the replica to XT1's source removed it.
+- Start-up sensing ngt: ngt coupled up during the ramp and the start-up never fired. It now senses the replica gate vct, which is low in every dead state, through a 4 um device that holds it on until vct is well up (start-up 214 ns at tt, was 404 ns with a 1 um device).
+- XT2's cascode and its replica at 0.2 or 0.5 um: XT2's V_DS rose 19 to 24 mV over the supply and ib_bq moved 2 %. At 2 and 4 um XT2C lost its headroom at slow_cold.
+- Replica feeds at 1 um (their current moved 2 % over the supply) and at 4 um (1.4 %, for about 8000 um2 of gate); a PMOS diode without its cascode (the mirror ratio moved about 15 %); XTPC at 2 um (the mirror left saturation at fast_hot).
+
+What is left: the PMOS mirror diode and XT2's cascode are short of 50 mV at fast_hot, 1.32 V, code 0 (-1 to 48 mV) and at slow_cold, 1.08 V, code 31 (21 mV), because PSP's vdss is 0.13 to 0.14 V at 70 C even in weak inversion, and above about 115 uA at 1.08 V (code 31 at ss and 70 C, or ff at 1.08 V) the replica feed XT6 leaves saturation and the core settles above its law (bench/blocks/bias_op.spice, HEADROOM and SUPPLY sections).
 
 ## Biquad common mode rang after the stack was re-shared
 
