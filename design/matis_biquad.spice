@@ -171,7 +171,7 @@ XG2N x2n sense2 vss vss sg13_lv_nmos w=10u l=0.3u ng=2
 * cap_cmim is 1.5 fF/um2 and 40 aF/um of edge. A floating pair counts twice a side for the
 * differential mode; the ground share gives each node its common-mode capacitance. Node 1
 * carries 2.41 pF of floating pair and 3 x 1.30 pF to ground a side, node 2 a small floating
-* pair and 2 x 0.77 pF to ground. With two damping fingers C2/C1 sets Q, and sqrt(C1 C2) with
+* pair and 2 x 0.84 pF to ground. With two damping fingers C2/C1 sets Q, and sqrt(C1 C2) with
 * gm sets f0. Less excess phase needed a lower C2/C1 for the same Q, and C1 grew with it to
 * keep f0. Node 2's ground units are the Q trim: 2 um less of their length raises Q at tt by
 * about 2.
@@ -187,10 +187,10 @@ XC1GN3 outn vss cap_cmim w=30u l=28u
 * NODE 2 CAPACITORS
 XC2A lpp lpn cap_cmim w=20u l=1.5u                           ; 0.05 pF, floating halves, plates swapped
 XC2B lpn lpp cap_cmim w=20u l=1.5u
-XC2GP1 lpp vss cap_cmim w=30u l=16.5u                        ; 0.77 pF, two a side: ground share of C2, the Q trim
-XC2GP2 lpp vss cap_cmim w=30u l=16.5u
-XC2GN1 lpn vss cap_cmim w=30u l=16.5u
-XC2GN2 lpn vss cap_cmim w=30u l=16.5u
+XC2GP1 lpp vss cap_cmim w=30u l=18u                          ; 0.84 pF, two a side: ground share of C2, the Q trim
+XC2GP2 lpp vss cap_cmim w=30u l=18u
+XC2GN1 lpn vss cap_cmim w=30u l=18u
+XC2GN2 lpn vss cap_cmim w=30u l=18u
 
 .ends matis_biquad_core
 

@@ -905,12 +905,12 @@ proc ground_tie {y sides} {
 }
 
 # NODE-2 GROUND CAPACITORS
-# Two 30 by 16.5 um units a side. The pair is folded: lpp and lpn in the lower
+# Two 30 by 18 um units a side. The pair is folded: lpp and lpn in the lower
 # band, lpn and lpp in the upper one, so the two units of a column share one Metal5 plate.
 lassign $cap_columns column_left - column_right
 foreach band [list $band_n1 $band_n2] {left right} {lpp lpn lpn lpp} {
     lassign $band y1 y2
-    set y2 [expr {$y1 + 16.5}]
+    set y2 [expr {$y1 + 18}]
     foreach x [list $column_left $column_right] net [list $left $right] {
         mim [expr {$x - $unit_half}] $y1 [expr {$x + $unit_half}] $y2 $net vss
     }
