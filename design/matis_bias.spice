@@ -1,6 +1,6 @@
 * ONE TRIM UNIT
 .subckt matis_bias_slice top gate vss
-XR top d vss rppd w=0.5u l=194.7u b=0                        ; with G0, codes 0 and 31 at 169.9 and 230.9 MHz, steps 1.953 to 1.994 MHz (trim bench, tt, extracted biquad)
+XR top d vss rppd w=0.5u l=256.55u b=0                       ; with G0, codes 0 and 31 at 169.9 and 231.1 MHz, steps 1.966 to 1.993 MHz (trim bench, tt, extracted biquad)
 XS d gate vss vss sg13_lv_nmos w=5.6u l=0.13u             ; 0.13 % of the unit, so its move with vdd leaves G alone
 .ends matis_bias_slice
 
@@ -35,8 +35,8 @@ XP15 ib_buf vcp dpp vdd sg13_lv_pmos w=64u l=0.5u ng=16
 * well as over temperature and supply, so the law needs no correction element.
 XT1 d1 ngt s1 vss sg13_lv_nmos w=10u l=0.3u ng=2          ; the unit, two fingers at I_U
 XT1C dt1 vct d1 vss sg13_lv_nmos w=200u l=0.2u ng=40      ; at XTR1's density
-XRS1a s1 vss vss rppd w=1u l=5.6u b=0                     ; two of XRS, carry XT1 and XTR1
-XRS1b s1 vss vss rppd w=1u l=5.6u b=0
+XRS1a s1 vss vss rppd w=1u l=7.65u b=0                    ; carry XT1 and XTR1 (1.5 I_U) at I_U Rs
+XRS1b s1 vss vss rppd w=1u l=7.65u b=0
 
 * The gate is taken about a quarter of the way down from the cascode's drain to XT1's drain. At
 * fast_hot and code 0 the unit's V_GS is only 0.15 V above its V_DS, too little for a cascode
@@ -46,24 +46,28 @@ XRL dt1 ngt vss rppd w=0.5u l=75u b=0                     ; 38 kOhm
 XRD ngt d1 vss rppd w=0.5u l=197u b=0                     ; 100 kOhm, 2.5 uA at slow_cold
 
 * XT2's cascode replica is referred to XT2's own source, so XT2 runs at XT1's V_DS whatever the
-* code, supply and temperature, and DIBL does not move K. XRS2 carries I_U, as XRS1 does, so
-* the two Rs drops cancel in the loop and only the DAC sets the current.
+* code, supply and temperature, and DIBL does not move K. XRS2 is one of XRS1's units and
+* carries half of XRS1's current, so the two drops cancel in the loop and only the DAC sets
+* the current.
 XT2a d2 ngt s2 vss sg13_lv_nmos w=10u l=0.3u ng=2         ; two units at half the current, K = 4
 XT2b d2 ngt s2 vss sg13_lv_nmos w=10u l=0.3u ng=2
 XT2C pgt vct2 d2 vss sg13_lv_nmos w=200u l=1u ng=40      ; long, because its drain follows vdd
-XRS2 s2 srt vss rppd w=1u l=5.6u b=0                      ; as XRS1, carries I_U (XT2 and XTR2)
+XRS2 s2 srt vss rppd w=1u l=7.65u b=0                     ; carries 3/4 I_U (XT2 and XTR2)
 
 * cascode replicas
-* The feeds are plain PMOS copies, because a cascode does not fit above vct at 1.08 V. They
-* are long so that their current moves little with the supply. Above about 115 uA at 1.08 V
-* (code 31 at ss and 70 C, or at ff) vct leaves XT6 no headroom, XT1's V_DS collapses and the
-* core settles 5 % or more above its law, so those points are outside core T's range.
-XTR1 vct vct yt1 vss sg13_lv_nmos w=200u l=0.2u ng=40     ; a tenth of XMRC's density, for a low vct
-XRY1 yt1 s1 vss rppd w=1u l=10.33u b=0                    ; Ry - Rs, 2.72 kOhm
-XTR2 vct2 vct2 yt2 vss sg13_lv_nmos w=200u l=1u ng=40     ; half of I_U, at XT2C's density
-XRY2 yt2 s2 vss rppd w=1u l=20.93u b=0                    ; 2 (Ry - Rs), 5.45 kOhm
-XT6 vct pgt vdd vdd sg13_lv_pmos w=896u l=2u ng=112       ; I_U
-XT7 vct2 pgt vdd vdd sg13_lv_pmos w=448u l=2u ng=56       ; half of I_U
+* XTR2's current flows through the DAC, so any drift of its feed against the mirror moves the
+* current like a DAC error. The replicas therefore run at half of their branch current, and
+* the feeds are uncascoded PMOS copies, because a cascode does not fit above vct at 1.08 V.
+* At l = 0.75 um a feed holds its ratio to XT3 within 0.1 % from 0 to 70 C at its higher
+* V_SD: the longer copies drifted 5 % (2 um) and 2 % (1 um) and set f0 rising with
+* temperature. The feeds' length modulation also offsets XT2C's drain term over the supply.
+XTR1 vct vct yt1 vss sg13_lv_nmos w=100u l=0.2u ng=20     ; half of I_U at XT1C's density
+XRY1 yt1 s1 vss rppd w=1u l=22u b=0                       ; 2 (Ry - Rs), 5.6 kOhm
+XTR2 vct2 vct2 yt2 vss sg13_lv_nmos w=100u l=1u ng=20     ; a quarter of I_U at XT2C's density
+XRY2a yt2 ym2 vss rppd w=1u l=22u b=0                     ; two of XRY1 in series
+XRY2b ym2 s2 vss rppd w=1u l=22u b=0
+XT6 vct pgt vdd vdd sg13_lv_pmos w=192u l=0.75u ng=24     ; half of I_U
+XT7 vct2 pgt vdd vdd sg13_lv_pmos w=96u l=0.75u ng=12     ; a quarter of I_U
 
 * PMOS mirror
 * The diode and the copies into XT1 and ib_bq are cascoded at one density.
@@ -90,8 +94,8 @@ XT5C ib_bq pct at5 vdd sg13_lv_pmos w=384u l=0.5u ng=64
 * TRIM DAC
 * Every bit is a whole number of identical rppd units, each with its own switch slice, so the
 * weights stay binary whatever the switch resistance. Gu/G0 comes from a sweep of the whole chain.
-* The DAC carries I_U (XT2 and XTR2), twice the conductance of a DAC under XT2 alone.
-XR0 srt dg0 vss rppd w=3.65u l=14.97u b=0               ; G0, centres the span
+* The DAC carries 3/4 I_U (XT2 and XTR2).
+XR0 srt dg0 vss rppd w=2.655u l=14.97u b=0               ; G0, centres the span
 XS0 dg0 vdd vss vss sg13_lv_nmos w=561u l=0.13u ng=152    ; always on, Ron/R as in the units
 
 * trim4, 16 units
