@@ -214,5 +214,24 @@ foreach c 0 16 31
   let a = ((2/x - 1)^2 - 1)/4
   echo "ic_core_t2_$c = $&a"
 end
+
+* TEMPERATURE
+* ib_bq and XTR2's share of XT2's current at code 16, 0 and 70 C. Reset comes before the
+* temperature, because it reloads the deck's own. XTR2's current flows through the DAC, so a
+* drift of its share moves ib_bq as a DAC error would.
+foreach t 0 70
+  reset
+  option temp=$t
+  op
+  let lv = v(vdd)
+  destroy
+  alter vt4 dc = $&lv
+  op
+  let a = i(vbq)
+  echo "ib_bq_16_at_$t = $&a"
+  let a = @n.xbias.xtr2.nsg13_lv_nmos[ids]/(@n.xbias.xt2a.nsg13_lv_nmos[ids] + @n.xbias.xt2b.nsg13_lv_nmos[ids])
+  echo "feed_share_16_at_$t = $&a"
+  destroy
+end
 .endc
 .end
