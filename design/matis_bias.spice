@@ -1,7 +1,7 @@
 * ONE TRIM UNIT
 .subckt matis_bias_slice top gate vss
 XR top d vss rppd w=0.5u l=256.55u b=0                       ; with G0, codes 0 and 31 at 169.9 and 231.1 MHz, steps 1.966 to 1.993 MHz (trim bench, tt, extracted biquad)
-XS d gate vss vss sg13_lv_nmos w=5.6u l=0.13u             ; 0.13 % of the unit, so its move with vdd leaves G alone
+XS d gate vss vss sg13_lv_nmos w=5.6u l=0.13u             ; 0.1 % of the unit, so its move with vdd leaves G alone
 .ends matis_bias_slice
 
 .subckt matis_bias vdd vss trim4 trim3 trim2 trim1 trim0 ib_pre ib_buf ib_bq
@@ -58,11 +58,11 @@ XRS2 s2 srt vss rppd w=1u l=7.65u b=0                     ; carries 3/4 I_U (XT2
 * XTR2's current flows through the DAC, so any drift of its feed against the mirror moves the
 * current like a DAC error. The replicas therefore run at half of their branch current, and
 * the feeds are uncascoded PMOS copies, because a cascode does not fit above vct at 1.08 V.
-* At l = 0.75 um a feed holds its ratio to XT3 within 0.1 % from 0 to 70 C at its higher
-* V_SD: the longer copies drifted 5 % (2 um) and 2 % (1 um) and set f0 rising with
-* temperature. The feeds' length modulation also offsets XT2C's drain term over the supply.
-XTR1 vct vct yt1 vss sg13_lv_nmos w=100u l=0.2u ng=20     ; half of I_U at XT1C's density
-XRY1 yt1 s1 vss rppd w=1u l=22u b=0                       ; 2 (Ry - Rs), 5.6 kOhm
+* At l = 0.75 um a feed holds its ratio to XT3 within 0.15 % from 0 to 70 C at its higher
+* V_SD. Longer copies drifted 5 % (2 um) and 2 % (1 um) and set f0 rising with temperature.
+* The feeds' length modulation also offsets XT2C's drain term over the supply.
+XTR1 vct vct yt1 vss sg13_lv_nmos w=100u l=0.2u ng=20     ; half of I_U at XT1C's density, for a low vct
+XRY1 yt1 s1 vss rppd w=1u l=22u b=0                       ; 2 (Ry - Rs), about 5.6 kOhm
 XTR2 vct2 vct2 yt2 vss sg13_lv_nmos w=100u l=1u ng=20     ; a quarter of I_U at XT2C's density
 XRY2a yt2 ym2 vss rppd w=1u l=22u b=0                     ; two of XRY1 in series
 XRY2b ym2 s2 vss rppd w=1u l=22u b=0
