@@ -1040,6 +1040,29 @@ foreach row $node_rows {
     }
 }
 
+# TAIL GROUND PLANE
+# The tails of rows c1 to c3 draw about 2.6 mA. On the bare 0.5 um vss tracks their sources
+# sat a few mV above the tail reference's at the row end, so every tail ran below I_U. Each
+# vss track is shunted by Metal4 and tied to one Metal5 plane over the three rows, which
+# meets both vss TopMetal1 columns.
+set plane_rows {c1 c2 c3}
+set plane_low [expr {[dict get $row_y c1] - 3.6}]
+set plane_high [expr {[dict get $row_y c3] + 3.6}]
+foreach row $plane_rows {
+    set y [dict get $row_y $row]
+    lassign $segment($row,t2,vss) low high
+    foreach piece [clear_of_spines vss [expr {$low - 0.3}] [expr {$high + 0.3}] [expr {$y - 0.9}] [expr {$y + 0.9}]] {
+        lassign $piece a b
+        wire m4 vss $a [expr {$y - 0.9}] $b [expr {$y + 0.9}]
+        via_area via3 [expr {$a + 0.05}] [expr {$y - 0.245}] [expr {$b - 0.05}] [expr {$y + 0.245}]
+        via_area via4 [expr {$a + 0.05}] [expr {$y - 0.85}] [expr {$b - 0.05}] [expr {$y + 0.85}]
+    }
+}
+wire m5 vss -91 $plane_low 67.2 $plane_high
+foreach x {-66 66} {
+    via_area via5 [expr {$x - 0.78}] $plane_low [expr {$x + 0.78}] $plane_high
+}
+
 # CHECKS
 # Metal of different nets on one layer must keep clear of each other. Row segments are
 # checked slot by slot, spines, hand-wired lines and capacitor plates pairwise.
