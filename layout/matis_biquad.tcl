@@ -362,7 +362,9 @@ row p8 p 184 {lpp t0 xl2n t1 xl2p t3 lpn t4 pm t0 vcn t1 vdd t2 vrefcm t4} {
 # Vertical Metal4 lines, each with the rows it picks up. Signal spines of the two sides sit
 # at mirrored x. Gate and bias nets run in the channel between the core and the left groups.
 # The node spines only reach gates and the sense resistors; the node current takes the
-# buses further down.
+# buses further down. The pairs' source nets carry the tail current down to the tail rows.
+# With two spines each, sf and sfb lost about 11 mV of the tails' V_DS on the way, so they
+# take three more spines a side, and sin and sdm one, in the free band beside the core.
 set spines {
     {outp -2 {c4 c6a c8}}                {outn 2 {c4 c6a c8}}
     {lpp -3.5 {c5 c7}}                   {lpn 3.5 {c5 c7}}
@@ -374,6 +376,14 @@ set spines {
     {sfb -9.5 {c1 c2 c5}}                {sfb 9.5 {c1 c2 c5}}
     {sin -11 {c3 c6a}}                   {sin 11 {c3 c6a}}
     {sdm -12.5 {c3 c6a}}                 {sdm 12.5 {c3 c6a}}
+    {sf -17 {c1 c2 c4}}                  {sf 17 {c1 c2 c4}}
+    {sf -27 {c1 c2 c4}}                  {sf 27 {c1 c2 c4}}
+    {sf -37 {c1 c2 c4}}                  {sf 37 {c1 c2 c4}}
+    {sfb -18.5 {c1 c2 c5}}               {sfb 18.5 {c1 c2 c5}}
+    {sfb -28.5 {c1 c2 c5}}               {sfb 28.5 {c1 c2 c5}}
+    {sfb -38.5 {c1 c2 c5}}               {sfb 38.5 {c1 c2 c5}}
+    {sin -20 {c3 c6a}}                   {sin 20 {c3 c6a}}
+    {sdm -21.5 {c3 c6a}}                 {sdm 21.5 {c3 c6a}}
     {gip -14 {c6a}}                      {gin 14 {c6a}}
     {xl1p -18.5 {p1 p2 p3 p4}}           {xl1n 18.5 {p1 p2 p3 p4}}
     {xl2p -20 {p5 p6 p7 p8}}             {xl2n 20 {p5 p6 p7 p8}}
