@@ -381,7 +381,9 @@ row p8 p 184 {lpp t0 xl2n t1 xl2p t3 lpn t4 vcasp t2 cascode_well t3 vcasp_ref t
 # Vertical Metal4 lines, each with the rows it picks up. Signal spines of the two sides sit
 # at mirrored x. Gate and bias nets run in the channel between the core and the left groups.
 # The node spines only reach gates and the sense resistors; the node current takes the
-# buses further down.
+# buses further down. The pairs' source nets carry the tail current down to the tail rows.
+# With two spines each, sf and sfb lost about 11 mV of the tails' V_DS on the way, so they
+# take three more spines a side, and sin and sdm one, in the free band beside the core.
 set spines {
     {outp -2 {c4 c6a c8}}                {outn 2 {c4 c6a c8}}
     {lpp -3.5 {c5 c7}}                   {lpn 3.5 {c5 c7}}
@@ -393,6 +395,14 @@ set spines {
     {sfb -9.5 {c1 c2 c5}}                {sfb 9.5 {c1 c2 c5}}
     {sin -11 {c3 c6a}}                   {sin 11 {c3 c6a}}
     {sdm -12.5 {c3 c6a}}                 {sdm 12.5 {c3 c6a}}
+    {sf -17 {c1 c2 c4}}                  {sf 17 {c1 c2 c4}}
+    {sf -27 {c1 c2 c4}}                  {sf 27 {c1 c2 c4}}
+    {sf -37 {c1 c2 c4}}                  {sf 37 {c1 c2 c4}}
+    {sfb -18.5 {c1 c2 c5}}               {sfb 18.5 {c1 c2 c5}}
+    {sfb -28.5 {c1 c2 c5}}               {sfb 28.5 {c1 c2 c5}}
+    {sfb -38.5 {c1 c2 c5}}               {sfb 38.5 {c1 c2 c5}}
+    {sin -20 {c3 c6a}}                   {sin 20 {c3 c6a}}
+    {sdm -21.5 {c3 c6a}}                 {sdm 21.5 {c3 c6a}}
     {gip -14 {c6a}}                      {gin 14 {c6a}}
     {xl1p -18.5 {p1 p2 p3 p4}}           {xl1n 18.5 {p1 p2 p3 p4}}
     {xl2p -20 {p5 p6 p7 p8}}             {xl2n 20 {p5 p6 p7 p8}}
@@ -1186,6 +1196,29 @@ foreach row $node_rows {
             via_area via5 [expr {$x - $strap_half + 0.32}] $m5_low [expr {$x + $strap_half - 0.32}] $m5_high
         }
     }
+}
+
+# TAIL GROUND PLANE
+# The tails of rows c1 to c3 draw about 2.6 mA. On the bare 0.5 um vss tracks their sources
+# sat a few mV above the tail reference's at the row end, so every tail ran below I_U. Each
+# vss track is shunted by Metal4 and tied to one Metal5 plane over the three rows, which
+# meets both vss TopMetal1 columns.
+set plane_rows {c1 c2 c3}
+set plane_low [expr {[dict get $row_y c1] - 3.6}]
+set plane_high [expr {[dict get $row_y c3] + 3.6}]
+foreach row $plane_rows {
+    set y [dict get $row_y $row]
+    lassign $segment($row,t2,vss) low high
+    foreach piece [clear_of_spines vss [expr {$low - 0.3}] [expr {$high + 0.3}] [expr {$y - 0.9}] [expr {$y + 0.9}]] {
+        lassign $piece a b
+        wire m4 vss $a [expr {$y - 0.9}] $b [expr {$y + 0.9}]
+        via_area via3 [expr {$a + 0.05}] [expr {$y - 0.245}] [expr {$b - 0.05}] [expr {$y + 0.245}]
+        via_area via4 [expr {$a + 0.05}] [expr {$y - 0.85}] [expr {$b - 0.05}] [expr {$y + 0.85}]
+    }
+}
+wire m5 vss -91 $plane_low 67.2 $plane_high
+foreach x {-66 66} {
+    via_area via5 [expr {$x - 0.78}] $plane_low [expr {$x + 0.78}] $plane_high
 }
 
 # CHECKS
