@@ -1,6 +1,6 @@
 * ONE TRIM UNIT
 .subckt matis_bias_slice top gate vss
-XR top d vss rppd w=0.5u l=256.55u b=0                       ; with G0, codes 0 and 31 at 169.9 and 231.1 MHz, steps 1.966 to 1.993 MHz (trim bench, tt, extracted biquad)
+XR top d vss rppd w=0.5u l=253.2u b=0                        ; with G0, codes 0 and 31 at 169.86 and 230.80 MHz, steps 1.958 to 1.989 MHz (trim bench, tt, extracted biquad)
 XS d gate vss vss sg13_lv_nmos w=5.6u l=0.13u             ; 0.1 % of the unit, so its move with vdd leaves G alone
 .ends matis_bias_slice
 
@@ -95,7 +95,7 @@ XT5C ib_bq pct at5 vdd sg13_lv_pmos w=384u l=0.5u ng=64
 * Every bit is a whole number of identical rppd units, each with its own switch slice, so the
 * weights stay binary whatever the switch resistance. Gu/G0 comes from a sweep of the whole chain.
 * The DAC carries 3/4 I_U (XT2 and XTR2).
-XR0 srt dg0 vss rppd w=2.655u l=14.97u b=0               ; G0, centres the span
+XR0 srt dg0 vss rppd w=2.705u l=14.98u b=0               ; G0, centres the span
 XS0 dg0 vdd vss vss sg13_lv_nmos w=561u l=0.13u ng=152    ; always on, Ron/R as in the units
 
 * trim4, 16 units
