@@ -54,7 +54,9 @@ Lbreak2 sense2 amp2 {1e3*(1-open1) + 1e-9}
 Ctest2 test2 amp2 {1*(1-open1) + 1e-18}
 Vtest2 test2 0 dc 0 ac {1-open1}
 
-.options method=gear reltol=1e-4
+* rshunt as in the trim deck: the redrawn cell's operating point met a singular matrix at
+* slow_cold on the CMFB's rppd string, which the bench refuses.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * Loop gains for codes 0, 16 and 31, node 1 then node 2, in cmfb.raw in that order.
 .control

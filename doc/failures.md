@@ -154,6 +154,14 @@ Fix: XT1 and XT2 run at the pairs' V_DS and source potential. XT1 sits on two co
 
 What is left: the PMOS mirror diode and XT2's cascode are short of 50 mV at fast_hot, 1.32 V, code 0 (-1 to 48 mV) and at slow_cold, 1.08 V, code 31 (21 mV), because PSP's vdss is 0.13 to 0.14 V at 70 C even in weak inversion, and above about 115 uA at 1.08 V (code 31 at ss and 70 C, or ff at 1.08 V) the replica feed XT6 leaves saturation and the core settles above its law (bench/blocks/bias_op.spice, HEADROOM and SUPPLY sections).
 
+## Core T overshot over temperature after its rebuild
+
+With XT1 and XT2 at the pairs' V_DS, f0 at a fixed code rose with temperature instead of falling by rppd's share: +221, +175 and +256 ppm/K at code 16 (drift bench at tt, slow_cold and fast_hot; 1.61 / 1.25 / 1.95 % over 0 to 70 C), and code 0 peaked at 203.9 MHz at fast_hot, which took the 197.5 MHz drop there to 4.28 dB in both ranges (ac bench), a row that had been met. At tt and code 16 ib_bq rose 30.3 % from 0 to 70 C, where f0 following rppd alone needs about 25 % (the biquad alone loses 16.2 % of f0 at a fixed current over that range, and f0 goes as I^0.68 near I_U).
+
+The cause was the replica feeds XT6 and XT7, not the beta multiplier. XT7's current runs through the DAC with XT2's, and the feeds (2 um long, uncascoded, at about 0.47 V of V_SD) lost 4.7 % of their ratio to the 1 um mirror from 0 to 70 C, so the DAC looked 2.4 % smaller when hot. With ideal copies of XT3's current in their place ib_bq rose 25.5 % and gm(XT1) R_DAC stayed within 0.4 % (scratch decks of the bias block alone, not committed).
+
+Fix: both replicas at half their branch current (the same density on half the fingers), so the DAC carries 3/4 of I_U and a feed error weighs a third in the loop, and the feeds at 0.75 um, where their ratio to XT3 holds within 0.05 % over temperature (bench/blocks/bias_op.spice, TEMPERATURE section). f0 now falls by 0.56 to 1.37 % from 0 to 70 C over the codes and corners (-120, -156 and -87 ppm/K at code 16), and the supply shift is 0.68 to 0.74 % (drift bench, before the final re-centring). Tried and dropped: 1 um feeds at XT3's density (gm R still rose 0.7 %), 2 um feeds (2.2 %, their threshold drifts unlike the 1 um mirror's), quarter-current replicas on 1 um feeds (temperature right, supply 0.99 and 1.05 %), 0.9 um feeds (XTR2's share then drifts 1.4 % over temperature, a coefficient of its own), and a lower replica V_DS (no change to the supply term, XT1 off the pairs' V_DS).
+
 ## Biquad common mode rang after the stack was re-shared
 
 With the shorter, wider PMOS loads the chain's cmfb bench gave 25.8 and 17.4 degrees at tt (84.2 and 84.0 before), and the start-up bench left 61 mVpp of common-mode swing at tt. A loop-gain sweep of the biquad alone (a scratch deck with the loops opened as in bench/cmfb.spice, not committed) showed a lightly damped pole pair near 25 MHz, with 6 degrees of margin at tt and 0.75 times I_U. The loads' larger gm had moved the loop's crossover up to the node's common-mode pole, which the one-finger common-mode conductance sets. A larger CMFB degeneration (2 and 3 times) and decoupling the bias nodes did not help; a second common-mode finger on each side did: 78 to 86 degrees at the three corners, start-up in 68 to 182 ns with at most 0.2 mVpp of swing (schematic core). The extra 0.16 mA a side costs the loads about 3 mV of headroom.
