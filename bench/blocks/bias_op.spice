@@ -25,6 +25,10 @@ XLbuf lbuf lbuf 0 0 sg13_lv_nmos w=5u l=0.5u
 Vbq ib_bq lbq 0
 XLbq lbq lbq 0 0 sg13_lv_nmos w=5u l=0.5u
 
+* rshunt as in the chain decks: at slow_hot and slow_cold_rc_low the operating point met a
+* singular matrix inside gmin stepping on the middle of the XRY2 pair, which the runner refuses.
+.options rshunt=1e12
+
 .control
 let gm = vector(32)
 let ibq = vector(32)

@@ -69,33 +69,25 @@ At slow_cold every signal device keeps 45 mV or more (the node-2 main load is th
 
 Project row f0_supply, from bench/biquad_supply.spice (the biquad alone at a fixed current, driven and loaded as in biquad_ac, the supply altered inside one session), `signoff sim signoff/matis_biquad.toml biquad_supply --corner tt,slow_cold,fast_hot --samples 0`, flat extracted netlist of the redrawn biquad. The drawing before this one gave 1.14 to 1.36 % at 0.75 and 1 times I_U and 1.75 / 2.89 / 1.32 % at 1.35 times I_U. The one point over the 1 % limit is slow_cold at 1.35 times I_U, where vcn's feed XPM3 leaves saturation at 1.08 V (1.2 to 1.08 V alone moves f0 by 0.79 % there, 1.2 to 1.32 V by 0.25 %). On the schematic the same point reads 0.999 %.
 
-The chain adds core T's own supply dependence. The drift bench (bench/drift.spice, project row f0_supply_chain) moves the supply inside one session at codes 0, 16 and 31; its figures are in the chain's notes below.
+The chain adds core T's own supply dependence; see "Trim law, supply and temperature in the chain".
 
 ## Q budget
 
-| term at tt, I_U | 0 C | 27 C | 70 C |
+With gm_f = gm_fb = gm, 1/Q is G_1/gm sqrt(C2/C1) + G_2/gm sqrt(C1/C2) less the integrators' excess phase. The damping pair's share of G_1/gm is 2/14. On the drawing before this one the excess phase (phi_f 0.053 rad, phi_fb 0.025 rad, folded extracted netlist with the nodes held by ideal sources, a scratch deck not committed) cancelled about half of the damping's 0.152, so Q rested on a difference of two terms. The excess phase grows with f0, which at a fixed current is highest at ff and 0 C, and there Q reached 31.8. Most of it is the NMOS cascodes' C_gs on the pairs' drains over their gm, so the cascodes went from four fingers a pair finger to three (two would raise vcn past its feed at 1.08 V, doc/failures.md), and C2/C1 and C1 were re-set for Q and f0. Node 2's ground units (30 by 18 um) are the Q trim, placed so that biquad_q's samples at tt and Q at ff and 0 C both stay inside the window.
+
+| Q, nominal | 0.75 I_U | I_U | 1.35 I_U | I_U, 0 C | I_U, 70 C |
+|---|---|---|---|---|---|
+| tt | 21.8 | 22.5 | 21.7 | 24.2 | 19.4 |
+| slow_cold | 22.7 | 22.1 | 19.8 | 22.1 | 18.9 |
+| fast_hot | 18.0 | 19.5 | 18.1 | 26.9 | 19.5 |
+
+| Q over ten mismatch samples at tt | 0.75 I_U | I_U | 1.35 I_U |
 |---|---|---|---|
-| G_1/gm | 0.151 | 0.152 | 0.155 |
-| G_2/gm | 0.0066 | 0.0075 | 0.0098 |
-| phi_f + phi_fb, rad | 0.079 | 0.077 | 0.075 |
-| 1/Q, from the terms | 0.038 | 0.042 | 0.050 |
-| Q, biquad_ac | 26.1 | 23.7 | 20.1 |
+| tt | 20.3 to 25.4 | 21.2 to 25.6 | 20.5 to 23.8 |
 
-Node admittances and transconductor phases at each temperature's own f0 (198, 186 and 168 MHz), from the folded extracted netlist with the nodes held by ideal sources (a scratch deck, not committed); the damping pair's share of G_1/gm is 2/14. The excess phase is large (phi_f 0.053 rad, phi_fb 0.025 rad) and is 0.077 of the 0.152 that the damping gives, so Q rests on a difference of two terms, which is what makes it move. From 0 to 70 C at a fixed current f0 falls by 15 %, the excess phase falls with it and the output conductance rises, and 1/Q rises by 0.012. The earlier design had the same spread (Q 27.6 to 20.0); with twice the damping ratio and C2/C1 at 0.51 the window now holds it at both ends.
+Rows q_corners, q_temperature (each corner's process, passives and supply at 0 and 70 C) and biquad_q, from the whole `signoff run signoff/matis_biquad.toml` in the work tree before the final commit, flat extracted netlist. q_temperature and biquad_q are met; q_corners misses at fast_hot with 0.75 and 1.35 times I_U (18.0 and 18.1) and stays in signoff/pending. In the chain fast_hot trims to code 0, near 0.75 I_U, and the chain's Q there is 19.2 (q_window).
 
-| Q, nominal | 0.75 I_U | I_U | 1.35 I_U |
-|---|---|---|---|
-| tt | 23.7 | 23.7 | 21.6 |
-| slow_cold | 23.1 | 21.9 | 18.3 |
-| fast_hot | 20.7 | 20.9 | 16.1 |
-
-| Q over ten mismatch samples | 0.75 I_U | I_U | 1.35 I_U |
-|---|---|---|---|
-| tt | 20.0 to 25.3 | 20.7 to 25.1 | 19.6 to 22.8 |
-| slow_cold | 19.8 to 24.3 | 18.7 to 23.1 | 13.8 to 19.7 |
-| fast_hot | 17.5 to 22.1 | 18.4 to 21.9 | 11.9 to 18.3 |
-
-`signoff sim signoff/matis_biquad.toml biquad_ac --corner tt,slow_cold,fast_hot`, flat extracted netlist, fixed seeds. signoff judges biquad_q at tt, where all 30 values hold. q_corners misses at slow_cold and fast_hot with 1.35 times I_U. Under mismatch, Q falls below 18.5 at both corners at the top of the current span, worse at fast_hot than the drawn design before (14.1 to 20.2 there); in the chain fast_hot trims to code 0, near 0.75 I_U, where the samples run 17.5 to 22.1.
+Q over mismatch at the other corners was run with node-2 units 1.5 um shorter, that is Q about 1.5 higher (`signoff sim signoff/matis_biquad.toml biquad_ac --corner tt,slow_cold,fast_hot --samples 10`): over the three currents Q ran 21.6 to 27.7 at tt, which took biquad_q's samples over 27 and is why the units were lengthened, and 17.5 to 28.2 over all three corners. With the final units the spread at slow_cold and fast_hot was not run again; by the nominal shift it would be about 16 to 26.7 (an estimate, not simulated).
 
 A series rppd with the floating integrating capacitors (a damping of w0 R C, proportional to f0 like the excess phase) held Q at 25.5 and 21.4 at 0 and 70 C on the schematic, but made Q fall with the current by 25 % over the span, which would have moved biquad_q out of its window, so it was dropped (doc/failures.md).
 
@@ -103,14 +95,48 @@ A series rppd with the floating integrating capacitors (a damping of w0 R C, pro
 
 The tails remove most of the common-mode gain of the pairs. The CMFB senses each node's common mode through rhigh resistors with cap_cmim across them and drives all load gates through a degenerated pair; its PMOS mirror is built from load fingers at the load density, so the mirror's diode sits at the load gates' voltage and the CMFB has no systematic offset. The load gates are the dominant pole. Two unit fingers a side on each sense point give the node's common mode its conductance: with one, the shorter and wider loads raised the loop's crossover to about 25 MHz, where a lightly damped common-mode pole of the two coupled nodes left 6 degrees of margin at tt and 0.75 I_U.
 
-In the chain with the extracted cell the CMFB margins are 77.1 / 77.8 degrees (node 1 / node 2) at tt, 74.3 / 62.6 at slow_cold and 78.6 / 86.9 at fast_hot, start-up settles in 106 to 228 ns, and the common-mode swing after the kick is at most 0.25 mVpp (clean-clone CI run of commit 3a04339). On the schematic core the margins were 78 to 86 degrees.
+In the chain with the extracted cell the CMFB margins are 70.3 / 85.0 degrees (node 1 / node 2) at tt, 70.0 / 64.5 at slow_cold and 69.5 / 88.1 at fast_hot (cmfb bench; slow_cold from `signoff sim signoff/matis.toml cmfb --corner slow_cold` after rshunt was added to the bench, the others from the whole sign-off run in the work tree). Start-up settles in 432 / 489 / 293 ns (tt / slow_cold / fast_hot), against 165 / 228 / 106 ns on the drawing before: after the supply ramp the nodes' common mode overshoots to about 1.02 V at slow_cold and takes several hundred ns to come back, and the common-mode swing over the last 200 ns is 2.14 mVpp there, over the project row's 2 mVpp (0.24 at tt). On the schematic the same point gives 388 ns and 0.73 mVpp. Doubling XTM3, which pulls the 13 pF of cascode gates down, cut the schematic's settling to 275 ns but not the swing (0.84 mVpp), so the slow part was not found; the row is in signoff/pending.
 
 ## Extracted netlist
 
 signoff extracts the drawn biquad flat, with every gate finger a device: 1,904 MOS instances. The chain simulates it with the fingers of each device folded back into one instance with m=N (layout/merge_fingers.tcl, `make extracted`), which keeps every wiring capacitor and gives the same nominal figures; under mismatch a folded instance draws one w and l sample for all its fingers, so the chain's mismatch spread is wider than the flat netlist's.
 
-signoff extracts capacitance only. An RC extraction of the first redraw (`parasitics = "rc"` in a scratch copy of the configuration, 34,104 resistors, 26 minutes for one biquad_ac run on the flat netlist) gave Q 1.8 at tt: the nodes reached their capacitors through 0.6 um Metal4 spines, about 25 to 40 Ohm, and resistance in series with a node's capacitance is damping of w0 R C. On the earlier netlist 1, 5 and 30 Ohm in series with the node capacitors took Q from 24.4 to 20.2, 11.9 and 3.3. The layout now brings each node to its capacitors on TopMetal1 and TopMetal2 straps with via arrays, estimated at 0.26 Ohm effective and 0.6 Ohm to the farthest plate from the kit's sheet and via resistances. By the series-resistance runs above that lowers Q at tt by about 1, which the simulated figures do not include. The RC extraction of the final drawing was not run.
+signoff extracts capacitance only, so every drawing gets one RC run at tt (`parasitics = "rc"` under [library] in a scratch copy of signoff/matis_biquad.toml, with patience = 3, biquad_ac at I_U, about 20 minutes on one thread). The first redraw gave Q 1.8, because the nodes reached their capacitors through 25 to 40 Ohm of thin metal; since then they run on TopMetal1 and TopMetal2 straps.
+
+The supply-flat drawing gave f0 169.8 MHz and Q 22.1 on the RC netlist against 186.3 MHz and 23.7 on the C-only one. Setting the wire resistors of one group of nets to 1 mOhm in that RC netlist (copies of the run folder rerun with ngspice, not committed) split the shift:
+
+| wires shorted | f0, MHz | Q |
+|---|---|---|
+| none (RC as drawn) | 169.80 | 22.11 |
+| vss of the tail rows c1 to c3 | 177.88 | 25.37 |
+| all vss | 177.11 | 25.49 |
+| all vdd | 170.02 | 22.03 |
+| pair and tail sources sf, sfb, sin, sdm | 173.80 | 23.48 |
+| nodes outp, outn, lpp, lpn | 169.86 | 20.11 |
+| cascode sources x1p, x1n, x2p, x2n | 173.90 | 21.50 |
+| every wire (the C-only figure) | 186.33 | 23.70 |
+
+An operating point of the RC netlist showed three DC errors, each of which starves the gm devices. The tails reached the vss columns only along 0.5 um Metal3 tracks, so their sources sat 16.9 mV above the port against 13.2 mV for the tail reference XTD, and the gm_f tail carried 1032 uA against 1128 uA. The source nets sf and sfb reached the tails on one spine each, 11 mV of the tails' V_DS. And the load current runs from the cascodes down to the pairs along one spine each on x1 and x2, about 20 mV off the pairs' V_DS. The node wiring moves Q, not f0.
+
+The mend: the vss tracks of rows c1 to c3 are shunted by Metal4 onto a Metal5 plane tied to both vss TopMetal1 columns, so the tails and XTD now sit 0.17 mV apart, and sf, sfb, sin and sdm have three more spines a side (4.3 and 4.6 mV left). Two more spines on each of x1 and x2 halved their drop but raised the C-only Q at 0 C to 27.1, so they were taken back. On the final drawing (this bias circuit, ground plane and source spines, node-2 units at 18 um) the RC run gives f0 175.28 MHz and Q 25.97 at tt and I_U against 184.24 MHz and 22.48 on the C-only netlist: f0 is 4.9 % low and Q 3.5 high. Most of what is left is the x1 and x2 drop. That is open (signoff/pending, biquad_wiring): by that figure the whole law would sit about 4.9 % lower on silicon than the C-only netlist says, code 31 near 219.5 MHz at tt against trim_high's 230 MHz.
+
+## Trim law, supply and temperature in the chain
+
+Core T's reference XT1 is a unit at the pairs' own V_DS and source potential (copies of Rs and Ry, doc/failures.md "Core T followed the supply"), so the law needs no correcting element, and the DAC's G0 and unit only set its centre and span. On the trim deck at tt (extracted biquad) code 0 peaks at 169.86 MHz and code 31 at 230.80 MHz, with steps of 1.958 to 1.989 MHz, slightly rising along the code. The budget's 231.7 MHz at the top needs a mean step of 1.99 MHz, which a law that bends by 1.6 % over the span cannot give under a 2.0 MHz largest step.
+
+| peak, MHz (drift bench) | code 0 | code 16 | code 31 |
+|---|---|---|---|
+| tt, 1.08 / 1.2 / 1.32 V | 169.21 / 169.85 / 170.35 | 200.60 / 201.20 / 201.67 | 230.23 / 230.84 / 231.19 |
+| slow_cold, 1.08 / 1.2 / 1.32 V | 144.85 / 145.45 / 145.90 | 171.38 / 171.94 / 172.35 | 196.30 / 196.88 / 197.25 |
+| fast_hot, 1.08 / 1.2 / 1.32 V | 199.62 / 200.36 / 200.95 | 237.02 / 237.61 / 238.08 | 272.60 / 272.93 / 272.54 |
+| tt, 0 / 27 / 70 C | 170.44 / 169.85 / 168.56 | 201.68 / 201.20 / 200.05 | 231.15 / 230.84 / 229.97 |
+| slow_cold, 0 / 27 / 70 C | 144.85 / 144.26 / 142.94 | 171.38 / 170.86 / 169.53 | 196.30 / 195.77 / 193.34 |
+| fast_hot, 0 / 27 / 70 C | 202.45 / 201.89 / 200.95 | 239.49 / 239.02 / 238.08 | 274.28 / 273.81 / 272.54 |
+
+bench/drift.spice at each corner, the supply altered at the corner's temperature and the temperature at the corner's supply, inside one session (whole sign-off run in the work tree). The supply moves f0 by 0.67, 0.72 and 0.66 % at most (project row f0_supply_chain, met), of which 1.2 to 1.08 V is 0.38, 0.41 and 0.37 %, still over the 0.3 % the reach budget asks at slow_cold. f0 falls with temperature at every code, -116, -154 and -84 ppm/K at code 16, about rppd's own share; the largest spread is 1.51 % at slow_cold from code 31 at 70 C, where core T's feed runs out of headroom above about 115 uA at 1.08 V (project row f0_temperature, open by 0.01 %).
+
+Reach at each corner's own supply: code 31 peaks at 196.3 MHz at slow_cold against the 198.8 MHz the passband needs (reach_high, open), and code 0 at 201.0 MHz at fast_hot against 201.2 MHz (reach_low, met). The slow_cold ratio to tt at 1.2 V is 0.853 (196.88 / 230.84 MHz), below the 0.864 of the drawing before, because f0 now falls with temperature by about rppd's share alone, so 0 C lifts it less than the -470 ppm/K of the drawing before did.
 
 ## Noise and gain
 
-H0 is +9.7 dB at tt on the extracted netlist (+10.3 dB before). In the chain the input-referred noise is 1.37, 1.41 and 1.38 nV/rtHz at tt, slow_cold and fast_hot, high range 44.4 dB and low range 20.7 dB at tt, and HD3 at 100 mVpp in low range -51.4 dBc at tt and -50.6 dBc at slow_cold (clean-clone CI run of commit 3a04339). The biquad draws more than before (chain power 20.2 mW at tt against 18.9 mW), mostly in the doubled common-mode fingers and the wider loads.
+H0 is +8.5 dB at tt and I_U on the flat extracted netlist (+9.7 dB on the drawing before, whose Q was higher). In the chain (whole sign-off run in the work tree, extracted biquad) the input-referred noise is 1.39, 1.43 and 1.40 nV/rtHz at tt, slow_cold and fast_hot, high range 43.3 / 39.7 / 43.2 dB and low range 19.6 / 16.1 / 19.9 dB, and HD3 at 100 mVpp in low range -49.9 / -49.1 / -50.7 dBc. Chain power is 20.3 mW at tt.

@@ -138,7 +138,7 @@ With q_temperature run at every corner (each corner's process, passives and supp
 - Attempt 2: three fingers. Q 19.6 to 28.6. Kept and drawn.
 - Attempt 3: two fingers. Q 18.6 to 26.0, inside the window, but vcn rises with the cascodes' V_GS and takes XPM3 further out of saturation, so f0 moved 1.5 % over the supply at slow_cold and 1.35 times I_U. Dropped for the supply row.
 
-On the redrawn biquad's flat extracted netlist (`signoff sim signoff/matis_biquad.toml biquad_ac --corner tt,slow_cold,fast_hot --samples 0`) Q is 26.1 / 20.6 at tt, 23.7 / 20.0 at slow_cold and 29.2 / 20.6 at fast_hot (0 / 70 C), so q_temperature misses at fast_hot and 0 C only; q_corners now holds at every corner (19.0 to 24.3). The row stays open. The excess phase left would have to come down further without raising vcn; no way to do that within this stack at 1.08 V was found.
+On the redrawn biquad's flat extracted netlist (`signoff sim signoff/matis_biquad.toml biquad_ac --corner tt,slow_cold,fast_hot --samples 0`) Q is 26.1 / 20.6 at tt, 23.7 / 20.0 at slow_cold and 29.2 / 20.6 at fast_hot (0 / 70 C), so q_temperature missed at fast_hot and 0 C only and q_corners held at every corner (19.0 to 24.3). Over ten mismatch samples at tt, however, biquad_q then reached 27.5 and 27.7 (Q 24.1 nominal at I_U), a locked row that had been met. Node 2's ground units went from 16.5 to 18 um, which lowers Q by about 1.5: biquad_q 20.3 to 25.6 over its 30 values, q_temperature 24.2 / 19.4 at tt, 22.1 / 18.9 at slow_cold and 26.9 / 19.5 at fast_hot (met everywhere), and q_corners misses at fast_hot with 0.75 and 1.35 times I_U (18.0 and 18.1), so q_corners stays open instead. The excess phase left would have to come down further without raising vcn; no way to do that within this stack at 1.08 V was found.
 
 ## Core T followed the supply and added its own temperature drift (SF-1, SF-5)
 
@@ -161,6 +161,34 @@ With XT1 and XT2 at the pairs' V_DS, f0 at a fixed code rose with temperature in
 The cause was the replica feeds XT6 and XT7, not the beta multiplier. XT7's current runs through the DAC with XT2's, and the feeds (2 um long, uncascoded, at about 0.47 V of V_SD) lost 4.7 % of their ratio to the 1 um mirror from 0 to 70 C, so the DAC looked 2.4 % smaller when hot. With ideal copies of XT3's current in their place ib_bq rose 25.5 % and gm(XT1) R_DAC stayed within 0.4 % (scratch decks of the bias block alone, not committed).
 
 Fix: both replicas at half their branch current (the same density on half the fingers), so the DAC carries 3/4 of I_U and a feed error weighs a third in the loop, and the feeds at 0.75 um, where their ratio to XT3 holds within 0.05 % over temperature (bench/blocks/bias_op.spice, TEMPERATURE section). f0 now falls by 0.56 to 1.37 % from 0 to 70 C over the codes and corners (-120, -156 and -87 ppm/K at code 16), and the supply shift is 0.68 to 0.74 % (drift bench, before the final re-centring). Tried and dropped: 1 um feeds at XT3's density (gm R still rose 0.7 %), 2 um feeds (2.2 %, their threshold drifts unlike the 1 um mirror's), quarter-current replicas on 1 um feeds (temperature right, supply 0.99 and 1.05 %), 0.9 um feeds (XTR2's share then drifts 1.4 % over temperature, a coefficient of its own), and a lower replica V_DS (no change to the supply term, XT1 off the pairs' V_DS).
+
+## Reach at slow_cold after the supply and temperature work (SF-1)
+
+The reach budget asks code 31 at 231.7 MHz or more at tt with no step above 2.0 MHz, and f0 within 0.3 % from 1.2 to 1.08 V at slow_cold. Trim deck and drift bench, extracted biquad, code 31 at slow_cold at its own supply:
+
+- Attempt 1, the supply-flat drawing before this work: 195.2 MHz (1.9 % lost from 1.2 to 1.08 V, law 169.9 to 230.3 MHz).
+- Attempt 2, the new cascode bias and core T at the pairs' V_DS, before its temperature fix: 194.7 MHz. The supply loss fell to 0.36 %, but f0 at a fixed code now rose with temperature (+175 ppm/K at slow_cold), so 0 C cost reach instead of adding it.
+- Attempt 3, core T's feeds fixed so f0 falls by about rppd's share, and the law re-centred (169.86 to 230.80 MHz, steps 1.958 to 1.989 MHz): 196.3 MHz, 0.29 % lost from 1.2 to 1.08 V at code 31 (0.41 % at code 0). The corner's ratio to tt at 1.2 V is 0.853.
+
+The terms that limit it: the law bends by 1.6 % over the span, so a largest step of 2.0 MHz holds code 31 to about 231 MHz at tt, and with f0 following rppd alone over temperature the slow_cold ratio is 0.853, which needs 233.1 MHz at tt. The passband rows at 202.5 MHz and low range (tran) at slow_cold stay open with these figures; gain_low in AC is now met there (16.12 dB), and reach_low at fast_hot is met (201.0 MHz).
+
+## Common mode slow to settle after the redraw
+
+With the new cascode bias the start-up bench settles in 432 / 489 / 293 ns (tt / slow_cold / fast_hot, limit 500 ns), against 165 / 228 / 106 ns before, and the common-mode swing over the last 200 ns at slow_cold is 2.14 mVpp against the project row's 2 mVpp. After the supply ramp the nodes' common mode overshoots to about 1.02 V at 400 ns at slow_cold and comes back over several hundred ns, slightly under-damped. The cascode gate vcasp carries 13 pF and is pulled down by XTM3 at 3/8 of I_U. Doubling XTM3 on the schematic cut the settling from 388 to 275 ns at slow_cold, but the swing rose from 0.73 to 0.84 mVpp, so it was not kept and the slow part was not found. cm_quiet is open.
+
+## Wiring resistance moved f0 by 9 % (SF-6)
+
+An RC extraction of the supply-flat drawing (`parasitics = "rc"` in a scratch copy of signoff/matis_biquad.toml) gave f0 169.8 MHz and Q 22.1 at tt and I_U against 186.3 MHz and 23.7 on the capacitance-only netlist that signoff simulates. Shorting the wire resistors of groups of nets in that netlist (doc/biquad.md, "Extracted netlist") put the f0 shift in three DC drops that starve the gm devices: the tails' vss tracks (the tails' sources 3.7 mV above the tail reference's, the gm_f tail 8.5 % low), the pair and tail source nets (11 mV of the tails' V_DS), and the cascode sources x1 and x2 (about 20 mV off the pairs' V_DS). vdd and the node wiring do not move f0; the node wiring moves Q.
+
+- Fix 1: a Metal5 ground plane over the tail rows, fed by Metal4 shunts of every vss track and tied to both vss columns. RC: 176.5 MHz, Q 27.0.
+- Fix 2: three more spines a side for sf and sfb and one for sin and sdm. RC: 178.2 MHz, Q 27.9 (C-only unchanged, 186.3 MHz, 23.7).
+- Tried and taken back: two more spines on each of x1 and x2 halved their drop but raised the C-only Q at 0 C to 27.1.
+
+On the final drawing the RC run gives 175.3 MHz and Q 25.97 against 184.2 MHz and 22.48 C-only, 4.9 % low. The x1 and x2 drop is most of what is left; it needs lower resistance there without more capacitance on the cascode sources (for example the cascode rows next to the pair rows). It is listed in signoff/pending (biquad_wiring).
+
+## Headroom at both ends of the current span (SF-3)
+
+The headroom bench now runs at slow_cold, 1.08 V, 1.35 times I_U and at fast_hot, 1.32 V, 0.75 times I_U. At slow_cold the signal devices keep 45 mV or more and vcn's feed is 33 mV under vdss. At fast_hot the tails sit 45 to 49 mV and the pairs 3 to 11 mV under vdss while the loads have 0.5 V spare, because the NMOS levels I_U Rs and I_U Ry follow the current and PSP's vdss in moderate inversion does not (about 0.13 V at 70 C). Levels that follow vdss would need a different replica (for example a device biased at the edge of saturation) and were not tried. Listed in signoff/pending (biquad_headroom).
 
 ## Biquad common mode rang after the stack was re-shared
 
