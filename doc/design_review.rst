@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and the cases below were then carried into the circuits and benches. The first cut was reviewed again (FC), the changed plan once more (CR), the biquad plan of the redesign by one more reviewer who saw only the requirements and that plan (BQ), the crossing corners' runs were read as one more review (XC), and the drawn design was reviewed with the supply and temperature swept (RV). LY-1 was found at the redraw. The last column names the run that covers each case.
+The plan was reviewed before design work started, and the cases below were then carried into the circuits and benches. The first cut was reviewed again (FC), the changed plan once more (CR), the biquad plan of the redesign by one more reviewer who saw only the requirements and that plan (BQ), the crossing corners' runs were read as one more review (XC), and the drawn design was reviewed with the supply and temperature swept (RV). LY-1 was found at the redraw. The supply-flat redraw was reviewed with the supply and temperature swept and once extracted with wiring resistance (SF). The last column names the run that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,38 @@ The plan was reviewed before design work started, and the cases below were then 
      - serious
      - Nodes brought to the capacitors on TopMetal1 and TopMetal2 straps with via arrays, estimated at 0.26 Ohm effective, about 1 of Q at tt. signoff's extraction of the biquad stays capacitance-only, because one RC biquad_ac run takes 26 minutes; the RC extraction of the final drawing was not run.
      - none in CI; estimate in doc/biquad.md, Extracted netlist
+   * - SF-1
+     - The reach budget did not close at slow_cold: code 31 peaked at 195.2 MHz at 1.08 V against 198.8 MHz, 1.9 % lost from 1.2 to 1.08 V and a law to only 230.3 MHz at tt.
+     - serious
+     - The biquad's bias off the supply and core T at the pairs' V_DS cut the loss from 1.2 to 1.08 V to 0.29 % at code 31 (0.41 % at code 0), and the law runs 169.86 to 230.80 MHz with steps of 1.958 to 1.989 MHz. With f0 now falling by rppd's share alone the slow_cold ratio is 0.853, so code 31 reaches 196.3 MHz. Open after three recorded attempts.
+     - project rows reach_high (open, 196.3 MHz) and reach_low (met, 201.0 MHz at fast_hot) on the trim deck; f0_supply_chain (drift bench, met, 0.66 to 0.72 %); doc/failures.md "Reach at slow_cold after the supply and temperature work"
+   * - SF-2
+     - The PMOS cascodes' well on vdd moved f0 with the supply, and on their own source it would put a negative conductance on node 1.
+     - serious
+     - The cascodes sit in an n-well of their own on cascode_well, a follower output at their source potential fed from a replica hung from vrefcm; their gate comes from the same replica, not from vdd. Q at ff and 0 C is 26.9 (was 31.8), at tt and 0 C 24.2.
+     - project rows f0_supply (0.48 to 0.64 %, 1.04 % at slow_cold and 1.35 I_U, open) and q_temperature (every corner, met)
+   * - SF-3
+     - Bias levels referred to ground lose headroom at the other end: the PMOS cascode at ff, 70 C and 0.75 I_U, the NMOS cascode at fast_hot and code 0; the headroom bench ran at slow_cold only.
+     - serious
+     - vcasp through load-density PMOS replicas, vcn's drop proportional to I_U through Ry, and a second headroom deck at fast_hot, 1.32 V and 0.75 I_U. The PMOS side keeps 61 mV or more there, but the NMOS tails and pairs sit up to 49 mV under vdss, and at slow_cold vcn's feed is 33 mV under it. Not closed.
+     - bench/blocks/biquad_headroom.spice and biquad_headroom_fast.spice (`make blocks`); pending item biquad_headroom
+   * - SF-4
+     - Mismatch spends the reach: over 50 chain samples at tt the trimmed code ran from 7 to 31, core T's current spreading by 5 %.
+     - serious
+     - Core T's matching is later work; the rebuilt core T was checked not to be worse (ib_bq 5.24 % against 5.73 % over 50 samples at code 16, bias block alone, scratch deck).
+     - none yet; the core T matching row and f0's spread at a fixed code come with the drawn bias block
+   * - SF-5
+     - f0 at a fixed code fell about 470 ppm/K, 300 of it from core T's drain reference, and Q at ff and 0 C was 31.8.
+     - serious
+     - The drain reference is gone; core T's replica feeds at half weight on 0.75 um devices hold the DAC current's ratio over temperature, so f0 falls by -84 to -154 ppm/K at code 16, about rppd's share. Fewer cascode fingers cut the excess phase and Q holds 18.9 to 26.9 at 0 and 70 C at every process.
+     - project rows f0_temperature (drift bench, 0.74 to 1.11 %, 1.51 % at slow_cold from code 31 at 70 C, open) and q_temperature (met at every corner)
+   * - SF-6
+     - The capacitance-only extraction hid a 9 % shift of f0: the RC netlist gave 169.8 MHz and Q 22.1 against 186.3 MHz and 23.7.
+     - serious
+     - Found by shorting groups of wire resistors: the tails' vss tracks, the pairs' source nets and the cascode sources x1 and x2 starve the gm devices. A ground plane over the tail rows and more source spines were drawn. The final drawing is 4.9 % low on its RC run (175.3 MHz, Q 25.97, against 184.2 MHz and 22.48); the x1 and x2 drop is left.
+     - one RC run of biquad_ac at tt recorded in doc/biquad.md, "Extracted netlist"; pending item biquad_wiring
+   * - SF-7
+     - Q under mismatch at fast_hot fell to 16.6 over 30 samples at the design current.
+     - minor
+     - Q centred for biquad_q's samples at tt (20.3 to 25.6) and Q at ff and 0 C; at fast_hot the nominal is 18.0 to 19.5 over the current span, so samples there still fall under 18.5.
+     - biquad_q (met at tt); q_corners at fast_hot (open, 18.0); doc/biquad.md, Q budget

@@ -167,7 +167,7 @@ Fix: both replicas at half their branch current (the same density on half the fi
 The reach budget asks code 31 at 231.7 MHz or more at tt with no step above 2.0 MHz, and f0 within 0.3 % from 1.2 to 1.08 V at slow_cold. Trim deck and drift bench, extracted biquad, code 31 at slow_cold at its own supply:
 
 - Attempt 1, the supply-flat drawing before this work: 195.2 MHz (1.9 % lost from 1.2 to 1.08 V, law 169.9 to 230.3 MHz).
-- Attempt 2, the new cascode bias and core T at the pairs' V_DS, before its temperature fix: 194.7 MHz. The supply loss fell to 0.36 %, but f0 at a fixed code now rose with temperature (+175 ppm/K at slow_cold), so 0 C cost reach instead of adding it.
+- Attempt 2, the new cascode bias and core T at the pairs' V_DS, before its temperature fix: 194.7 MHz. The supply loss fell to 0.52 %, but f0 at a fixed code now rose with temperature (+175 ppm/K at slow_cold), so 0 C cost reach instead of adding it.
 - Attempt 3, core T's feeds fixed so f0 falls by about rppd's share, and the law re-centred (169.86 to 230.80 MHz, steps 1.958 to 1.989 MHz): 196.3 MHz, 0.29 % lost from 1.2 to 1.08 V at code 31 (0.41 % at code 0). The corner's ratio to tt at 1.2 V is 0.853.
 
 The terms that limit it: the law bends by 1.6 % over the span, so a largest step of 2.0 MHz holds code 31 to about 231 MHz at tt, and with f0 following rppd alone over temperature the slow_cold ratio is 0.853, which needs 233.1 MHz at tt. The passband rows at 202.5 MHz and low range (tran) at slow_cold stay open with these figures; gain_low in AC is now met there (16.12 dB), and reach_low at fast_hot is met (201.0 MHz).
