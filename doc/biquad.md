@@ -85,7 +85,7 @@ With gm_f = gm_fb = gm, 1/Q is G_1/gm sqrt(C2/C1) + G_2/gm sqrt(C1/C2) less the 
 |---|---|---|---|
 | tt | 20.3 to 25.4 | 21.2 to 25.6 | 20.5 to 23.8 |
 
-Rows q_corners, q_temperature (each corner's process, passives and supply at 0 and 70 C) and biquad_q, from the whole `signoff run signoff/matis_biquad.toml` in the work tree before the final commit, flat extracted netlist. q_temperature and biquad_q are met; q_corners misses at fast_hot with 0.75 and 1.35 times I_U (18.0 and 18.1) and stays in signoff/pending. In the chain fast_hot trims to code 0, near 0.75 I_U, and the chain's Q there is 19.2 (q_window).
+Rows q_corners, q_temperature (each corner's process, passives and supply at 0 and 70 C) and biquad_q, from the clean-clone CI run (`.ci/run`) of commit 8fbf040, flat extracted netlist. q_temperature and biquad_q are met; q_corners misses at fast_hot with 0.75 and 1.35 times I_U (18.0 and 18.1) and stays in signoff/pending. In the chain fast_hot trims to code 0, near 0.75 I_U, and the chain's Q there is 19.2 (q_window).
 
 Q over mismatch at the other corners was run with node-2 units 1.5 um shorter, that is Q about 1.5 higher (`signoff sim signoff/matis_biquad.toml biquad_ac --corner tt,slow_cold,fast_hot --samples 10`): over the three currents Q ran 21.6 to 27.7 at tt, which took biquad_q's samples over 27 and is why the units were lengthened, and 17.5 to 28.2 over all three corners. With the final units the spread at slow_cold and fast_hot was not run again; by the nominal shift it would be about 16 to 26.7 (an estimate, not simulated).
 
@@ -95,7 +95,7 @@ A series rppd with the floating integrating capacitors (a damping of w0 R C, pro
 
 The tails remove most of the common-mode gain of the pairs. The CMFB senses each node's common mode through rhigh resistors with cap_cmim across them and drives all load gates through a degenerated pair; its PMOS mirror is built from load fingers at the load density, so the mirror's diode sits at the load gates' voltage and the CMFB has no systematic offset. The load gates are the dominant pole. Two unit fingers a side on each sense point give the node's common mode its conductance: with one, the shorter and wider loads raised the loop's crossover to about 25 MHz, where a lightly damped common-mode pole of the two coupled nodes left 6 degrees of margin at tt and 0.75 I_U.
 
-In the chain with the extracted cell the CMFB margins are 70.3 / 85.0 degrees (node 1 / node 2) at tt, 70.0 / 64.5 at slow_cold and 69.5 / 88.1 at fast_hot (cmfb bench; slow_cold from `signoff sim signoff/matis.toml cmfb --corner slow_cold` after rshunt was added to the bench, the others from the whole sign-off run in the work tree). Start-up settles in 432 / 489 / 293 ns (tt / slow_cold / fast_hot), against 165 / 228 / 106 ns on the drawing before: after the supply ramp the nodes' common mode overshoots to about 1.02 V at slow_cold and takes several hundred ns to come back, and the common-mode swing over the last 200 ns is 2.14 mVpp there, over the project row's 2 mVpp (0.24 at tt). On the schematic the same point gives 388 ns and 0.73 mVpp. Doubling XTM3, which pulls the 13 pF of cascode gates down, cut the schematic's settling to 275 ns but not the swing (0.84 mVpp), so the slow part was not found; the row is in signoff/pending.
+In the chain with the extracted cell the CMFB margins are 70.3 / 85.0 degrees (node 1 / node 2) at tt, 70.0 / 64.5 at slow_cold and 69.5 / 88.1 at fast_hot (cmfb bench, clean-clone CI run of commit 8fbf040). Start-up settles in 432 / 489 / 293 ns (tt / slow_cold / fast_hot), against 165 / 228 / 106 ns on the drawing before: after the supply ramp the nodes' common mode overshoots to about 1.02 V at slow_cold and takes several hundred ns to come back, and the common-mode swing over the last 200 ns is 2.14 mVpp there, over the project row's 2 mVpp (0.24 at tt). On the schematic the same point gives 388 ns and 0.73 mVpp. Doubling XTM3, which pulls the 13 pF of cascode gates down, cut the schematic's settling to 275 ns but not the swing (0.84 mVpp), so the slow part was not found; the row is in signoff/pending.
 
 ## Extracted netlist
 
@@ -133,10 +133,10 @@ Core T's reference XT1 is a unit at the pairs' own V_DS and source potential (co
 | slow_cold, 0 / 27 / 70 C | 144.85 / 144.26 / 142.94 | 171.38 / 170.86 / 169.53 | 196.30 / 195.77 / 193.34 |
 | fast_hot, 0 / 27 / 70 C | 202.45 / 201.89 / 200.95 | 239.49 / 239.02 / 238.08 | 274.28 / 273.81 / 272.54 |
 
-bench/drift.spice at each corner, the supply altered at the corner's temperature and the temperature at the corner's supply, inside one session (whole sign-off run in the work tree). The supply moves f0 by 0.67, 0.72 and 0.66 % at most (project row f0_supply_chain, met), of which 1.2 to 1.08 V is 0.38, 0.41 and 0.37 %, still over the 0.3 % the reach budget asks at slow_cold. f0 falls with temperature at every code, -116, -154 and -84 ppm/K at code 16, about rppd's own share; the largest spread is 1.51 % at slow_cold from code 31 at 70 C, where core T's feed runs out of headroom above about 115 uA at 1.08 V (project row f0_temperature, open by 0.01 %).
+bench/drift.spice at each corner, the supply altered at the corner's temperature and the temperature at the corner's supply, inside one session (clean-clone CI run of commit 8fbf040). The supply moves f0 by 0.67, 0.72 and 0.66 % at most (project row f0_supply_chain, met), of which 1.2 to 1.08 V is 0.38, 0.41 and 0.37 %, still over the 0.3 % the reach budget asks at slow_cold. f0 falls with temperature at every code, -116, -154 and -84 ppm/K at code 16, about rppd's own share; the largest spread is 1.51 % at slow_cold from code 31 at 70 C, where core T's feed runs out of headroom above about 115 uA at 1.08 V (project row f0_temperature, open by 0.01 %).
 
 Reach at each corner's own supply: code 31 peaks at 196.3 MHz at slow_cold against the 198.8 MHz the passband needs (reach_high, open), and code 0 at 201.0 MHz at fast_hot against 201.2 MHz (reach_low, met). The slow_cold ratio to tt at 1.2 V is 0.853 (196.88 / 230.84 MHz), below the 0.864 of the drawing before, because f0 now falls with temperature by about rppd's share alone, so 0 C lifts it less than the -470 ppm/K of the drawing before did.
 
 ## Noise and gain
 
-H0 is +8.5 dB at tt and I_U on the flat extracted netlist (+9.7 dB on the drawing before, whose Q was higher). In the chain (whole sign-off run in the work tree, extracted biquad) the input-referred noise is 1.39, 1.43 and 1.40 nV/rtHz at tt, slow_cold and fast_hot, high range 43.3 / 39.7 / 43.2 dB and low range 19.6 / 16.1 / 19.9 dB, and HD3 at 100 mVpp in low range -49.9 / -49.1 / -50.7 dBc. Chain power is 20.3 mW at tt.
+H0 is +8.5 dB at tt and I_U on the flat extracted netlist (+9.7 dB on the drawing before, whose Q was higher). In the chain (clean-clone CI run of commit 8fbf040, extracted biquad) the input-referred noise is 1.39, 1.43 and 1.40 nV/rtHz at tt, slow_cold and fast_hot, high range 43.3 / 39.7 / 43.2 dB and low range 19.6 / 16.1 / 19.9 dB, and HD3 at 100 mVpp in low range -49.9 / -49.1 / -50.7 dBc. Chain power is 20.3 mW at tt.
