@@ -728,6 +728,16 @@ proc box_inside {inner outer margin} {
                   $x2 - $a2 >= $margin - 1e-6 && $y2 - $b2 >= $margin - 1e-6}]
 }
 
+# Whether a box lies inside a well of the named net with the margin on every side.
+proc in_well {wells net box margin} {
+    foreach well $wells {
+        if {[lindex $well 0] eq $net && [box_inside $box [lrange $well 1 4] $margin]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 proc box_gap {first second} {
     lassign $first a1 b1 a2 b2
     lassign $second x1 y1 x2 y2
@@ -749,13 +759,7 @@ foreach piece $pieces {
         continue
     }
     set body [pmos_body $device]
-    set held 0
-    foreach well $wells {
-        if {[lindex $well 0] eq $body && [box_inside $active [lrange $well 1 4] 0.31]} {
-            set held 1
-        }
-    }
-    if {!$held} {
+    if {![in_well $wells $body $active 0.31]} {
         lappend well_faults "$device in row $row lacks 0.31 um of $body well around it"
     }
 }
@@ -769,13 +773,7 @@ foreach first $wells {
 foreach line $ntap_lines {
     lassign $line y x1 x2 net
     set diffusion [list [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]]
-    set held 0
-    foreach well $wells {
-        if {[lindex $well 0] eq $net && [box_inside $diffusion [lrange $well 1 4] 0.24]} {
-            set held 1
-        }
-    }
-    if {!$held} {
+    if {![in_well $wells $net $diffusion 0.24]} {
         lappend well_faults "ntap line at y = $y, x = $x1 lacks a $net well"
     }
 }
