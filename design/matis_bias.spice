@@ -32,7 +32,9 @@ XP15 ib_buf vcp dpp vdd sg13_lv_pmos w=64u l=0.5u ng=16
 * XT1 is a like device of the biquad's unit transconductor at I_U: its source sits I_U Rs
 * and its drain I_U Ry above ground, both from rppd copies of Rs and Ry, as the pairs' do.
 * Its gm then follows the DAC conductance the way the biquad's gm does, over the code as
-* well as over temperature and supply, so the law needs no correction element.
+* well as over temperature and supply, so the law needs no correction element. At tt and
+* code 16 XT1's drain sits 2 mV and its source 10 mV below the gm_f pair's (chain op with the
+* extracted biquad), so its V_DS is 8 mV larger.
 XT1 d1 ngt s1 vss sg13_lv_nmos w=10u l=0.3u ng=2          ; the unit, two fingers at I_U
 XT1C dt1 vct d1 vss sg13_lv_nmos w=200u l=0.2u ng=40      ; at XTR1's density
 XRS1a s1 vss vss rppd w=1u l=7.65u b=0                    ; carry XT1 and XTR1 (1.5 I_U) at I_U Rs
@@ -62,7 +64,7 @@ XRS2 s2 srt vss rppd w=1u l=7.65u b=0                     ; carries 3/4 I_U (XT2
 * V_SD. Longer copies drifted 5 % (2 um) and 2 % (1 um) and set f0 rising with temperature.
 * The feeds' length modulation also offsets XT2C's drain term over the supply.
 XTR1 vct vct yt1 vss sg13_lv_nmos w=100u l=0.2u ng=20     ; half of I_U at XT1C's density, for a low vct
-XRY1 yt1 s1 vss rppd w=1u l=22u b=0                       ; 2 (Ry - Rs), about 5.6 kOhm
+XRY1 yt1 s1 vss rppd w=1u l=22u b=0                       ; 5.7 kOhm at I_U/2, about 2 (Ry - Rs)
 XTR2 vct2 vct2 yt2 vss sg13_lv_nmos w=100u l=1u ng=20     ; a quarter of I_U at XT2C's density
 XRY2a yt2 ym2 vss rppd w=1u l=22u b=0                     ; two of XRY1 in series
 XRY2b ym2 s2 vss rppd w=1u l=22u b=0

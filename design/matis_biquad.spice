@@ -7,7 +7,9 @@
 
 * The stack under each node (tail, pair, cascode) and above it (two PMOS) shares 1.08 V at
 * slow_cold and 1.35 times I_U with 45 to 151 mV over saturation on every device
-* (bench/blocks/biquad_headroom.spice, schematic). Every bias that sets a V_DS in the stack
+* (bench/blocks/biquad_headroom.spice, schematic). At fast_hot, 1.32 V and 0.75 times I_U the
+* tails and pairs sit up to 49 mV under vdss, because I_U Rs and I_U Ry follow the current
+* (bench/blocks/biquad_headroom_fast.spice). Every bias that sets a V_DS in the stack
 * comes from a replica, referred to ground or to the common-mode reference, not to the supply.
 
 * CASCODED PMOS LOADS, ONE SIDE
@@ -54,12 +56,12 @@ XTD td vtail vss vss sg13_lv_nmos w=40u l=0.3u ng=8          ; eight tail finger
 * from this same branch, so XTMS gives pm a small current of its own: without it the
 * chain's operating point at slow_cold did not converge, and the branch could rest at zero.
 * The PMOS mirror is long and at a low density. XPM3 is left 92 mV at slow_cold, 1.08 V and
-* 1.35 times I_U, 33 mV below its vdss, so vcn sags by about 50 mV at that one point.
+* 1.35 times I_U, 33 mV below its vdss, so vcn sags at that one point.
 XTM1 tm1 vtail vss vss sg13_lv_nmos w=40u l=0.3u ng=8
 XTMC1 pm vrefcm tm1 vss sg13_lv_nmos w=10u l=0.3u ng=2
 XTMS pm vtail vss vss sg13_lv_nmos w=5u l=10u                ; 4 uA at slow_cold, start path for pm
 XPM1 pm pm vdd vdd sg13_lv_pmos w=320u l=1u ng=32
-XPM2 vrefcm pm vdd vdd sg13_lv_pmos w=330u l=1u ng=33
+XPM2 vrefcm pm vdd vdd sg13_lv_pmos w=330u l=1u ng=33          ; one finger more makes up what XPR draws from vrefcm
 XPM3 vcn pm vdd vdd sg13_lv_pmos w=320u l=1u ng=32
 
 * Common-mode reference
@@ -92,11 +94,11 @@ XTM2 vcasp_ref vtail vss vss sg13_lv_nmos w=5u l=14u                    ; 1.9 uA
 * a few mV higher. XTM3's current comes from the PMOS mirror, as XPM5's does, so the
 * follower's share does not move with the supply.
 XPM5 cascode_well pm vdd vdd sg13_lv_pmos w=240u l=1u ng=24           ; 3/4 I_U
-XPW vss vcasp_ref cascode_well cascode_well sg13_lv_pmos w=40u l=0.3u ng=4
-XPX vcasp vcasp cascode_well cascode_well sg13_lv_pmos w=70u l=0.3u ng=7
+XPW vss vcasp_ref cascode_well cascode_well sg13_lv_pmos w=40u l=0.3u ng=4   ; follower, 3/8 I_U
+XPX vcasp vcasp cascode_well cascode_well sg13_lv_pmos w=70u l=0.3u ng=7   ; diode, 3/8 I_U
 XPM6 vcasp_sink pm vdd vdd sg13_lv_pmos w=40u l=1u ng=4              ; I_U/8
-XND vcasp_sink vcasp_sink vss vss sg13_lv_nmos w=5u l=0.3u ng=1
-XTM3 vcasp vcasp_sink vss vss sg13_lv_nmos w=15u l=0.3u ng=3
+XND vcasp_sink vcasp_sink vss vss sg13_lv_nmos w=5u l=0.3u ng=1   ; I_U/8
+XTM3 vcasp vcasp_sink vss vss sg13_lv_nmos w=15u l=0.3u ng=3  ; 3/8 I_U, pulls the 13 pF of cascode gates down
 
 * INPUT COUPLING
 XCIP inp gip cap_cmim w=22u l=22u                            ; 0.73 pF, 20x the gm_in gates

@@ -29,7 +29,7 @@ The table gives the main figures of the clean-clone CI run (`.ci/run`) of commit
 | peak of the response (ac f_peak_mhz) | | 199.2 MHz | 196.3 MHz | 201.0 MHz | extracted |
 | chain Q (q_window) | 18.5 to 27 | 22.4 | 21.6 | 19.2 | extracted |
 | function (tran, high range) | at least 34 dB | 42.8 | 39.2 | 43.3 | extracted |
-| function_low (tran) | 16 to 22 dB | 19.9 | 15.7 | 19.9 | extracted |
+| function_low (tran) | 16 to 22 dB | 19.1 | 15.7 | 19.9 | extracted |
 | gain_high (ac) | at least 34 dB | 43.3 | 39.7 | 43.2 | extracted |
 | gain_low (ac) | 16 to 22 dB | 19.6 | 16.1 | 19.9 | extracted |
 | gain_high over 10 mismatch samples | at least 34 dB | 42.0 to 44.4 | | | extracted, folded |
