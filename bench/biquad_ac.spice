@@ -6,7 +6,7 @@ MATIS biquad alone, bandpass response and Q
 * SUPPLY AND BIAS
 * The biquad's design current is 80 uA from core T (code 16 at tt) and the buffer's 100 uA from core P.
 Vdd vdd 0 {vdd}
-Ibq vdd ib_bq {80u*ib_scale}
+Ibq vdd ib_bq {160u*ib_scale}
 Ibuf vdd ib_buf 100u
 
 * PREAMPLIFIER OUTPUT

@@ -6,7 +6,7 @@ MATIS biquad alone, f0 over the supply at a fixed current
 * SUPPLY AND BIAS
 * The bias currents are fixed sources, so only the biquad and its load see the supply.
 Vdd vdd 0 {vdd}
-Ibq vdd ib_bq {80u*ib_scale}
+Ibq vdd ib_bq {160u*ib_scale}
 Ibuf vdd ib_buf 100u
 
 * PREAMPLIFIER OUTPUT

@@ -1,8 +1,8 @@
 * MATIS Gm-C Tow-Thomas bandpass biquad
 
 * Every NMOS in the signal path is built from identical 5 um fingers, because the kit's
-* threshold moves with finger width. At the design current (I_U = 80 uA from core T) a unit
-* finger is 5u/0.3u at 40 uA, a tail finger 5u/0.3u at 10 uA and a cascode finger 5u/0.2u
+* threshold moves with finger width. At the design current (I_U = 80 uA, ibias = 2 I_U from
+* core T) a unit finger is 5u/0.3u at 40 uA, a tail finger 5u/0.3u at 10 uA and a cascode finger 5u/0.2u
 * at about 13 uA, three for every pair finger. gm, damping and H0 are finger counts.
 
 * The stack under each node (tail, pair, cascode) and above it (two PMOS) shares 1.08 V at
@@ -46,10 +46,12 @@ XPB ctl da vdd vdd sg13_lv_pmos w=60u l=0.3u ng=6
 .subckt matis_biquad_core vdd vss inp inn outp outn vtail sense1 amp1 sense2 amp2
 
 * TAIL REFERENCE
-* ibias from core T. The reference fingers sit at the tails' own V_DS, held by a unit on the
-* common-mode reference, so the tails copy I_U with no length-modulation error.
-XTC vtail vrefcm td vss sg13_lv_nmos w=10u l=0.3u ng=2
-XTD td vtail vss vss sg13_lv_nmos w=40u l=0.3u ng=8          ; eight tail fingers
+* ibias (2 I_U) from core T. The reference fingers sit at the tails' own V_DS, held by two
+* units on the common-mode reference, so the tails copy I_U with no length-modulation error.
+* Sixteen fingers, because the reference's threshold mismatch against the tails moves f0:
+* with eight it spread f0 by 1.4 % (one sigma, slow_cold).
+XTC vtail vrefcm td vss sg13_lv_nmos w=20u l=0.3u ng=4
+XTD td vtail vss vss sg13_lv_nmos w=80u l=0.3u ng=16         ; sixteen tail fingers
 
 * BIAS BRANCHES AT I_U
 * XTM1 copies I_U at the tails' V_DS like XTD, behind a unit on vrefcm like XTC. vrefcm is fed
@@ -189,10 +191,10 @@ XC1GN3 outn vss cap_cmim w=30u l=28u
 * NODE 2 CAPACITORS
 XC2A lpp lpn cap_cmim w=20u l=1.5u                           ; 0.05 pF, floating halves, plates swapped
 XC2B lpn lpp cap_cmim w=20u l=1.5u
-XC2GP1 lpp vss cap_cmim w=30u l=18u                          ; 0.84 pF, two a side: ground share of C2, the Q trim
-XC2GP2 lpp vss cap_cmim w=30u l=18u
-XC2GN1 lpn vss cap_cmim w=30u l=18u
-XC2GN2 lpn vss cap_cmim w=30u l=18u
+XC2GP1 lpp vss cap_cmim w=30u l=17.95u                         ; 0.84 pF, two a side: ground share of C2, the Q trim
+XC2GP2 lpp vss cap_cmim w=30u l=17.95u
+XC2GN1 lpn vss cap_cmim w=30u l=17.95u
+XC2GN2 lpn vss cap_cmim w=30u l=17.95u
 
 .ends matis_biquad_core
 

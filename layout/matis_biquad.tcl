@@ -219,7 +219,7 @@ row c1 n 0 {sf t1 sfb t3 vss t2 vtail t4 td t0} {
     {centre 0 {
         {xtf 28 0.3 sf vtail vss top1} {xtfb 28 0.3 sfb vtail vss top1}
         {xtfb 28 0.3 sfb vtail vss top1} {xtf 28 0.3 sf vtail vss top1}}}
-    {right -69 {{xtd 8 0.3 td vtail vss top1} {xtc 2 0.3 vtail vrefcm td bot1}}}
+    {right -69 {{xtd 16 0.3 td vtail vss top1} {xtc 4 0.3 vtail vrefcm td bot1}}}
 }
 row c2 n 9 {sf t1 sfb t3 vss t2 pm t0 tm1 t3 vcasp_ref t4} {
     {centre 0 {
@@ -913,12 +913,12 @@ proc ground_tie {y sides} {
 }
 
 # NODE-2 GROUND CAPACITORS
-# Two 30 by 18 um units a side. The pair is folded: lpp and lpn in the lower
+# Two 30 by 17.95 um units a side. The pair is folded: lpp and lpn in the lower
 # band, lpn and lpp in the upper one, so the two units of a column share one Metal5 plate.
 lassign $cap_columns column_left - column_right
 foreach band [list $band_n1 $band_n2] {left right} {lpp lpn lpn lpp} {
     lassign $band y1 y2
-    set y2 [expr {$y1 + 18}]
+    set y2 [expr {$y1 + 17.95}]
     foreach x [list $column_left $column_right] net [list $left $right] {
         mim [expr {$x - $unit_half}] $y1 [expr {$x + $unit_half}] $y2 $net vss
     }

@@ -2,7 +2,7 @@ MATIS biquad block AC, operating point and noise at tt
 .include ../../build/sim/tt.spice
 .include ../../design/matis_biquad.spice
 
-.param ibq=80u
+.param ibq=160u
 
 * SUPPLY AND BIAS
 VDD vdd 0 1.2
@@ -41,9 +41,9 @@ echo "cascode_well_v = $&v(xdut.xcore.cascode_well)"
 echo "vcn_v = $&v(xdut.xcore.vcn)"
 echo "idd_ma = $&idd_ma"
 
-* RESPONSE AND F0 VERSUS IBQ (design current 80 uA)
+* RESPONSE AND F0 VERSUS IBQ (design current 160 uA, 2 I_U)
 foreach scale 1.0 0.75 1.35
-  let ib_now = $scale*80e-6
+  let ib_now = $scale*160e-6
   alterparam ibq = $&ib_now
   reset
   ac lin 1001 100e6 350e6
@@ -62,7 +62,7 @@ foreach scale 1.0 0.75 1.35
 end
 
 * NOISE AT 200 MHZ
-alterparam ibq = 80e-6
+alterparam ibq = 160e-6
 reset
 ac lin 1 200e6 200e6
 let g200 = mag(v(outp) - v(outn))

@@ -3,9 +3,9 @@ MATIS biquad headroom at slow_cold, 1.08 V and 1.35 times the design current
 .include ../../design/matis_biquad.spice
 
 * SUPPLY AND BIAS
-* 108 uA is 1.35 times I_U, about core T's current at code 31.
+* 216 uA is 1.35 times the design current (2 I_U), about core T's output at code 31.
 VDD vdd 0 1.08
-IBQ vdd ib 108u
+IBQ vdd ib 216u
 
 * PREAMPLIFIER STAND-IN
 VIP sp 0 0.44

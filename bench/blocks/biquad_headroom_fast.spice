@@ -3,9 +3,9 @@ MATIS biquad headroom at fast_hot, 1.32 V and 0.75 times the design current
 .include ../../design/matis_biquad.spice
 
 * SUPPLY AND BIAS
-* 60 uA is 0.75 times I_U, about core T's current at code 0.
+* 120 uA is 0.75 times the design current (2 I_U), about core T's output at code 0.
 VDD vdd 0 1.32
-IBQ vdd ib 60u
+IBQ vdd ib 120u
 
 * PREAMPLIFIER STAND-IN
 VIP sp 0 0.44

@@ -5,7 +5,7 @@ MATIS biquad power-up and kick transient at tt
 * SUPPLY RAMP AND BIAS
 VDD vdd 0 pwl(0 0 200n 1.2)
 VSS vss 0 0
-IBQ vdd ib pwl(0 0 200n 80u)
+IBQ vdd ib pwl(0 0 200n 160u)
 
 * PREAMPLIFIER STAND-IN WITH A 1 NS DIFFERENTIAL KICK AT 400 NS
 VIP sp 0 pwl(0 0 200n 0.4 400n 0.4 400.1n 0.41 401n 0.41 401.1n 0.4)
