@@ -200,17 +200,17 @@ The plan was reviewed before design work started, and the cases below were then 
    * - SF-4
      - Mismatch spends the reach: over 50 chain samples at tt the trimmed code ran from 7 to 31, core T's current spreading by 5 %.
      - serious
-     - Core T's matching is later work; the rebuilt core T was checked not to be worse (ib_bq 5.24 % against 5.73 % over 50 samples at code 16, bias block alone, scratch deck).
-     - none yet; the core T matching row and f0's spread at a fixed code come with the drawn bias block
+     - Core T at 2 I_U with K = 16 and a sixteen-finger tail reference cut f0's spread at slow_cold from 4.6 to 1.8 % (one sigma); f0 now falls faster with temperature.
+     - gain_high_mismatch at every corner (36.0 dB worst); f0_temperature open
    * - SF-5
      - f0 at a fixed code fell about 470 ppm/K, 300 of it from core T's drain reference, and Q at ff and 0 C was 31.8.
      - serious
-     - The drain reference is gone; core T's replica feeds at half weight on 0.75 um devices hold the DAC current's ratio over temperature, so f0 falls by -84 to -154 ppm/K at code 16, about rppd's share. Fewer cascode fingers cut the excess phase and Q holds 18.9 to 26.9 at 0 and 70 C at every process.
-     - project rows f0_temperature (drift bench, 0.74 to 1.11 %, 1.51 % at slow_cold from code 31 at 70 C, open) and q_temperature (met at every corner)
+     - The drain reference is gone; core T's replica feeds at half weight on 0.75 um devices hold the DAC current's ratio over temperature, and f0 now falls by -201 to -255 ppm/K at code 16 with core T at K = 16. Fewer cascode fingers cut the excess phase and Q holds 18.9 to 26.9 at 0 and 70 C at every process.
+     - project rows f0_temperature (drift bench, 1.60 to 2.17 % with core T at K = 16, open) and q_temperature (met at every corner)
    * - SF-6
      - The capacitance-only extraction hid a 9 % shift of f0: the RC netlist gave 169.8 MHz and Q 22.1 against 186.3 MHz and 23.7.
      - serious
-     - Found by shorting groups of wire resistors: the tails' vss tracks, the pairs' source nets and the cascode sources x1 and x2 starve the gm devices. A ground plane over the tail rows and more source spines were drawn. The final drawing is 4.9 % low on its RC run (175.3 MHz, Q 25.97, against 184.2 MHz and 22.48); the x1 and x2 drop is left.
+     - Found by shorting groups of wire resistors: the tails' vss tracks, the pairs' source nets and the cascode sources x1 and x2 starve the gm devices. A ground plane over the tail rows and more source spines were drawn. The final drawing is 4.7 % low on its RC run (175.8 MHz, Q 25.79, against 184.4 MHz and 22.52); the x1 and x2 drop is left.
      - one RC run of biquad_ac at tt recorded in doc/biquad.md, "Extracted netlist"; pending item biquad_wiring
    * - SF-7
      - Q under mismatch at fast_hot fell to 16.6 over 30 samples at the design current.

@@ -530,12 +530,15 @@ proc ::datasheet::summarize {name config spec records tableRow pending} {
             }
         }
         set values [lmap record $nominal {dict get $record value}]
-        set typical [lmap record $nominal {expr {[dict get $record corner] eq "tt" ? [dict get $record value] : [continue]}}]
-        if {[llength $typical] == 0} {
-            error "row $name:$row has no figure at tt"
+        # A row held only at other corners has no typical figure.
+        if {"tt" in $corners} {
+            set typical [lmap record $nominal {expr {[dict get $record corner] eq "tt" ? [dict get $record value] : [continue]}}]
+            if {[llength $typical] == 0} {
+                error "row $name:$row has no figure at tt"
+            }
+            dict set result typ [span $typical]
         }
-        dict set result typ [span $typical]
-        if {[llength [lsort -unique [lmap record $nominal {dict get $record corner}]]] > 1} {
+        if {"tt" ni $corners || [llength [lsort -unique [lmap record $nominal {dict get $record corner}]]] > 1} {
             dict set result min [number [lindex [lsort -real $values] 0]]
             dict set result max [number [lindex [lsort -real $values] end]]
         }
@@ -898,8 +901,8 @@ proc ::datasheet::markdown {facts} {
     lappend lines "Every figure in this section comes from the sign-off run \"$label\",\
         in which signoff's verdict was [join [lmap {name verdict} [dict get $facts verdicts] {set verdict "SIGNOFF $verdict for $name"}] { and }].\
         Min and max are taken over the corners [join $corners {, }] (and over the bench's parameter sweep where a row has one), and typ at tt.\
-        Where a row sweeps a bench parameter, typ gives the span at tt.\
-        The mismatch column gives the lowest and highest figure over the fixed-seed mismatch samples at tt.\
+        Where a row sweeps a bench parameter, typ gives the span at tt, and a row held at other corners only has no typ.\
+        The mismatch column gives the lowest and highest figure over the row's fixed-seed mismatch samples, at tt or at the corners the row names.\
         A dash means that the row has no figure of that kind,\
         because it is judged at tt alone, holds only mismatch samples, or has none.\
         Stretch rows are goals beyond the specification and gate nothing." ""

@@ -97,6 +97,10 @@ test datasheet-tt-only {a row judged at tt alone has no min and max} -body {
     pick [dict get [chainRows $fixture] power] min typ max
 } -result {- 18.85 -}
 
+test datasheet-other-corners {a row held only at another corner, swept over two supplies, has no typ} -body {
+    pick [dict get [chainRows $fixture] reach_low_cold] min typ max status
+} -result {200.1 - 200.6 met}
+
 test datasheet-status {unmet, stretch and met rows with their sources} -body {
     set rows [chainRows $fixture]
     list [pick [dict get $rows gain_high] status worst reason source] \

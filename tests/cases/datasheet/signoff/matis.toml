@@ -17,3 +17,12 @@ figure = "bias_startup.i_min_pct"
 min = 90
 unit = "%"
 about = "matis_bias alone, supply ramp"
+
+[[spec]]
+name = "reach_low_cold"
+figure = "trim.f_min_mhz"
+max = 201.2
+unit = "MHz"
+corners = ["fast_hot"]
+at = {temp = 0, vdd = [1.08, 1.32]}
+about = "code 0 at ff and 0 C"

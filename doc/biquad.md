@@ -13,7 +13,7 @@ Every NMOS in the signal path is built from identical 5 um fingers, because the 
 | cascode | 5u/0.2u | 13 uA | NMOS cascodes (three a pair finger) and their replica |
 | PMOS load | 10u/0.3u | 6 to 7 uA | loads |
 
-I_U is 80 uA from core T at code 16 into the tail reference (eight tail fingers), which sits at the tails' own V_DS behind a unit device on the common-mode reference. Core T's reference device is a replica of two unit fingers at I_U.
+I_U is 80 uA at code 16. Core T delivers ibias = 2 I_U into the tail reference, sixteen tail fingers at the tails' own V_DS behind two unit devices on the common-mode reference. With eight fingers the reference's threshold mismatch against the tails spread f0 by 1.4 % (one sigma, slow_cold), now by about 1 %. Core T's reference device is four unit fingers at 2 I_U.
 
 | element | fingers a side | role |
 |---|---|---|
@@ -73,19 +73,19 @@ The chain adds core T's own supply dependence; see "Trim law, supply and tempera
 
 ## Q budget
 
-With gm_f = gm_fb = gm, 1/Q is G_1/gm sqrt(C2/C1) + G_2/gm sqrt(C1/C2) less the integrators' excess phase. The damping pair's share of G_1/gm is 2/14. On the drawing before this one the excess phase (phi_f 0.053 rad, phi_fb 0.025 rad, folded extracted netlist with the nodes held by ideal sources, a scratch deck not committed) cancelled about half of the damping's 0.152, so Q rested on a difference of two terms. The excess phase grows with f0, which at a fixed current is highest at ff and 0 C, and there Q reached 31.8. Most of it is the NMOS cascodes' C_gs on the pairs' drains over their gm, so the cascodes went from four fingers a pair finger to three (two would raise vcn past its feed at 1.08 V, doc/failures.md), and C2/C1 and C1 were re-set for Q and f0. Node 2's ground units (30 by 18 um) are the Q trim, placed so that biquad_q's samples at tt and Q at ff and 0 C both stay inside the window.
+With gm_f = gm_fb = gm, 1/Q is G_1/gm sqrt(C2/C1) + G_2/gm sqrt(C1/C2) less the integrators' excess phase. The damping pair's share of G_1/gm is 2/14. On the drawing before this one the excess phase (phi_f 0.053 rad, phi_fb 0.025 rad, folded extracted netlist with the nodes held by ideal sources, a scratch deck not committed) cancelled about half of the damping's 0.152, so Q rested on a difference of two terms. The excess phase grows with f0, which at a fixed current is highest at ff and 0 C, and there Q reached 31.8. Most of it is the NMOS cascodes' C_gs on the pairs' drains over their gm, so the cascodes went from four fingers a pair finger to three (two would raise vcn past its feed at 1.08 V, doc/failures.md), and C2/C1 and C1 were re-set for Q and f0. Node 2's ground units (30 by 17.95 um) are the Q trim, placed so that biquad_q's samples at tt and Q at ff and 0 C both stay inside the window.
 
 | Q, nominal | 0.75 I_U | I_U | 1.35 I_U | I_U, 0 C | I_U, 70 C |
 |---|---|---|---|---|---|
-| tt | 21.8 | 22.5 | 21.7 | 24.2 | 19.4 |
-| slow_cold | 22.7 | 22.1 | 19.8 | 22.1 | 18.9 |
-| fast_hot | 18.0 | 19.5 | 18.1 | 26.9 | 19.5 |
+| tt | 21.8 | 22.5 | 21.7 | 24.3 | 19.5 |
+| slow_cold | 22.7 | 22.2 | 19.8 | 22.2 | 19.0 |
+| fast_hot | 18.0 | 19.5 | 18.2 | 26.9 | 19.5 |
 
 | Q over ten mismatch samples at tt | 0.75 I_U | I_U | 1.35 I_U |
 |---|---|---|---|
-| tt | 20.3 to 25.4 | 21.2 to 25.6 | 20.5 to 23.8 |
+| tt | 18.5 to 24.5 | 19.3 to 24.8 | 18.7 to 22.8 |
 
-Rows q_corners, q_temperature (each corner's process, passives and supply at 0 and 70 C) and biquad_q, from the clean-clone CI run (`.ci/run`) of commit 8fbf040, flat extracted netlist. q_temperature and biquad_q are met; q_corners misses at fast_hot with 0.75 and 1.35 times I_U (18.0 and 18.1) and stays in signoff/pending. In the chain fast_hot trims to code 0, near 0.75 I_U, and the chain's Q there is 19.2 (q_window).
+Rows q_corners, q_temperature (each corner's process, passives and supply at 0 and 70 C) and biquad_q, from the clean-clone CI run (`.ci/run`) of commit 8fdb5f4, flat extracted netlist. The node-2 ground units are 17.95 um: with the sixteen-finger tail reference the mismatch draws fall on other devices, and at 18 um one sample at 0.75 I_U gave 18.48, while at 17.9 um q_temperature at ff and 0 C gave 27.01. q_temperature and biquad_q are met; q_corners misses at fast_hot with 0.75 and 1.35 times I_U (18.0 and 18.1) and stays in signoff/pending. In the chain fast_hot trims to code 0, near 0.75 I_U, and the chain's Q there is 19.2 (q_window).
 
 Q over mismatch at the other corners was run with node-2 units 1.5 um shorter, that is Q about 1.5 higher (`signoff sim signoff/matis_biquad.toml biquad_ac --corner tt,slow_cold,fast_hot --samples 10`): over the three currents Q ran 21.6 to 27.7 at tt, which took biquad_q's samples over 27 and is why the units were lengthened, and 17.5 to 28.2 over all three corners. With the final units the spread at slow_cold and fast_hot was not run again; by the nominal shift it would be about 16 to 26.7 (an estimate, not simulated).
 
@@ -95,11 +95,11 @@ A series rppd with the floating integrating capacitors (a damping of w0 R C, pro
 
 The tails remove most of the common-mode gain of the pairs. The CMFB senses each node's common mode through rhigh resistors with cap_cmim across them and drives all load gates through a degenerated pair; its PMOS mirror is built from load fingers at the load density, so the mirror's diode sits at the load gates' voltage and the CMFB has no systematic offset. The load gates are the dominant pole. Two unit fingers a side on each sense point give the node's common mode its conductance: with one, the shorter and wider loads raised the loop's crossover to about 25 MHz, where a lightly damped common-mode pole of the two coupled nodes left 6 degrees of margin at tt and 0.75 I_U.
 
-In the chain with the extracted cell the CMFB margins are 70.3 / 85.0 degrees (node 1 / node 2) at tt, 70.0 / 64.5 at slow_cold and 69.5 / 88.1 at fast_hot (cmfb bench, clean-clone CI run of commit 8fbf040). Start-up settles in 432 / 489 / 293 ns (tt / slow_cold / fast_hot), against 165 / 228 / 106 ns on the drawing before: after the supply ramp the nodes' common mode overshoots to about 1.02 V at slow_cold and takes several hundred ns to come back, and the common-mode swing over the last 200 ns is 2.14 mVpp there, over the project row's 2 mVpp (0.24 at tt). On the schematic the same point gives 388 ns and 0.73 mVpp. Doubling XTM3, which pulls the 13 pF of cascode gates down, cut the schematic's settling to 275 ns but not the swing (0.84 mVpp), so the slow part was not found; the row is in signoff/pending.
+In the chain with the extracted cell the CMFB margins are 72.4 / 84.2 degrees (node 1 / node 2) at tt, 72.1 / 65.7 at slow_cold and 71.8 / 89.5 at fast_hot (cmfb bench, clean-clone CI run of commit 8fdb5f4). Start-up settles in 365 / 387 / 260 ns (tt / slow_cold / fast_hot), against 165 / 228 / 106 ns on the drawing before the present cascode bias: after the supply ramp the nodes' common mode overshoots at slow_cold and takes a few hundred ns to come back. The common-mode swing over the last 200 ns is 1.16 mVpp there against the project row's 2 mVpp (0.14 at tt); with core T at I_U it was 2.14 mVpp, and why core T's current moved it was not traced. Doubling XTM3, which pulls the 13 pF of cascode gates down, cut the schematic's settling but not the swing, so it was not kept.
 
 ## Extracted netlist
 
-signoff extracts the drawn biquad flat, with every gate finger a device: 1,904 MOS instances. The chain simulates it with the fingers of each device folded back into one instance with m=N (layout/merge_fingers.tcl, `make extracted`), which keeps every wiring capacitor and gives the same nominal figures; under mismatch a folded instance draws one w and l sample for all its fingers, so the chain's mismatch spread is wider than the flat netlist's.
+signoff extracts the drawn biquad flat, with every gate finger a device: 1,906 MOS instances. The chain simulates it with the fingers of each device folded back into one instance with m=N (layout/merge_fingers.tcl, `make extracted`), which keeps every wiring capacitor and gives the same nominal figures; under mismatch a folded instance draws one w and l sample for all its fingers, so the chain's mismatch spread is wider than the flat netlist's.
 
 signoff extracts capacitance only, so every drawing gets one RC run at tt (`parasitics = "rc"` under [library] in a scratch copy of signoff/matis_biquad.toml, with patience = 3, biquad_ac at I_U, about 20 minutes on one thread). The first redraw gave Q 1.8, because the nodes reached their capacitors through 25 to 40 Ohm of thin metal; since then they run on TopMetal1 and TopMetal2 straps.
 
@@ -118,25 +118,25 @@ The supply-flat drawing gave f0 169.8 MHz and Q 22.1 on the RC netlist against 1
 
 An operating point of the RC netlist showed three DC errors, each of which starves the gm devices. The tails reached the vss columns only along 0.5 um Metal3 tracks, so their sources sat 16.9 mV above the port against 13.2 mV for the tail reference XTD, and the gm_f tail carried 1032 uA against 1128 uA. The source nets sf and sfb reached the tails on one spine each, 11 mV of the tails' V_DS. And the load current runs from the cascodes down to the pairs along one spine each on x1 and x2, about 20 mV off the pairs' V_DS. The node wiring moves Q, not f0.
 
-The mend: the vss tracks of rows c1 to c3 are shunted by Metal4 onto a Metal5 plane tied to both vss TopMetal1 columns, so the tails and XTD now sit 0.17 mV apart, and sf, sfb, sin and sdm have three more spines a side (4.3 and 4.6 mV left). Two more spines on each of x1 and x2 halved their drop but raised the C-only Q at 0 C to 27.1, so they were taken back. On the final drawing (this bias circuit, ground plane and source spines, node-2 units at 18 um) the RC run gives f0 175.28 MHz and Q 25.97 at tt and I_U against 184.24 MHz and 22.48 on the C-only netlist: f0 is 4.9 % low and Q 3.5 high. Most of what is left is the x1 and x2 drop. That is open (signoff/pending, biquad_wiring): by that figure the whole law would sit about 4.9 % lower on silicon than the C-only netlist says, code 31 near 219.5 MHz at tt against trim_high's 230 MHz.
+The mend: the vss tracks of rows c1 to c3 are shunted by Metal4 onto a Metal5 plane tied to both vss TopMetal1 columns, so the tails and XTD now sit 0.17 mV apart, and sf, sfb, sin and sdm have three more spines a side (4.3 and 4.6 mV left). Two more spines on each of x1 and x2 halved their drop but raised the C-only Q at 0 C to 27.1, so they were taken back. On the final drawing (ground plane and source spines, the sixteen-finger tail reference, node-2 units at 17.95 um) the RC run gives f0 175.77 MHz and Q 25.79 at tt and the design current against 184.35 MHz and 22.52 on the C-only netlist (biquad_ac, flat netlists): f0 is 4.7 % low and Q 3.3 high. Most of what is left is the x1 and x2 drop. That is open (signoff/pending, biquad_wiring): by that figure the whole law would sit about 4.7 % lower on silicon than the C-only netlist says, code 31 near 219.8 MHz at tt against trim_high's 230 MHz.
 
 ## Trim law, supply and temperature in the chain
 
-Core T's reference XT1 is a unit at the pairs' own V_DS and source potential (copies of Rs and Ry, doc/failures.md "Core T followed the supply"), so the law needs no correcting element, and the DAC's G0 and unit only set its centre and span. On the trim deck at tt (extracted biquad) code 0 peaks at 169.86 MHz and code 31 at 230.80 MHz, with steps of 1.958 to 1.989 MHz, slightly rising along the code. The budget's 231.7 MHz at the top needs a mean step of 1.99 MHz, which a law that bends by 1.6 % over the span cannot give under a 2.0 MHz largest step.
+Core T's reference XT1 is four unit fingers at 2 I_U, at the pairs' own V_DS and source potential (copies of Rs and Ry, doc/failures.md "Core T followed the supply"), so the law needs no correcting element, and the DAC's G0 and unit only set its centre and span. On the trim deck at tt (extracted biquad) code 0 peaks at 169.8 MHz and code 31 at 230.6 MHz, with a largest step of 1.985 MHz. Core T's density ratio K is 16, so that the threshold mismatch of XT1 against XT2 moves f0 less (doc/failures.md "Trim reach under mismatch and at the unpaired crossings"). XT2 runs at 0.8 of XT1's V_DS to keep its cascode and feed in saturation at 1.08 V and 70 C.
 
 | peak, MHz (drift bench) | code 0 | code 16 | code 31 |
 |---|---|---|---|
-| tt, 1.08 / 1.2 / 1.32 V | 169.21 / 169.85 / 170.35 | 200.60 / 201.20 / 201.67 | 230.23 / 230.84 / 231.19 |
-| slow_cold, 1.08 / 1.2 / 1.32 V | 144.85 / 145.45 / 145.90 | 171.38 / 171.94 / 172.35 | 196.30 / 196.88 / 197.25 |
-| fast_hot, 1.08 / 1.2 / 1.32 V | 199.62 / 200.36 / 200.95 | 237.02 / 237.61 / 238.08 | 272.60 / 272.93 / 272.54 |
-| tt, 0 / 27 / 70 C | 170.44 / 169.85 / 168.56 | 201.68 / 201.20 / 200.05 | 231.15 / 230.84 / 229.97 |
-| slow_cold, 0 / 27 / 70 C | 144.85 / 144.26 / 142.94 | 171.38 / 170.86 / 169.53 | 196.30 / 195.77 / 193.34 |
-| fast_hot, 0 / 27 / 70 C | 202.45 / 201.89 / 200.95 | 239.49 / 239.02 / 238.08 | 274.28 / 273.81 / 272.54 |
+| tt, 1.08 / 1.2 / 1.32 V | 169.42 / 169.76 / 170.02 | 201.05 / 201.29 / 201.46 | 230.39 / 230.62 / 230.66 |
+| slow_cold, 1.08 / 1.2 / 1.32 V | 145.77 / 146.09 / 146.32 | 172.63 / 172.83 / 172.97 | 197.47 / 197.63 / 197.68 |
+| fast_hot, 1.08 / 1.2 / 1.32 V | 197.67 / 198.10 / 198.45 | 235.05 / 235.31 / 235.50 | 269.65 / 269.82 / 269.34 |
+| tt, 0 / 27 / 70 C | 170.73 / 169.76 / 167.52 | 202.22 / 201.29 / 199.02 | 231.48 / 230.62 / 228.43 |
+| slow_cold, 0 / 27 / 70 C | 145.77 / 144.90 / 142.82 | 172.63 / 171.77 / 169.57 | 197.47 / 196.52 / 193.21 |
+| fast_hot, 0 / 27 / 70 C | 201.67 / 200.62 / 198.45 | 238.85 / 237.81 / 235.50 | 273.26 / 272.14 / 269.34 |
 
-bench/drift.spice at each corner, the supply altered at the corner's temperature and the temperature at the corner's supply, inside one session (clean-clone CI run of commit 8fbf040). The supply moves f0 by 0.67, 0.72 and 0.66 % at most (project row f0_supply_chain, met), of which 1.2 to 1.08 V is 0.38, 0.41 and 0.37 %, still over the 0.3 % the reach budget asks at slow_cold. f0 falls with temperature at every code, -116, -154 and -84 ppm/K at code 16, about rppd's own share; the largest spread is 1.51 % at slow_cold from code 31 at 70 C, where core T's feed runs out of headroom above about 115 uA at 1.08 V (project row f0_temperature, open by 0.01 %).
+bench/drift.spice at each corner, the supply altered at the corner's temperature and the temperature at the corner's supply, inside one session (clean-clone CI run of commit 8fdb5f4). The supply moves f0 by 0.36, 0.37 and 0.39 % at most (project row f0_supply_chain, met), of which 1.2 to 1.08 V is 0.20, 0.22 and 0.22 %, inside the 0.3 % the reach budget asks at slow_cold. f0 falls with temperature at every code, -227, -255 and -201 ppm/K at code 16, faster than rppd's own share, because of K = 16. The spread is 1.89, 2.17 and 1.60 % (project row f0_temperature, open).
 
-Reach at each corner's own supply: code 31 peaks at 196.3 MHz at slow_cold against the 198.8 MHz the passband needs (reach_high, open), and code 0 at 201.0 MHz at fast_hot against 201.2 MHz (reach_low, met). The slow_cold ratio to tt at 1.2 V is 0.853 (196.88 / 230.84 MHz), below the 0.864 of the drawing before, because f0 now falls with temperature by about rppd's share alone, so 0 C lifts it less than the -470 ppm/K of the drawing before did.
+Reach at each corner's own supply: code 31 peaks at 197.5 MHz at slow_cold against the 198.8 MHz the passband needs (reach_high, open), and code 0 at 198.4 MHz at fast_hot against 201.2 MHz (reach_low, met). At the crossings the lock does not pair, code 0 peaks at 201.2 and 201.7 MHz at ff and 0 C (1.08 and 1.32 V, reach_low_cold, open), and code 31 at 197.7 and 195.2 MHz at ss and 1.32 V (0 and 70 C, reach_high_supply, open). Covering all of them needs about 65.5 MHz of span at tt, and 31 steps of at most 2 MHz give 62 MHz.
 
 ## Noise and gain
 
-H0 is +8.5 dB at tt and I_U on the flat extracted netlist (+9.7 dB on the drawing before, whose Q was higher). In the chain (clean-clone CI run of commit 8fbf040, extracted biquad) the input-referred noise is 1.39, 1.43 and 1.40 nV/rtHz at tt, slow_cold and fast_hot, high range 43.3 / 39.7 / 43.2 dB and low range 19.6 / 16.1 / 19.9 dB, and HD3 at 100 mVpp in low range -49.9 / -49.1 / -50.7 dBc. Chain power is 20.3 mW at tt.
+H0 is +8.5 dB at tt and I_U on the flat extracted netlist (+9.7 dB on the drawing before, whose Q was higher). In the chain (clean-clone CI run of commit 8fdb5f4, extracted biquad) the input-referred noise is 1.39, 1.43 and 1.40 nV/rtHz at tt, slow_cold and fast_hot, high range 43.3 / 40.7 / 43.3 dB and low range 19.7 / 17.1 / 19.9 dB, and HD3 at 100 mVpp in low range -49.8 / -49.2 / -50.8 dBc. Chain power is 20.7 mW at tt, 0.4 mW more than with core T at I_U.

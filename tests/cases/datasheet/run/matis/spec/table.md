@@ -7,3 +7,4 @@
 | supply power | at most 25 | 18.85 | mW | tt | 18.85 | 18.85 | met on the schematic |
 | real-number model minus transistors, high range | at least -1, at most 1 | 0.5 | dB | fast_hot | -0.3 | 0.5 | met on the schematic |
 | matis_bias alone, supply ramp | at least 90 | 99.5 | % | slow_cold | 99.5 | 100 | met on the schematic |
+| code 0 at ff and 0 C | at most 201.2 | 200.6 | MHz | fast_hot temp=0 vdd=1.32 | 200.1 | 200.6 | met on the schematic |
