@@ -27,9 +27,9 @@ namespace eval ::datasheet {
     # SHORT DESCRIPTIONS
     # A row missing here is described by its whole "about" text from the configuration.
     variable short {
-        function_tt             "transient gain at 200 MHz through the coil model, high range, at tt"
-        function                "transient gain at 200 MHz through the coil model, high range"
-        function_low            "transient gain at 200 MHz through the coil model, low range"
+        function_tt             "transient gain at 200 MHz through the coil model, high range, at tt, EMF of 12 uV (high range) and 180 uV (low range) amplitude, near 40 mVpp out"
+        function                "transient gain at 200 MHz through the coil model, high range, EMF of 12 uV (high range) and 180 uV (low range) amplitude, near 40 mVpp out"
+        function_low            "transient gain at 200 MHz through the coil model, low range, EMF of 12 uV (high range) and 180 uV (low range) amplitude, near 40 mVpp out"
         gain_high               "AC gain at 200 MHz, high range"
         gain_high_mismatch      "AC gain at 200 MHz, high range, mismatch samples"
         gain_low                "AC gain at 200 MHz, low range"
@@ -47,7 +47,7 @@ namespace eval ::datasheet {
         reject_230_high_stretch "rejection at 230 MHz, high range"
         reject_170_low_stretch  "rejection at 170 MHz, low range"
         reject_230_low_stretch  "rejection at 230 MHz, low range"
-        hd3_low                 "third harmonic at 100 mVpp differential output, low range"
+        hd3_low                 "third harmonic at 100 mVpp differential output, low range. The gain compresses above the function rows' level, and at the 100 mVpp output of hd3_low the low-range gain is below 16 dB at tt and slow_cold."
         hd3_level               "output level of the hd3_low run"
         power                   "supply power, high range"
         trim_low                "lowest peak frequency over the 32 codes"
@@ -55,7 +55,7 @@ namespace eval ::datasheet {
         trim_step               "largest step between neighbouring peak frequencies"
         cmfb_pm_1               "CMFB phase margin, bandpass node"
         cmfb_pm_2               "CMFB phase margin, lowpass node"
-        startup                 "start-up time after a 200 ns supply ramp"
+        startup                 "bias currents and common modes settled after a 200 ns supply ramp"
         loop_stable             "differential output swing after a kick"
         model_high              "model minus transistors, gain at 200 MHz, high range"
         model_low               "model minus transistors, gain at 200 MHz, low range"
@@ -919,6 +919,7 @@ proc ::datasheet::markdown {facts} {
     set dash "-"
     set rows [lmap row $rows {lmap item $row {expr {$item eq "-" ? $dash : $item}}}]
     lappend lines {*}[tableLines {row {what it is} limit min {typ (tt)} max mismatch status source} $rows] ""
+    lappend lines "The preamplifier's AC-coupled gates settle much later, so the gain is not yet at its final value at that time." ""
 
     set unmet [lmap row [dict get $facts rows] {expr {[dict get $row status] eq "unmet" ? $row : [continue]}}]
     if {[llength $unmet] > 0} {

@@ -28,8 +28,8 @@ The table gives the main figures of the clean-clone CI run (`.ci/run`) of commit
 | trimmed code | | 15 | 31 | 1 | extracted |
 | peak of the response (ac f_peak_mhz) | | 199.3 MHz | 197.5 MHz | 200.8 MHz | extracted |
 | chain Q (q_window) | 18.5 to 27 | 22.4 | 21.6 | 19.3 | extracted |
-| function (tran, high range) | at least 34 dB | 42.8 | 40.2 | 43.3 | extracted |
-| function_low (tran) | 16 to 22 dB | 19.2 | 16.6 | 19.9 | extracted |
+| function (tran, high range, EMF of 12 uV amplitude, near 40 mVpp out) | at least 34 dB | 42.8 | 40.2 | 43.3 | extracted |
+| function_low (tran, EMF of 180 uV amplitude, near 40 mVpp out) | 16 to 22 dB | 19.2 | 16.6 | 19.9 | extracted |
 | gain_high (ac) | at least 34 dB | 43.3 | 40.7 | 43.3 | extracted |
 | gain_low (ac) | 16 to 22 dB | 19.7 | 17.1 | 19.9 | extracted |
 | gain_high_mismatch, 10 samples each trimmed | at least 34 dB | 42.2 to 45.2 | 36.1 to 42.6 | 42.2 to 43.9 | extracted, folded |
@@ -47,7 +47,7 @@ The table gives the main figures of the clean-clone CI run (`.ci/run`) of commit
 | f0_supply_chain (project row), f0 at codes 0, 16, 31 from 1.08 to 1.32 V | at most 1 % | 0.36 | 0.37 | 0.39 | extracted |
 | f0_temperature (project row), the same from 0 to 70 C | at most 1.5 % | 1.89 | 2.17 | 1.60 | extracted |
 | CMFB phase margin, node 1 / node 2 | at least 45 deg | 72.4 / 84.2 | 72.1 / 65.7 | 71.8 / 89.5 | extracted, loop opened in a copy of the cell |
-| start-up settling | at most 500 ns | 365.2 | 387.4 | 260.0 | extracted |
+| bias currents and common modes settled after a 200 ns supply ramp | at most 500 ns | 365.2 | 387.4 | 260.0 | extracted |
 | idle swing / common-mode swing after the kick | 1 / 2 mVpp | 0.008 / 0.14 | 0.016 / 1.16 | 0.001 / 0.03 | extracted |
 | bias start-up on a 1 ms ramp | at least 90 % | 100 | 100 | 100 | schematic (matis_bias alone) |
 | biquad_q, biquad alone over 10 mismatch samples at 0.75, 1, 1.35 times the design current | 18.5 to 27 | 18.5 to 24.8 | | | extracted, flat |

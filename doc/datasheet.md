@@ -37,9 +37,9 @@ Every figure in this section comes from the sign-off run "clean-clone CI run (.c
 
 | row | what it is | limit | min | typ (tt) | max | mismatch | status | source |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | transient gain at 200 MHz through the coil model, high range, at tt | at least 34 dB | - | 42.84 | - | - | met | extracted biquad in the transistor chain |
-| function | transient gain at 200 MHz through the coil model, high range | at least 34 dB | 40.2 | 42.84 | 43.29 | - | met | extracted biquad in the transistor chain |
-| function_low | transient gain at 200 MHz through the coil model, low range | 16 to 22 dB | 16.64 | 19.19 | 19.92 | - | met | extracted biquad in the transistor chain |
+| function_tt | transient gain at 200 MHz through the coil model, high range, at tt, EMF of 12 uV (high range) and 180 uV (low range) amplitude, near 40 mVpp out | at least 34 dB | - | 42.84 | - | - | met | extracted biquad in the transistor chain |
+| function | transient gain at 200 MHz through the coil model, high range, EMF of 12 uV (high range) and 180 uV (low range) amplitude, near 40 mVpp out | at least 34 dB | 40.2 | 42.84 | 43.29 | - | met | extracted biquad in the transistor chain |
+| function_low | transient gain at 200 MHz through the coil model, low range, EMF of 12 uV (high range) and 180 uV (low range) amplitude, near 40 mVpp out | 16 to 22 dB | 16.64 | 19.19 | 19.92 | - | met | extracted biquad in the transistor chain |
 | gain_high | AC gain at 200 MHz, high range | at least 34 dB | 40.71 | 43.32 | 43.32 | - | met | extracted biquad in the transistor chain |
 | gain_high_mismatch | AC gain at 200 MHz, high range, mismatch samples | at least 34 dB | - | - | - | 36.11 to 45.16 (10 samples) | met | extracted biquad in the transistor chain |
 | gain_low | AC gain at 200 MHz, low range | 16 to 22 dB | 17.14 | 19.66 | 19.94 | - | met | extracted biquad in the transistor chain |
@@ -57,7 +57,7 @@ Every figure in this section comes from the sign-off run "clean-clone CI run (.c
 | reject_230_high_stretch | rejection at 230 MHz, high range | at least 17 dB (stretch) | 14.75 | 16.5 | 16.78 | - | stretch missed | extracted biquad in the transistor chain |
 | reject_170_low_stretch | rejection at 170 MHz, low range | at least 17 dB (stretch) | 16.05 | 16.95 | 16.95 | - | stretch missed | extracted biquad in the transistor chain |
 | reject_230_low_stretch | rejection at 230 MHz, low range | at least 17 dB (stretch) | 14.8 | 16.56 | 16.83 | - | stretch missed | extracted biquad in the transistor chain |
-| hd3_low | third harmonic at 100 mVpp differential output, low range | at most -35 dBc | -50.79 | -49.81 | -49.16 | - | met | extracted biquad in the transistor chain |
+| hd3_low | third harmonic at 100 mVpp differential output, low range. The gain compresses above the function rows' level, and at the 100 mVpp output of hd3_low the low-range gain is below 16 dB at tt and slow_cold. | at most -35 dBc | -50.79 | -49.81 | -49.16 | - | met | extracted biquad in the transistor chain |
 | hd3_level | output level of the hd3_low run | 95 to 105 mVpp | 97.36 | 97.79 | 99.49 | - | met | extracted biquad in the transistor chain |
 | power | supply power, high range | at most 25 mW | - | 20.69 | - | - | met | extracted biquad in the transistor chain |
 | trim_low | lowest peak frequency over the 32 codes | at most 170 MHz | - | 169.8 | - | - | met | extracted biquad in the transistor chain |
@@ -65,7 +65,7 @@ Every figure in this section comes from the sign-off run "clean-clone CI run (.c
 | trim_step | largest step between neighbouring peak frequencies | at most 2 MHz | - | 1.985 | - | - | met | extracted biquad in the transistor chain |
 | cmfb_pm_1 | CMFB phase margin, bandpass node | at least 45 deg | 71.78 | 72.41 | 72.41 | - | met | extracted biquad in the transistor chain, CMFB loops opened in a copy of the cell |
 | cmfb_pm_2 | CMFB phase margin, lowpass node | at least 45 deg | 65.67 | 84.24 | 89.47 | - | met | extracted biquad in the transistor chain, CMFB loops opened in a copy of the cell |
-| startup | start-up time after a 200 ns supply ramp | at most 500 ns | 260 | 365.2 | 387.4 | - | met | extracted biquad in the transistor chain |
+| startup | bias currents and common modes settled after a 200 ns supply ramp | at most 500 ns | 260 | 365.2 | 387.4 | - | met | extracted biquad in the transistor chain |
 | loop_stable | differential output swing after a kick | at most 1 mVpp | 0.0006877 | 0.007738 | 0.0157 | - | met | extracted biquad in the transistor chain |
 | model_high | model minus transistors, gain at 200 MHz, high range | -1 to 1 dB | -0.008235 | -0.003098 | 0.002524 | - | met | model against transistors |
 | model_low | model minus transistors, gain at 200 MHz, low range | -1 to 1 dB | -0.008235 | -0.003099 | 0.002524 | - | met | model against transistors |
@@ -83,6 +83,8 @@ Every figure in this section comes from the sign-off run "clean-clone CI run (.c
 | q_corners | biquad Q at 0.75 to 1.35 times its bias | 18.5 to 27 | 18.02 | 21.72 to 22.52 | 22.75 | - | unmet | extracted layout |
 | f0_supply | matis_biquad alone at a fixed current (0.75, 1 and 1.35 times the design current), driven as in biquad_ac: spread of f0 at 1.08, 1.2 and 1.32 V over f0 at 1.2 V, at every corner | at most 1 % | 0.4816 | 0.4816 to 0.5726 | 1.043 | - | unmet | extracted layout |
 | q_temperature | matis_biquad alone at the design current, at 0 and 70 C with each corner's process, passives and supply: quality factor in the window that the passband and rejection rows leave | 18.5 to 27 | 18.98 | 19.48 to 24.26 | 26.94 | - | met | extracted layout |
+
+The preamplifier's AC-coupled gates settle much later, so the gain is not yet at its final value at that time.
 
 ### Unmet rows
 
