@@ -90,7 +90,7 @@ XTPN pct ngt vss vss sg13_lv_nmos w=0.5u l=1u             ; about 9 uA
 * core T start-up
 * XT13 senses the replica, whose gate is low in every dead state. It is long, so that the
 * start-up holds until vct is well up.
-XT11 pgt sut vss vss sg13_lv_nmos w=2u l=0.5u             ; pulls the PMOS gates down while sut is high
+XT11 pgt sut vss vss sg13_lv_nmos w=2u l=0.5u             ; pulls the PMOS gates down while sut is high, doubled with the core
 XT12 sut vss vdd vdd sg13_lv_pmos w=0.15u l=10u           ; weak pull-up, 0.6 uA residual
 XT13 sut vct vss vss sg13_lv_nmos w=1u l=4u               ; sinks far more than the pull-up once the core runs
 XT14 pct sut vss vss sg13_lv_nmos w=2u l=0.5u             ; cascodes fully on until the core runs

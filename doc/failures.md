@@ -179,7 +179,7 @@ gain_high_mismatch came to hold at every corner in the lock, and at slow_cold se
 We first split the spread. Scratch decks outside the project ran the chain at slow_cold and code 31 over seeds 1 to 20, with the kit's mismatch switched off (mm_ok=0) on every device but one group. f0 spread by 4.6 % (one sigma) in all: XT1 3.0 %, XT2 2.5 %, the PMOS mirror diode XT4 0.8 %, XRS2 1.0 %, XRS1 0.6 %, XT3 0.5 %, the replicas 0.5 %, XT5 and G0 0.2 % each, the biquad's tail reference 1.4 % and its tails 0.4 %. The pairs, cascodes, loads and capacitors moved nothing at the decks' 0.5 MHz resolution. Core T's loop amplifies its threshold mismatch because the DAC drop is only about 50 mV at K = 4.
 
 - Attempt 1, kept: core T at 2 I_U (XT1 four unit fingers) with K = 16, 4 um wide Rs copies, the start-up devices doubled, and the biquad's tail reference at sixteen fingers on 2 I_U. f0 spreads by 1.8 % over the same seeds, and gain_high_mismatch holds at every corner (36.0 dB worst, slow_cold sample 2, work-tree `signoff run`). With the tail reference left at eight fingers it gave 32.2 dB there. K = 16 raises the DAC drop by about 70 mV, which put XT2C and the feed XT7 into triode at 1.08 V, 70 C and code 31, and f0_supply_chain at fast_hot went to 3.1 %. XT2 now runs at 0.8 of XT1's V_DS, which gives 0.36 to 0.39 %. The new draw order put one biquad_q sample at 18.48, so the node-2 ground units went from 18 to 17.95 um (18.53 to 24.77, q_temperature 26.94 at ff and 0 C). Core T at 4 I_U spread f0 by 1.1 % (core T alone, K = 16), but the chain's operating point did not converge at 3 of 21 corner and code points, with gmin stepping, source stepping and the transient start all failing, so it was dropped.
-- Attempt 2, temperature: K = 16 makes f0 fall faster with temperature, -227, -255 and -201 ppm/K at code 16 (f0_temperature 1.89, 2.17 and 1.60 %, met at tt and fast_hot before). With K = 9 and XT2 at 1.0, 0.95 and 0.9 of XT1's V_DS the coefficient at tt was -138, -155 and -171 ppm/K, but f0_supply_chain at fast_hot was 5.18, 2.46 and 0.69 %. K = 7 at 0.9 held both (f0_temperature 1.48, 2.01 and 1.16 %, supply 0.50 to 0.52 %) and missed gain_high_mismatch (32.7 dB, slow_cold sample 3). The locked row was kept, and f0_temperature is open at all three corners.
+- Attempt 2, temperature (drift and ac benches through `signoff sim` in scratch copies of the project): K = 16 makes f0 fall faster with temperature, -227, -255 and -201 ppm/K at code 16 (f0_temperature 1.89, 2.17 and 1.60 %, met at tt and fast_hot before). With K = 9 and XT2 at 1.0, 0.95 and 0.9 of XT1's V_DS the coefficient at tt was -138, -155 and -171 ppm/K, but f0_supply_chain at fast_hot was 5.18, 2.46 and 0.69 %. K = 7 at 0.9 held both (f0_temperature 1.48, 2.01 and 1.16 %, supply 0.50 to 0.52 %) and missed gain_high_mismatch (32.7 dB, slow_cold sample 3). The locked row was kept, and f0_temperature is open at all three corners.
 - Attempt 3, reach: code 0 peaks at 201.6 MHz at ff, 0 C and 1.32 V, against 201.2. A law 0.2 % lower gives 201.0 MHz but takes code 31 at tt to 229.9 MHz, under trim_high. Code 31 peaks at 197.6 and 195.1 MHz at ss and 1.32 V (0 and 70 C), against 198.8. K = 16 moved slow_cold from 196.3 to 197.3 MHz and fast_hot from 201.0 to 198.3 MHz, because the corner ratio of f0 at a fixed code narrowed (0.856 and 1.169 against 0.850 and 1.183), but f0 now falls faster when hot.
 
 The arithmetic limits the reach. Peaks at the unpaired crossings stand at 1.188 (code 0, ff and 0 C) and 0.846 (code 31, ss, 70 C and 1.32 V) of their tt values. Meeting both needs code 0 at 169.4 MHz or less and code 31 at 234.9 MHz or more at tt, a span of 65.5 MHz, where 31 steps of at most 2 MHz give 62 MHz. reach_low_cold, reach_high_supply, reach_high and the 202.5 MHz passband rows at slow_cold stay open.
