@@ -4,7 +4,8 @@ MATIS biquad alone, bandpass response and Q
 .param ib_scale=1
 
 * SUPPLY AND BIAS
-* The biquad's design current is 80 uA from core T (code 16 at tt) and the buffer's 100 uA from core P.
+* The biquad's design current is 160 uA (2 I_U), about 0.88 of core T's output at code 16 at tt,
+* and the buffer's 100 uA from core P.
 Vdd vdd 0 {vdd}
 Ibq vdd ib_bq {160u*ib_scale}
 Ibuf vdd ib_buf 100u

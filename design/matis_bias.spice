@@ -35,9 +35,9 @@ XP15 ib_buf vcp dpp vdd sg13_lv_pmos w=64u l=0.5u ng=16
 * well as over temperature and supply, so the law needs no correction element.
 * The core runs at 2 I_U with K = 16, because the threshold mismatch of XT1 against XT2
 * sets f0's spread over samples. With two fingers at I_U and K = 4 core T spread f0 by 4.5 %
-* (one sigma, slow_cold, code 31), now by 1.7 %. Four times the area left the chain's
-* operating point unconverged at some corners. K = 16 makes f0 fall faster with temperature
-* than K = 4 did (about -230 ppm/K at tt and code 16).
+* (one sigma, slow_cold, code 31), and the whole chain now spreads by 1.8 %. Four times the
+* area left the chain's operating point unconverged at some corners. K = 16 makes f0 fall
+* faster with temperature than K = 4 did (about -230 ppm/K at tt and code 16).
 XT1 d1 ngt s1 vss sg13_lv_nmos w=20u l=0.3u ng=4          ; four unit fingers at 2 I_U
 XT1C dt1 vct d1 vss sg13_lv_nmos w=400u l=0.2u ng=80      ; at XTR1's density
 XRS1a s1 vss vss rppd w=4u l=15.5u b=0                    ; carry XT1 and XTR1 (3 I_U) at I_U Rs, wide for matching
@@ -48,14 +48,15 @@ XRS1b s1 vss vss rppd w=4u l=15.5u b=0
 * whose own drain is the gate. The divider current returns into d1, so XT1 still carries
 * exactly the mirror current.
 XRL dt1 ngt vss rppd w=1u l=75u b=0                       ; 19 kOhm
-XRD ngt d1 vss rppd w=1u l=197u b=0                       ; 50 kOhm, 5 uA at slow_cold
+XRD ngt d1 vss rppd w=1u l=197u b=0                       ; 50 kOhm, about 5 uA at slow_cold
 
 * XT2's cascode replica is referred to XT2's own source, so XT2 runs at a fixed share of XT1's
 * V_DS whatever the code, supply and temperature, and DIBL does not move K. The share is 0.8:
 * with K = 16 the DAC drop is about 70 mV larger than with K = 4, and at XT1's full V_DS the
 * cascode XT2C and the feed XT7 sat deep in triode at 1.08 V, 70 C and code 31, where f0 rose
 * 2.6 % from 1.2 to 1.08 V at ff. At 0.8 XT2C is still up to 60 mV under vdss there
-* (bias_op), and f0 moves 0.2 %. A lower share makes f0 fall faster with temperature.
+* (bias_op), and f0 moves at most 0.22 % from 1.2 to 1.08 V (drift, fast_hot). A lower share
+* makes f0 fall faster with temperature.
 * XRS2 is one of XRS1's units and carries half of XRS1's current, so the two drops cancel
 * in the loop and only the DAC sets the current.
 XT2a d2 ngt s2 vss sg13_lv_nmos w=80u l=0.3u ng=16        ; 32 fingers at I_U, K = 16

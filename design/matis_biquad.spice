@@ -191,7 +191,7 @@ XC1GN3 outn vss cap_cmim w=30u l=28u
 * NODE 2 CAPACITORS
 XC2A lpp lpn cap_cmim w=20u l=1.5u                           ; 0.05 pF, floating halves, plates swapped
 XC2B lpn lpp cap_cmim w=20u l=1.5u
-XC2GP1 lpp vss cap_cmim w=30u l=17.95u                         ; 0.84 pF, two a side: ground share of C2, the Q trim
+XC2GP1 lpp vss cap_cmim w=30u l=17.95u                         ; 0.81 pF, two a side: ground share of C2, the Q trim
 XC2GP2 lpp vss cap_cmim w=30u l=17.95u
 XC2GN1 lpn vss cap_cmim w=30u l=17.95u
 XC2GN2 lpn vss cap_cmim w=30u l=17.95u

@@ -17,7 +17,7 @@ MATIS is the receive channel of an MRI microspectroscopy chip on IHP SG13G2. It 
 | matis_bias | vdd vss trim4 trim3 trim2 trim1 trim0 ib_pre ib_buf ib_bq | two beta-multiplier cores with start-up, rppd conductance DAC on core T, whose reference device is made of the biquad's unit fingers; ib_bq is twice the biquad's unit current |
 | matis_buffer | vdd vss inp inn outp outn ibias | NMOS source followers into 0.5 pF per side, with a start-up boost on their re-bias |
 
-The biquad's transconductors are all built from one 5 um NMOS finger at one current density. Its damping is two fingers against the integrators' fourteen, biased from the same tail reference, and C2/C1 is a ratio of cap_cmim arrays, so Q and H0 are ratios of like elements. Every bias that sets a V_DS in its stack comes from a replica fed with a copy of the design current, referred to ground or to the common-mode reference: the PMOS load cascodes take their gate and their own n-well from a load-density replica hung from the common-mode reference, so nothing on a node sees the supply, and f0 at a fixed current moves by 0.48 to 0.64 % over the supply range (1.04 % at slow_cold and 1.35 times the current). Core T's reference device is made of the biquad's unit fingers at the pairs' own V_DS and source potential, so the biquad's gm follows the DAC conductance over the code and the supply with no correcting element. Core T runs at twice the unit current with a density ratio K of 16, and the biquad's tail reference has sixteen fingers, because their threshold mismatch sets f0's spread over dies: f0 at a fixed code spreads by about 1.8 % (one sigma) at slow_cold. With K = 16, f0 at a fixed code falls by about 230 ppm/K. doc/biquad.md gives the sizes, the headroom, the supply, temperature and Q budgets and what is left of each. The biquad is drawn (layout/matis_biquad.tcl, picture in doc/layout_matis_biquad.png) with its nodes brought to the capacitors on the top metals and a ground plane under its tails, and the chain simulates its extracted netlist.
+The biquad's transconductors are all built from one 5 um NMOS finger at one current density. Its damping is two fingers against the integrators' fourteen, biased from the same tail reference, and C2/C1 is a ratio of cap_cmim arrays, so Q and H0 are ratios of like elements. Every bias that sets a V_DS in its stack comes from a replica fed with a copy of the design current, referred to ground or to the common-mode reference: the PMOS load cascodes take their gate and their own n-well from a load-density replica hung from the common-mode reference, so nothing on a node sees the supply, and f0 at a fixed current moves by 0.48 to 0.64 % over the supply range (1.04 % at slow_cold and 1.35 times the current). Core T's reference device is made of the biquad's unit fingers at the pairs' own V_DS and source potential, so the biquad's gm follows the DAC conductance over the code and the supply with no correcting element. Core T runs at twice the unit current with a density ratio K of 16, and the biquad's tail reference has sixteen fingers, because their threshold mismatch sets f0's spread over dies: f0 at a fixed code spreads by about 1.8 % (one sigma) at slow_cold over 20 seeds (scratch decks outside the project, doc/failures.md). With K = 16, f0 at a fixed code falls by about 230 ppm/K. doc/biquad.md gives the sizes, the headroom, the supply, temperature and Q budgets and what is left of each. The biquad is drawn (layout/matis_biquad.tcl, picture in doc/layout_matis_biquad.png) with its nodes brought to the capacitors on the top metals and a ground plane under its tails, and the chain simulates its extracted netlist.
 
 ## Results
 

@@ -13,7 +13,7 @@ Every NMOS in the signal path is built from identical 5 um fingers, because the 
 | cascode | 5u/0.2u | 13 uA | NMOS cascodes (three a pair finger) and their replica |
 | PMOS load | 10u/0.3u | 6 to 7 uA | loads |
 
-I_U is 80 uA at code 16. Core T delivers ibias = 2 I_U into the tail reference, sixteen tail fingers at the tails' own V_DS behind two unit devices on the common-mode reference. With eight fingers the reference's threshold mismatch against the tails spread f0 by 1.4 % (one sigma, slow_cold), now by about 1 %. Core T's reference device is four unit fingers at 2 I_U.
+I_U is 80 uA, and the biquad's benches run it at ibias = 2 I_U = 160 uA; in the chain core T gives 182 uA at code 16 at tt (bench/blocks/bias_op.spice), 1.14 times that. Core T's ibias feeds the tail reference, sixteen tail fingers at the tails' own V_DS behind two unit devices on the common-mode reference. With eight fingers the reference's threshold mismatch against the tails spread f0 by 1.4 % (one sigma, slow_cold), now by about 1 %. Core T's reference device is four unit fingers at 2 I_U.
 
 | element | fingers a side | role |
 |---|---|---|
@@ -29,7 +29,7 @@ With gm_f = gm_fb = gm and node capacitances C1 and C2:
     1/Q = G_1/gm sqrt(C2/C1) + G_2/gm sqrt(C1/C2) - (phi_f + phi_fb)
     H0 = gm_in / G_1 at the peak, about +10 dB
 
-G_1 is node 1's whole differential conductance (the damping pair and what is left), G_2 node 2's, and phi the excess phase of each integrator at f0. Node 1 carries the 1.2 pF floating pair and three 1.30 pF units to ground a side, node 2 a 0.05 pF floating pair and two 0.77 pF units. Node 2's ground units are the Q trim.
+G_1 is node 1's whole differential conductance (the damping pair and what is left), G_2 node 2's, and phi the excess phase of each integrator at f0. Node 1 carries the 1.2 pF floating pair and three 1.30 pF units to ground a side, node 2 a 0.05 pF floating pair and two 0.81 pF units. Node 2's ground units are the Q trim.
 
 ## Bias and headroom
 
