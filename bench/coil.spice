@@ -11,7 +11,7 @@ Rcoil coil_r inp 13.97 noisy=0
 * Tank capacitance at 200 MHz: 1 / ((2 pi 200 MHz)^2 133.4 nH) = 4.747 pF across inp and inn.
 * The preamplifier's differential input capacitance at tt is cin_pre (from the preamplifier
 * input bench), so the tuning capacitor is the difference.
-.param ctank=4.747p cin_pre=0.82p
+.param ctank=4.747p cin_pre=0.83p
 Ctune inp inn {ctank-cin_pre}
 
 * SUPPLY

@@ -1,13 +1,24 @@
 .subckt matis_preamp vdd vss inp inn outp outn range ibias
 
+* GAIN
+* A stage gives gm over its load's conductance plus its pair's gds, which at l = 0.13u is
+* 50 to 55 % of the load's at tt, and the coupling to the next stage takes 0.3 to 0.4 dB at
+* 200 MHz. S2 and S3 run their pairs wide, at 1.2 and 2.7 uA/um, for gm/Id, and S1's loads
+* drop 0.48 V at tt: 38.6 dB at tt and 37.4 dB at slow_cold (bench/blocks/preamp_block.spice
+* with each corner's header). The high range needs that much to keep 34 dB at 200 MHz over
+* mismatch at slow_cold, where the top code cannot bring a slow die's peak back to 200 MHz.
+* The low range follows the ratio of S2's loads to XRS2 instead.
+
 * BIAS
 
 XMB ibias ibias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4       ; unit of every mirror, 100 uA, long for matching
 
 * Gate reference
 * ref sits one replica VSG below level, so each pair's common source lands near
-* 0.7 V at every corner. That leaves about 0.3 V across the input devices above
-* their rsil loads, and about 0.35 V across the tails at 1.08 V.
+* 0.7 V at tt. That leaves about 0.25 V across the input devices above their rsil
+* loads, and about 0.35 V across the tails at 1.08 V. Every pair and tail keeps at
+* least 59 mV over its vdss at the CI and crossing corners (S1's pair at ff, 70 C,
+* 1.08 V); the low range's split tails do not (signoff/pending, preamp_headroom).
 XMR1 level ibias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8      ; 2x unit, 200 uA
 XRR level vss vss rsil w=0.5u l=285u b=0                     ; 3.8 kOhm, rsil to follow the loads
 XMRS ref ref level level sg13_lv_pmos w=7u l=0.13u ng=1      ; 20 uA at the S1 current density
@@ -52,31 +63,32 @@ XMC1P d1p inp d1p d1p sg13_lv_pmos w=400u l=0.13u ng=80
 XMC1N d1n inn d1n d1n sg13_lv_pmos w=400u l=0.13u ng=80
 
 * Loads
-XRL1P d1p vss vss rsil w=4u l=82u b=0                        ; 145 Ohm, 0.43 V drop
-XRL1N d1n vss vss rsil w=4u l=82u b=0
+XRL1P d1p vss vss rsil w=4u l=90u b=0                        ; 159 Ohm, 0.48 V drop at tt
+XRL1N d1n vss vss rsil w=4u l=90u b=0
 XCW1P d1p vss cparasitic c=20f                               ; wire load
 XCW1N d1n vss cparasitic c=20f
 
 * S1 TO S2 COUPLING
 
-XC12P1 g2p d1p cap_cmim w=30u l=30u  ; 12.2 pF, 24x the S2 input
-XC12P2 g2p d1p cap_cmim w=30u l=30u
-XC12P3 g2p d1p cap_cmim w=30u l=30u
-XC12P4 g2p d1p cap_cmim w=30u l=30u
-XC12P5 g2p d1p cap_cmim w=30u l=30u
-XC12P6 g2p d1p cap_cmim w=30u l=30u
-XC12P7 g2p d1p cap_cmim w=30u l=30u
-XC12P8 g2p d1p cap_cmim w=30u l=30u
-XC12P9 g2p d1p cap_cmim w=30u l=30u
-XC12N1 g2n d1n cap_cmim w=30u l=30u  ; 12.2 pF
-XC12N2 g2n d1n cap_cmim w=30u l=30u
-XC12N3 g2n d1n cap_cmim w=30u l=30u
-XC12N4 g2n d1n cap_cmim w=30u l=30u
-XC12N5 g2n d1n cap_cmim w=30u l=30u
-XC12N6 g2n d1n cap_cmim w=30u l=30u
-XC12N7 g2n d1n cap_cmim w=30u l=30u
-XC12N8 g2n d1n cap_cmim w=30u l=30u
-XC12N9 g2n d1n cap_cmim w=30u l=30u
+XC12P1 g2p d1p cap_cmim w=36u l=36u  ; 17.5 pF, 22x the S2 input (0.81 pF)
+XC12P2 g2p d1p cap_cmim w=36u l=36u
+XC12P3 g2p d1p cap_cmim w=36u l=36u
+XC12P4 g2p d1p cap_cmim w=36u l=36u
+XC12P5 g2p d1p cap_cmim w=36u l=36u
+XC12P6 g2p d1p cap_cmim w=36u l=36u
+XC12P7 g2p d1p cap_cmim w=36u l=36u
+XC12P8 g2p d1p cap_cmim w=36u l=36u
+XC12P9 g2p d1p cap_cmim w=36u l=36u
+XC12N1 g2n d1n cap_cmim w=36u l=36u  ; 17.5 pF
+XC12N2 g2n d1n cap_cmim w=36u l=36u
+XC12N3 g2n d1n cap_cmim w=36u l=36u
+XC12N4 g2n d1n cap_cmim w=36u l=36u
+XC12N5 g2n d1n cap_cmim w=36u l=36u
+XC12N6 g2n d1n cap_cmim w=36u l=36u
+XC12N7 g2n d1n cap_cmim w=36u l=36u
+XC12N8 g2n d1n cap_cmim w=36u l=36u
+XC12N9 g2n d1n cap_cmim w=36u l=36u
+
 XRB2P g2p ref vss rhigh w=0.5u l=184u b=0                    ; 600 kOhm
 XRB2N g2n ref vss rhigh w=0.5u l=184u b=0
 
@@ -84,19 +96,19 @@ XRB2N g2n ref vss rhigh w=0.5u l=184u b=0
 
 * Main pair, high range
 XMT2 s2 bias_main vdd vdd sg13_lv_pmos w=240u l=0.5u ng=48   ; 12x unit, 1.2 mA
-XM2P d2n g2p s2 s2 sg13_lv_pmos w=250u l=0.13u ng=25         ; 9.5 mS at 0.59 mA, gm/Id near 16
-XM2N d2p g2n s2 s2 sg13_lv_pmos w=250u l=0.13u ng=25
+XM2P d2n g2p s2 s2 sg13_lv_pmos w=500u l=0.13u ng=50         ; 11.6 mS at 0.60 mA, gm/Id near 19: wide for the high range's gain
+XM2N d2p g2n s2 s2 sg13_lv_pmos w=500u l=0.13u ng=50
 
 * Degenerated range pair, low range
 XMT2RP s2rp bias_range vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24   ; 6x unit, 0.6 mA a side
 XMT2RN s2rn bias_range vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24
 XM2RP d2n g2p s2rp s2rp sg13_lv_pmos w=60u l=0.13u ng=6      ; small input load, tail still saturated
 XM2RN d2p g2n s2rn s2rn sg13_lv_pmos w=60u l=0.13u ng=6
-XRS2 s2rp s2rn vss rsil w=0.5u l=360u b=0                    ; 4.8 kOhm, sets low range: chain 21.49 dB at tt (ac bench), aimed at 21.5
+XRS2 s2rp s2rn vss rsil w=0.5u l=360u b=0                    ; 4.8 kOhm, sets low range against the loads: chain 19.6 dB at tt (ac bench)
 
 * Miller neutralisation
-XMC2P d2p g2p d2p d2p sg13_lv_pmos w=125u l=0.13u ng=25      ; half width, matches the pair overlap
-XMC2N d2n g2n d2n d2n sg13_lv_pmos w=125u l=0.13u ng=25
+XMC2P d2p g2p d2p d2p sg13_lv_pmos w=250u l=0.13u ng=50      ; half width, matches the pair overlap
+XMC2N d2n g2n d2n d2n sg13_lv_pmos w=250u l=0.13u ng=50
 
 * Loads
 XRL2P d2p vss vss rsil w=1u l=100u b=0                       ; 700 Ohm, 0.41 V drop
@@ -106,28 +118,29 @@ XCW2N d2n vss cparasitic c=20f
 
 * S2 TO S3 COUPLING
 
-XC23P1 g3p d2p cap_cmim w=30u l=30u  ; 6.8 pF, 28x the S3 input
-XC23P2 g3p d2p cap_cmim w=30u l=30u
-XC23P3 g3p d2p cap_cmim w=30u l=30u
-XC23P4 g3p d2p cap_cmim w=30u l=30u
-XC23P5 g3p d2p cap_cmim w=30u l=30u
-XC23N1 g3n d2n cap_cmim w=30u l=30u  ; 6.8 pF
-XC23N2 g3n d2n cap_cmim w=30u l=30u
-XC23N3 g3n d2n cap_cmim w=30u l=30u
-XC23N4 g3n d2n cap_cmim w=30u l=30u
-XC23N5 g3n d2n cap_cmim w=30u l=30u
+XC23P1 g3p d2p cap_cmim w=38u l=38u  ; 10.9 pF, 25x the S3 input (0.44 pF)
+XC23P2 g3p d2p cap_cmim w=38u l=38u
+XC23P3 g3p d2p cap_cmim w=38u l=38u
+XC23P4 g3p d2p cap_cmim w=38u l=38u
+XC23P5 g3p d2p cap_cmim w=38u l=38u
+XC23N1 g3n d2n cap_cmim w=38u l=38u  ; 10.9 pF
+XC23N2 g3n d2n cap_cmim w=38u l=38u
+XC23N3 g3n d2n cap_cmim w=38u l=38u
+XC23N4 g3n d2n cap_cmim w=38u l=38u
+XC23N5 g3n d2n cap_cmim w=38u l=38u
+
 XRB3P g3p ref vss rhigh w=0.5u l=184u b=0
 XRB3N g3n ref vss rhigh w=0.5u l=184u b=0
 
 * S3
 
 XMT3 s3 ibias vdd vdd sg13_lv_pmos w=340u l=0.5u ng=68       ; 17x unit, 1.7 mA
-XM3P outn g3p s3 s3 sg13_lv_pmos w=160u l=0.13u ng=16        ; 10 mS at 0.83 mA
-XM3N outp g3n s3 s3 sg13_lv_pmos w=160u l=0.13u ng=16
+XM3P outn g3p s3 s3 sg13_lv_pmos w=320u l=0.13u ng=32        ; 13.1 mS at 0.85 mA, near S1's density
+XM3N outp g3n s3 s3 sg13_lv_pmos w=320u l=0.13u ng=32
 
 * Miller neutralisation
-XMC3P outp g3p outp outp sg13_lv_pmos w=80u l=0.13u ng=16
-XMC3N outn g3n outn outn sg13_lv_pmos w=80u l=0.13u ng=16
+XMC3P outp g3p outp outp sg13_lv_pmos w=160u l=0.13u ng=32   ; half width, as in S2
+XMC3N outn g3n outn outn sg13_lv_pmos w=160u l=0.13u ng=32
 
 * Loads
 XRL3P outp vss vss rsil w=1u l=76u b=0                       ; 540 Ohm, 0.44 V drop, low enough for the 0.3 pF load

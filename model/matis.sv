@@ -31,7 +31,7 @@ module matis #(
     localparam real UNSET   = -1.0e30;
     localparam real PI      = 3.14159265358979;
 
-    // The coupling high-pass poles (preamplifier 22 and 39 kHz, biquad input
+    // The coupling high-pass poles (preamplifier 15 and 24 kHz, biquad input
     // 1.6 MHz, buffer input 1.2 MHz) change the gain at 200 MHz by under
     // 0.001 dB, so the model has none.
 

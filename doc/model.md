@@ -25,7 +25,7 @@ The biquad bench drives the biquad from the preamplifier's output common mode th
 
 ## Time step
 
-The model advances every 20 ps and its biquad is the bilinear transform of H(s). The transform warps the frequency axis by tan(wT/2)/(wT/2), which is 10.5 kHz at 200 MHz. Worked out from the slope of a second-order response, the gain at 200 MHz moves by at most 0.011 dB from it, at Q 24 with 200 MHz on the flank of the response. At f0 the tone bench reads H0 times the stage gains within 0.02 dB (model-gain-at-f0 in tests/model.test). The coupling high-pass poles, worked out by hand from the nominal coupling capacitors and re-bias resistors (the preamplifier's at 22 and 39 kHz, the biquad input's at 1.6 MHz and the buffer input's at 1.2 MHz), change the gain at 200 MHz by under 0.001 dB, so the model has none. The preamplifier's and the buffer's roll-off across the band is not modelled either, so the model's response away from 200 MHz is the biquad's shape alone.
+The model advances every 20 ps and its biquad is the bilinear transform of H(s). The transform warps the frequency axis by tan(wT/2)/(wT/2), which is 10.5 kHz at 200 MHz. Worked out from the slope of a second-order response, the gain at 200 MHz moves by at most 0.011 dB from it, at Q 24 with 200 MHz on the flank of the response. At f0 the tone bench reads H0 times the stage gains within 0.02 dB (model-gain-at-f0 in tests/model.test). The coupling high-pass poles, worked out by hand from the nominal coupling capacitors and re-bias resistors (the preamplifier's at 15 and 24 kHz, the biquad input's at 1.6 MHz and the buffer input's at 1.2 MHz), change the gain at 200 MHz by under 0.001 dB, so the model has none. The preamplifier's and the buffer's roll-off across the band is not modelled either, so the model's response away from 200 MHz is the biquad's shape alone.
 
 model/matis_tone.sv drives the model with a tone of 1 mV and fits a sine and a cosine at the tone to 200 ns of output after 12 time constants of the biquad's envelope. It prints one line a tone.
 
