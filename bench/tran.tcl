@@ -22,7 +22,10 @@ foreach plot [matis::raw::read [file join [matis::run::folder] tran_ac.raw]] ran
 }
 
 # 200 MHZ THROUGH THE COIL
-# The EMF keeps the output near 40 mVpp in each range, well inside the linear region.
+# The EMF keeps the output near 32 mVpp (high range) and 40 mVpp (low range) at tt. The biquad's
+# peak moves down as its pairs' gm compresses with the swing, and at ff and 0 C, where the high
+# range gives 48 dB, 12 uV put 64 mVpp out and the phase 42 degrees from the AC phase; at 8 uV it
+# is 22 degrees (sim/crossings.toml, fast_cold, scratch copies of this bench).
 # The tank and the biquad settle with about 19 ns and Q/(pi f0), 39 ns at Q 24.4, so 240 ns is
 # six of the slower one, and the 80 ns (16 periods) after it are measured. At tt this bench
 # gave 45.01 and 21.35 dB; 20 ps steps to 400 ns, measured from 320 ns, gave 45.02 and 21.36 dB
@@ -30,9 +33,9 @@ foreach plot [matis::raw::read [file join [matis::run::folder] tran_ac.raw]] ran
 set f 200e6
 set start 240e-9
 set cycles 16
-set text [matis::chain::netlist "MATIS tran at code $code" "dc 0 sin(0 {emf_amp} 200e6)" [list code $code emf_amp 12u]]
+set text [matis::chain::netlist "MATIS tran at code $code" "dc 0 sin(0 {emf_amp} 200e6)" [list code $code emf_amp 8u]]
 append text ".control\n"
-foreach {range level amplitude} {high 1 12u low 0 180u} {
+foreach {range level amplitude} {high 1 8u low 0 180u} {
     append text "alterparam range_high=$level\nalterparam emf_amp=$amplitude\nreset\n"
     append text "tran 25p 320n 0 25p\nlinearize v(inp) v(inn) v(outp) v(outn) i(Vdd)\n"
     append text "write tran_$range.raw v(inp) v(inn) v(outp) v(outn) i(Vdd)\n"
