@@ -201,7 +201,7 @@ The plan was reviewed before design work started, and the cases below were then 
      - Mismatch spends the reach: over 50 chain samples at tt the trimmed code ran from 7 to 31, core T's current spreading by 5 %.
      - serious
      - Core T at 2 I_U with K = 16 and a sixteen-finger tail reference cut f0's spread at slow_cold from 4.6 to 1.8 % (one sigma); f0 now falls faster with temperature.
-     - gain_high_mismatch at every corner (36.0 dB worst); f0_temperature open
+     - gain_high_mismatch at every corner (38.3 dB worst since SF-8); f0_temperature open
    * - SF-5
      - f0 at a fixed code fell about 470 ppm/K, 300 of it from core T's drain reference, and Q at ff and 0 C was 31.8.
      - serious
@@ -217,3 +217,8 @@ The plan was reviewed before design work started, and the cases below were then 
      - minor
      - Q centred for biquad_q's samples at tt (20.3 to 25.6) and Q at ff and 0 C; at fast_hot the nominal is 18.0 to 19.5 over the current span, so samples there still fall under 18.5.
      - biquad_q (met at tt); q_corners at fast_hot (open, 18.0); doc/biquad.md, Q budget
+   * - SF-8
+     - Twenty mismatch samples at slow_cold left two dies under 34 dB at 200 MHz (32.3 dB worst).
+     - minor
+     - S2 and S3 pairs twice as wide, S1's loads 10 % higher.
+     - gain_high_mismatch_20 (34.48 dB worst)

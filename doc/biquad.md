@@ -139,4 +139,4 @@ Reach at each corner's own supply: code 31 peaks at 197.5 MHz at slow_cold again
 
 ## Noise and gain
 
-H0 is +8.5 dB at tt and I_U on the flat extracted netlist (+9.7 dB on the drawing before, whose Q was higher). In the chain (clean-clone CI run of commit 8fdb5f4, extracted biquad) the input-referred noise is 1.39, 1.43 and 1.40 nV/rtHz at tt, slow_cold and fast_hot, high range 43.3 / 40.7 / 43.3 dB and low range 19.7 / 17.1 / 19.9 dB, and HD3 at 100 mVpp in low range -49.8 / -49.2 / -50.8 dBc. Chain power is 20.7 mW at tt, 0.4 mW more than with core T at I_U. The gain compresses above the function rows' level, and at the 100 mVpp output of hd3_low the low-range gain is below 16 dB at tt and slow_cold.
+H0 is +8.5 dB at tt and I_U on the flat extracted netlist (+9.7 dB on the drawing before, whose Q was higher). In the chain (clean-clone CI run of commit fd31a9e, extracted biquad) the input-referred noise is 1.31, 1.33 and 1.34 nV/rtHz at tt, slow_cold and fast_hot, high range 45.3 / 42.9 / 45.0 dB and low range 19.6 / 17.3 / 19.7 dB, and HD3 at 100 mVpp in low range -49.0 / -48.4 / -51.2 dBc. Chain power is 20.7 mW at tt, 0.4 mW more than with core T at I_U. The gain compresses above the function rows' level, and at the 100 mVpp output of hd3_low the low-range gain is below 16 dB at tt and slow_cold.

@@ -184,6 +184,24 @@ We first split the spread. Scratch decks outside the project ran the chain at sl
 
 The arithmetic limits the reach. Peaks at the unpaired crossings stand at 1.188 (code 0, ff and 0 C) and 0.846 (code 31, ss, 70 C and 1.32 V) of their tt values. Meeting both needs code 0 at 169.4 MHz or less and code 31 at 234.9 MHz or more at tt, a span of 65.5 MHz, where 31 steps of at most 2 MHz give 62 MHz. reach_low_cold, reach_high_supply, reach_high and the 202.5 MHz passband rows at slow_cold stay open.
 
+## High-range gain under mismatch at slow_cold, twenty samples
+
+The locked gain_high_mismatch judges ten samples a corner. Over twenty at slow_cold (project row gain_high_mismatch_20, folded netlist) two dies missed 34 dB after trim: sample 17 at 32.31 dB (code 31, peak 186.3 MHz, Q 27.3) and sample 15 at 33.87 dB. On the flat netlist seed 15 gave 33.55 dB (peak 188.8 MHz). At slow_cold the nominal die already needs the top code, so a die whose f0 falls by about 2.4 sigma cannot be brought back, and the gain at 200 MHz is what the peak gain leaves on the skirt. The fix raised the high range's gain; f0's spread (1.8 %, one sigma) was left.
+
+Each preamplifier stage gives gm over its rsil load plus its own pair's gds, and at l = 0.13u the gds was 45 % of the load's conductance, so the stages were flat to 200 MHz and not pole-limited. Scratch copies of bench/blocks/preamp_block.spice (slow_cold unless named) gave:
+
+- S2's pair longer (0.18 to 0.35 um) at the same width: 0.4 to 1.8 dB less, gm falls faster than gds. S2's tail current up 25 %: 0.36 dB less at tt, the drop takes the pair's V_DS. S2's loads 20 % higher: +0.4 dB at slow_cold, +0.05 at tt.
+- S2's pair twice as wide: +0.67 dB; three and four times: no more, the larger gate and drain load takes it back. S3's pair twice as wide: +0.96 dB.
+- Attempt 1, dropped: S2 and S3 pairs twice as wide, with C12 and C23 in 13 and 8 units a side: the chain (ac bench, twenty samples) gave 33.90 dB at sample 17, still short. The added capacitor instances also shifted the mismatch draws of every device after them; with the new draws the worst of twenty was 34.37 dB at sample 15, a second set of dies.
+- Attempt 2, dropped: the same with all three stages' loads 10 % higher: 34.55 dB at sample 17, but the S2 and S3 pairs kept only 33 and 32 mV over vdss at ff, 70 C, 1.08 V (fast_hot_low_supply). A gate reference of its own for S2 at S2's density (a second replica diode from level) gave the pairs their V_DS back but took 40 mV from the low range's split tails, which share S2's gates.
+- Attempt 3, kept: S2 and S3 twice as wide, S1's loads 10 % higher (159 Ohm), and C12 and C23 made of larger units (36 and 38 um) so each stays over 20 times the next stage's input (22 and 25 times) with the same instance count, which keeps the draws. The preamplifier gives 37.4 dB at slow_cold (35.3 before), 38.6 at tt and 39.7 at fast_hot, and every pair and tail but the low range's split tails keeps at least 59 mV over vdss at the CI and crossing corners; the low range's split tails were 14 mV under vdss at fast_hot_low_supply before this change and still are (pending item preamp_headroom).
+
+Results of attempt 3: gain_high_mismatch_20 holds (34.48 dB at sample 17, work-tree `signoff sim signoff/matis.toml ac --corner slow_cold --samples 20`, equal in the clean-clone CI run of fd31a9e); on the flat netlist, in the conditions of the fault report, the twenty seeds give 35.74 to 44.37 dB (seed 15 the lowest; seed 5 was rerun alone after the kernel stopped it for memory with eight flat runs side by side). The locked gain_high_mismatch gives 38.3 dB worst at slow_cold. The listed misses moved little: the 202.5 MHz drop at slow_cold 3.413 to 3.460 dB (high) and 3.422 to 3.484 dB (low), because the preamplifier's response now falls 1.1 dB from 170 to 230 MHz against 0.5; reach_high 197.5 to 197.4 MHz; f0_temperature 2.17 to 2.18 %. Noise fell from 1.39 to 1.31 nV/rtHz at tt; rejection at 170 MHz fell by about 0.2 dB. The input capacitance rose from 0.821 to 0.830 pF, and the tuning capacitor follows it. With twenty samples q_mismatch's figure would miss at slow_cold (17.58 at sample 19, 18.04 at sample 18, before and after this change); the row judges ten samples, where it holds.
+
+The higher gain met the biquad's large-signal peak shift ("Biquad peak moves with the signal level") at ff and 0 C: the transient bench's 12 uV EMF put 64 mVpp out, and its phase came 41.9 degrees from the AC phase, which the bench refuses. It now drives 8 uV in the high range (22.0 degrees there, about 32 mVpp out at tt).
+
+The crossing runs (`make crossings`, doc/crossings.md, at fd31a9e and the transient at d3cef38) show what the change costs in the low range, which now falls more when hot and rises when cold: ac gain_low 12.83 to 12.15 dB at slow_hot, 14.80 to 13.85 dB at fast_hot_rc_high, 16.01 to 15.40 dB at slow_hot_high_supply (met before) and 21.37 to 21.74 dB at fast_cold, where the transient's low range gives 22.14 dB (21.80 before, over the row's 22); the 170 MHz rejection at slow_hot_high_supply fell from 14.27 to 13.99 dB (met before). Over the crossings the low range now spans 6.3 dB (ac), more than the row's 6 dB, so XRS2 alone cannot centre it. Which part of the preamplifier moves the low range with temperature was not separated. These misses are listed in signoff/pending; the high range gained at every crossing.
+
 ## Common mode slow to settle after the redraw
 
 With the new cascode bias the start-up bench settles in 432 / 489 / 293 ns (tt / slow_cold / fast_hot, limit 500 ns), against 165 / 228 / 106 ns before, and the common-mode swing over the last 200 ns at slow_cold is 2.14 mVpp against the project row's 2 mVpp. After the supply ramp the nodes' common mode overshoots to about 1.02 V at 400 ns at slow_cold and comes back over several hundred ns, slightly under-damped. The cascode gate vcasp carries 13 pF and is pulled down by XTM3 at 3/8 of I_U. Doubling XTM3 on the schematic cut the settling from 388 to 275 ns at slow_cold, but the swing rose from 0.73 to 0.84 mVpp, so it was not kept and the slow part was not found. With core T at 2 I_U ("Trim reach under mismatch and at the unpaired crossings") the start-up bench gives 387 ns and 1.16 mVpp at slow_cold, so cm_quiet is met; why the swing fell was not traced.

@@ -31,13 +31,13 @@ model/matis_tone.sv drives the model with a tone of 1 mV and fits a sine and a c
 
 ## Agreement with the transistors
 
-The model bench finds the trimmed code with the chain's own trim search, takes the chain's AC gain at 200 MHz at that code in both ranges, runs the block benches on the same netlists (the drawn biquad's extracted netlist and the schematics of the other blocks), and then the model in Icarus. err_high_db and err_low_db are the model's gain minus the chain's. These figures come from `signoff sim signoff/matis.toml model --corner CORNER`, one corner a run, on the tree of the commit that added the model (491bb3e), and the clean-clone CI runs of commits 1d0e149 and b1df33e printed the same err_high_db and err_low_db.
+The model bench finds the trimmed code with the chain's own trim search, takes the chain's AC gain at 200 MHz at that code in both ranges, runs the block benches on the same netlists (the drawn biquad's extracted netlist and the schematics of the other blocks), and then the model in Icarus. err_high_db and err_low_db are the model's gain minus the chain's. These figures come from the model bench in the clean-clone CI run (`.ci/run`) of commit d3cef38.
 
 | corner | code | preamplifier high / low (dB) | f0 (MHz) | Q | H0 (dB) | buffer (dB) | chain high / low (dB) | error high / low (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15 | 36.76 / 13.10 | 200.3 | 24.36 | 10.24 | -1.832 | 45.15 / 21.49 | +0.001 / +0.001 |
-| slow_cold | 31 | 35.42 / 11.85 | 186.6 | 21.63 | 9.33 | -1.812 | 32.95 / 9.38 | -0.006 / -0.006 |
-| fast_hot | 0 | 38.11 / 14.74 | 203.9 | 19.87 | 8.33 | -1.837 | 42.60 / 19.23 | +0.009 / +0.009 |
+| tt | 15 | 38.73 / 13.04 | 199.3 | 22.35 | 8.51 | -1.832 | 45.32 / 19.62 | -0.003 / -0.003 |
+| slow_cold | 31 | 37.60 / 11.97 | 197.5 | 21.55 | 8.25 | -1.812 | 42.90 / 17.26 | -0.008 / -0.008 |
+| fast_hot | 1 | 39.82 / 14.50 | 200.8 | 19.22 | 7.15 | -1.837 | 45.03 / 19.71 | +0.003 / +0.003 |
 
 The error is small because every block bench carries the real neighbours of its block as source and load, so the product of the three gains is the chain's gain but for the biquad's second-order fit. What the comparison checks is therefore the model's form and the code: the fit at 200 MHz, the f0 of the code the chain picked, and the range gains. It says nothing about the preamplifier's or the buffer's shape away from 200 MHz.
 
