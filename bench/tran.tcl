@@ -22,14 +22,14 @@ foreach plot [matis::raw::read [file join [matis::run::folder] tran_ac.raw]] ran
 }
 
 # 200 MHZ THROUGH THE COIL
-# The EMF keeps the output near 32 mVpp (high range) and 40 mVpp (low range) at tt. The biquad's
+# The EMF keeps the output near 33 mVpp (high range) and 38 mVpp (low range) at tt. The biquad's
 # peak moves down as its pairs' gm compresses with the swing, and at ff and 0 C, where the high
 # range gives 48 dB, 12 uV put 64 mVpp out and the phase 42 degrees from the AC phase; at 8 uV it
 # is 22 degrees (sim/crossings.toml, fast_cold, scratch copies of this bench).
-# The tank and the biquad settle with about 19 ns and Q/(pi f0), 39 ns at Q 24.4, so 240 ns is
-# six of the slower one, and the 80 ns (16 periods) after it are measured. At tt this bench
-# gave 45.01 and 21.35 dB; 20 ps steps to 400 ns, measured from 320 ns, gave 45.02 and 21.36 dB
-# (same netlist and code, run by a copy of this bench).
+# The tank and the biquad settle with about 19 ns and Q/(pi f0), 36 ns at Q 22.4 (tt), so 240 ns
+# is more than six of the slower one, and the 80 ns (16 periods) after it are measured. At tt this
+# bench gave 44.99 and 19.17 dB (clean-clone CI run of d3cef38); 20 ps steps to 400 ns, measured
+# from 320 ns, gave 45.00 and 19.17 dB (same netlist and code, `signoff sim` of a copy of this bench).
 set f 200e6
 set start 240e-9
 set cycles 16

@@ -7,7 +7,8 @@
 * drop 0.48 V at tt: 38.6 dB at tt and 37.4 dB at slow_cold (bench/blocks/preamp_block.spice
 * with each corner's header). The high range needs that much to keep 34 dB at 200 MHz over
 * mismatch at slow_cold, where the top code cannot bring a slow die's peak back to 200 MHz.
-* The low range follows the ratio of S2's loads to XRS2 instead.
+* In the low range S2 is the degenerated pair, set by the ratio of its loads to XRS2, while S1
+* and S3 are shared; at the 70 C crossings the low range misses (signoff/pending).
 
 * BIAS
 
@@ -18,7 +19,8 @@ XMB ibias ibias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4       ; unit of every mir
 * 0.7 V at tt. That leaves about 0.25 V across the input devices above their rsil
 * loads, and about 0.35 V across the tails at 1.08 V. Every pair and tail keeps at
 * least 59 mV over its vdss at the CI and crossing corners (S1's pair at ff, 70 C,
-* 1.08 V); the low range's split tails do not (signoff/pending, preamp_headroom).
+* 1.08 V); the low range's split tails do not (signoff/pending, preamp_headroom). These
+* margins are vds less vdss as bench/blocks/preamp_block.spice prints them, at each header.
 XMR1 level ibias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8      ; 2x unit, 200 uA
 XRR level vss vss rsil w=0.5u l=285u b=0                     ; 3.8 kOhm, rsil to follow the loads
 XMRS ref ref level level sg13_lv_pmos w=7u l=0.13u ng=1      ; 20 uA at the S1 current density
@@ -111,7 +113,7 @@ XMC2P d2p g2p d2p d2p sg13_lv_pmos w=250u l=0.13u ng=50      ; half width, match
 XMC2N d2n g2n d2n d2n sg13_lv_pmos w=250u l=0.13u ng=50
 
 * Loads
-XRL2P d2p vss vss rsil w=1u l=100u b=0                       ; 700 Ohm, 0.41 V drop
+XRL2P d2p vss vss rsil w=1u l=100u b=0                       ; 700 Ohm, 0.42 V drop at tt
 XRL2N d2n vss vss rsil w=1u l=100u b=0
 XCW2P d2p vss cparasitic c=20f
 XCW2N d2n vss cparasitic c=20f
@@ -143,7 +145,7 @@ XMC3P outp g3p outp outp sg13_lv_pmos w=160u l=0.13u ng=32   ; half width, as in
 XMC3N outn g3n outn outn sg13_lv_pmos w=160u l=0.13u ng=32
 
 * Loads
-XRL3P outp vss vss rsil w=1u l=76u b=0                       ; 540 Ohm, 0.44 V drop, low enough for the 0.3 pF load
+XRL3P outp vss vss rsil w=1u l=76u b=0                       ; 540 Ohm, 0.45 V drop at tt, low enough for the 0.3 pF load
 XRL3N outn vss vss rsil w=1u l=76u b=0
 XCW3P outp vss cparasitic c=20f
 XCW3N outn vss cparasitic c=20f

@@ -27,9 +27,9 @@ namespace eval ::datasheet {
     # SHORT DESCRIPTIONS
     # A row missing here is described by its whole "about" text from the configuration.
     variable short {
-        function_tt             "transient gain at 200 MHz through the coil model, high range, at tt, EMF of 8 uV (high range) and 180 uV (low range) amplitude, near 32 and 40 mVpp out at tt"
-        function                "transient gain at 200 MHz through the coil model, high range, EMF of 8 uV (high range) and 180 uV (low range) amplitude, near 32 and 40 mVpp out at tt"
-        function_low            "transient gain at 200 MHz through the coil model, low range, EMF of 8 uV (high range) and 180 uV (low range) amplitude, near 32 and 40 mVpp out at tt"
+        function_tt             "transient gain at 200 MHz through the coil model, high range, at tt, EMF of 8 uV (high range) and 180 uV (low range) amplitude, near 33 and 38 mVpp out at tt"
+        function                "transient gain at 200 MHz through the coil model, high range, EMF of 8 uV (high range) and 180 uV (low range) amplitude, near 33 and 38 mVpp out at tt"
+        function_low            "transient gain at 200 MHz through the coil model, low range, EMF of 8 uV (high range) and 180 uV (low range) amplitude, near 33 and 38 mVpp out at tt"
         gain_high               "AC gain at 200 MHz, high range"
         gain_high_mismatch      "AC gain at 200 MHz, high range, mismatch samples"
         gain_low                "AC gain at 200 MHz, low range"

@@ -21,15 +21,15 @@ The biquad's transconductors are all built from one 5 um NMOS finger at one curr
 
 ## Results
 
-The table gives the main figures of the clean-clone CI run (`.ci/run`) of commit d3cef38. The source column says which netlist each figure comes from: "extracted" is the chain with the drawn biquad's extracted netlist and the schematics of the other three blocks, and "model" is the real-number model (doc/model.md) against that chain. Gain is taken from the preamplifier's differential input to the buffer output, after the trim search at each corner. doc/datasheet.md holds every row with its limit, minimum, typical and maximum over the corners, the mismatch spread, the trimmed code at each corner, the source of each figure, the model's parameters, the area and the plots; sim/datasheet.tcl generated it (`make datasheet`) from the same run.
+The table gives the main figures of the clean-clone CI run (`.ci/run`) of commit 893ddd5. The source column says which netlist each figure comes from: "extracted" is the chain with the drawn biquad's extracted netlist and the schematics of the other three blocks, and "model" is the real-number model (doc/model.md) against that chain. Gain is taken from the preamplifier's differential input to the buffer output, after the trim search at each corner. doc/datasheet.md holds every row with its limit, minimum, typical and maximum over the corners, the mismatch spread, the trimmed code at each corner, the source of each figure, the model's parameters, the area and the plots; sim/datasheet.tcl generated it (`make datasheet`) from the same run.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
 | trimmed code | | 15 | 31 | 1 | extracted |
 | peak of the response (ac f_peak_mhz) | | 199.3 MHz | 197.4 MHz | 200.8 MHz | extracted |
 | chain Q (q_window) | 18.5 to 27 | 22.4 | 21.6 | 19.3 | extracted |
-| function (tran, high range, EMF of 8 uV amplitude, near 32 mVpp out at tt) | at least 34 dB | 45.0 | 42.5 | 45.0 | extracted |
-| function_low (tran, EMF of 180 uV amplitude, near 40 mVpp out at tt) | 16 to 22 dB | 19.2 | 16.8 | 19.7 | extracted |
+| function (tran, high range, EMF of 8 uV amplitude, near 33 mVpp out at tt) | at least 34 dB | 45.0 | 42.5 | 45.0 | extracted |
+| function_low (tran, EMF of 180 uV amplitude, near 38 mVpp out at tt) | 16 to 22 dB | 19.2 | 16.8 | 19.7 | extracted |
 | gain_high (ac) | at least 34 dB | 45.3 | 42.9 | 45.0 | extracted |
 | gain_low (ac) | 16 to 22 dB | 19.6 | 17.3 | 19.7 | extracted |
 | gain_high_mismatch, 10 samples each trimmed | at least 34 dB | 44.3 to 47.2 | 38.3 to 44.8 | 43.8 to 45.5 | extracted, folded |
@@ -63,7 +63,7 @@ The table gives the main figures of the clean-clone CI run (`.ci/run`) of commit
 
 Every locked row is met at tt and at fast_hot, gain_high_mismatch holds over the ten samples at all three corners, and the project row gain_high_mismatch_20 holds over twenty at slow_cold (34.5 dB worst, sample 17, whose peak the top code leaves at 186.3 MHz). At slow_cold code 31 reaches 197.4 MHz (the review's DR-1), which leaves the 202.5 MHz drop at 3.5 dB in both ranges. The spread of f0 at a fixed code over process, supply and temperature is wider than 32 codes of at most 2 MHz can cover: code 0 peaks at 201.7 MHz at ff, 0 C and 1.32 V, and code 31 at 195.2 MHz at ss, 70 C and 1.32 V, so reach_low_cold, reach_high_supply and reach_high are open, and the crossing runs at those corners miss the 197.5 MHz drop (3.5 dB at ff, 0 C, 1.32 V) and the 202.5 MHz drop (3.5 and 4.8 dB at ss, 1.32 V). f0_temperature (1.61 to 2.18 %), the biquad's f0_supply (1.04 % at slow_cold and 1.35 times the current) and q_corners (18.0 at fast_hot) are open, as are the 50 mV headroom rule at both ends of the current span (and, in the preamplifier, for the low range's split tails at ff, 70 C and 1.08 V) and the RC shift. Every open item is listed with its figure in signoff/pending, which CI prints, and doc/failures.md records the attempts. doc/crossings.md was run on this design (`make crossings`), and its misses are listed: the preamplifier's wider S2 and S3 pairs, which hold the high range at slow_cold over twenty samples, cost the low range 0.3 to 1.0 dB at the 70 C crossings and put it over 22 dB in the transient at ff and 0 C (22.14 dB), and slow_hot_high_supply's low-range gain (15.4 dB) and 170 MHz rejection (13.99 dB) miss since.
 
-`.ci/run` on a clean clone of commit d3cef38 took 1155 s of wall time on this 8-core machine, while the crossing runs shared it for its first ten minutes (signoff's spec check 757 s for the chain and 233 s for the biquad, the chain's faults 113 s), and both configurations ended SIGNOFF OPEN.
+`.ci/run` on a clean clone of commit 893ddd5 took 927 s of wall time on this 8-core machine (signoff's spec check 542 s for the chain and 216 s for the biquad, the chain's faults 115 s), and both configurations ended SIGNOFF OPEN.
 
 ## Use
 

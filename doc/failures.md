@@ -192,15 +192,17 @@ Each preamplifier stage gives gm over its rsil load plus its own pair's gds, and
 
 - S2's pair longer (0.18 to 0.35 um) at the same width: 0.4 to 1.8 dB less, gm falls faster than gds. S2's tail current up 25 %: 0.36 dB less at tt, the drop takes the pair's V_DS. S2's loads 20 % higher: +0.4 dB at slow_cold, +0.05 at tt.
 - S2's pair twice as wide: +0.67 dB; three and four times: no more, the larger gate and drain load takes it back. S3's pair twice as wide: +0.96 dB.
-- Attempt 1, dropped: S2 and S3 pairs twice as wide, with C12 and C23 in 13 and 8 units a side: the chain (ac bench, twenty samples) gave 33.90 dB at sample 17, still short. The added capacitor instances also shifted the mismatch draws of every device after them; with the new draws the worst of twenty was 34.37 dB at sample 15, a second set of dies.
+- Attempt 1, dropped: S2 and S3 pairs twice as wide, capacitors as they were: the chain (ac bench, twenty samples) gave 33.90 dB at sample 17, still short. The same with S1's loads 10 % higher and C12 and C23 in 13 and 8 units a side gave 34.37 dB at worst (sample 15), but the added capacitor instances had shifted the mismatch draws of every device after them, so that was a second set of twenty dies, not the same ones.
 - Attempt 2, dropped: the same with all three stages' loads 10 % higher: 34.55 dB at sample 17, but the S2 and S3 pairs kept only 33 and 32 mV over vdss at ff, 70 C, 1.08 V (fast_hot_low_supply). A gate reference of its own for S2 at S2's density (a second replica diode from level) gave the pairs their V_DS back but took 40 mV from the low range's split tails, which share S2's gates.
 - Attempt 3, kept: S2 and S3 twice as wide, S1's loads 10 % higher (159 Ohm), and C12 and C23 made of larger units (36 and 38 um) so each stays over 20 times the next stage's input (22 and 25 times) with the same instance count, which keeps the draws. The preamplifier gives 37.4 dB at slow_cold (35.3 before), 38.6 at tt and 39.7 at fast_hot, and every pair and tail but the low range's split tails keeps at least 59 mV over vdss at the CI and crossing corners; the low range's split tails were 14 mV under vdss at fast_hot_low_supply before this change and still are (pending item preamp_headroom).
 
 Results of attempt 3: gain_high_mismatch_20 holds (34.48 dB at sample 17, work-tree `signoff sim signoff/matis.toml ac --corner slow_cold --samples 20`, equal in the clean-clone CI run of fd31a9e); on the flat netlist, in the conditions of the fault report, the twenty seeds give 35.74 to 44.37 dB (seed 15 the lowest; seed 5 was rerun alone after the kernel stopped it for memory with eight flat runs side by side). The locked gain_high_mismatch gives 38.3 dB worst at slow_cold. The listed misses moved little: the 202.5 MHz drop at slow_cold 3.413 to 3.460 dB (high) and 3.422 to 3.484 dB (low), because the preamplifier's response now falls 1.1 dB from 170 to 230 MHz against 0.5; reach_high 197.5 to 197.4 MHz; f0_temperature 2.17 to 2.18 %. Noise fell from 1.39 to 1.31 nV/rtHz at tt; rejection at 170 MHz fell by about 0.2 dB. The input capacitance rose from 0.821 to 0.830 pF, and the tuning capacitor follows it. With twenty samples q_mismatch's figure would miss at slow_cold (17.58 at sample 19, 18.04 at sample 18, before and after this change); the row judges ten samples, where it holds.
 
-The higher gain met the biquad's large-signal peak shift ("Biquad peak moves with the signal level") at ff and 0 C: the transient bench's 12 uV EMF put 64 mVpp out, and its phase came 41.9 degrees from the AC phase, which the bench refuses. It now drives 8 uV in the high range (22.0 degrees there, about 32 mVpp out at tt).
+The higher gain met the biquad's large-signal peak shift ("Biquad peak moves with the signal level") at ff and 0 C: the transient bench's 12 uV EMF put 64 mVpp out, and its phase came 41.9 degrees from the AC phase, which the bench refuses. It now drives 8 uV in the high range (22.0 degrees there, about 33 mVpp out at tt).
 
 The crossing runs (`make crossings`, doc/crossings.md, at fd31a9e and the transient at d3cef38) show what the change costs in the low range, which now falls more when hot and rises when cold: ac gain_low 12.83 to 12.15 dB at slow_hot, 14.80 to 13.85 dB at fast_hot_rc_high, 16.01 to 15.40 dB at slow_hot_high_supply (met before) and 21.37 to 21.74 dB at fast_cold, where the transient's low range gives 22.14 dB (21.80 before, over the row's 22); the 170 MHz rejection at slow_hot_high_supply fell from 14.27 to 13.99 dB (met before). Over the crossings the low range now spans 6.3 dB (ac), more than the row's 6 dB, so XRS2 alone cannot centre it. Which part of the preamplifier moves the low range with temperature was not separated. These misses are listed in signoff/pending; the high range gained at every crossing.
+
+The preamplifier's 2.2 dB at slow_cold also bears on f0_temperature: core T at K = 7 held that row at tt and fast_hot and missed gain_high_mismatch by 1.3 dB (32.7 dB, "Trim reach under mismatch and at the unpaired crossings", attempt 2). With this preamplifier it might hold both; it was not run again.
 
 ## Common mode slow to settle after the redraw
 
