@@ -4,11 +4,12 @@
 * A stage gives gm over its load's conductance plus its pair's gds, which at l = 0.13u is
 * 50 to 55 % of the load's at tt, and the coupling to the next stage takes 0.3 to 0.4 dB at
 * 200 MHz. S2 and S3 run their pairs wide, at 1.2 and 2.7 uA/um, for gm/Id, and S1's loads
-* drop 0.48 V at tt: 38.6 dB at tt and 37.4 dB at slow_cold (bench/blocks/preamp_block.spice
+* drop 0.48 V at tt: 38.7 dB at tt and 37.5 dB at slow_cold (bench/blocks/preamp_block.spice
 * with each corner's header). The high range needs that much to keep 34 dB at 200 MHz over
 * mismatch at slow_cold, where the top code cannot bring a slow die's peak back to 200 MHz.
-* In the low range S2 is the degenerated pair, set by the ratio of its loads to XRS2, while S1
-* and S3 are shared; at the 70 C crossings the low range misses (signoff/pending).
+* In the low range S2 is the degenerated pair, set by the ratio of its loads to XRS2 with a zero
+* against d2's pole (S2 below), while S1 and S3 are shared; the low range misses at ss, 70 C,
+* 1.08 V and at ff, 70 C, 1.32 V with R and C high, where the biquad's Q falls (signoff/pending).
 
 * BIAS
 
@@ -19,8 +20,9 @@ XMB ibias ibias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4       ; unit of every mir
 * 0.7 V at tt. That leaves about 0.25 V across the input devices above their rsil
 * loads, and about 0.35 V across the tails at 1.08 V. Every pair and tail keeps at
 * least 59 mV over its vdss at the CI and crossing corners (S1's pair at ff, 70 C,
-* 1.08 V); the low range's split tails do not (signoff/pending, preamp_headroom). These
-* margins are vds less vdss as bench/blocks/preamp_block.spice prints them, at each header.
+* 1.08 V) but the low range's split tails, which keep 38 mV there (signoff/pending,
+* preamp_headroom). These margins are vds less vdss as bench/blocks/preamp_block.spice
+* prints them, at each header.
 XMR1 level ibias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8      ; 2x unit, 200 uA
 XRR level vss vss rsil w=0.5u l=285u b=0                     ; 3.8 kOhm, rsil to follow the loads
 XMRS ref ref level level sg13_lv_pmos w=7u l=0.13u ng=1      ; 20 uA at the S1 current density
@@ -102,11 +104,21 @@ XM2P d2n g2p s2 s2 sg13_lv_pmos w=500u l=0.13u ng=50         ; 11.6 mS at 0.60 m
 XM2N d2p g2n s2 s2 sg13_lv_pmos w=500u l=0.13u ng=50
 
 * Degenerated range pair, low range
-XMT2RP s2rp bias_range vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24   ; 6x unit, 0.6 mA a side
-XMT2RN s2rn bias_range vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24
-XM2RP d2n g2p s2rp s2rp sg13_lv_pmos w=60u l=0.13u ng=6      ; small input load, tail still saturated
-XM2RN d2p g2n s2rn s2rn sg13_lv_pmos w=60u l=0.13u ng=6
-XRS2 s2rp s2rn vss rsil w=0.5u l=360u b=0                    ; 4.8 kOhm, sets low range against the loads: chain 19.6 dB at tt (ac bench)
+* The low range's S2 gain is the loads over XRS2, less what the pole of d2 takes at 200 MHz:
+* RL2 with about 1 pF on d2 (the main pair and its neutralisation, off but still there, and
+* S3's input). That pole moves with rsil's corner and its 3100 ppm/K: from 10 to 200 MHz it
+* cost 2.8 dB at ss, 70 C, 1.32 V, wcs against 1.5 dB at ff, 0 C, 1.32 V, bcs. XCS2 puts a zero of
+* the same rsil into the degeneration, which takes back part of it at every corner: 2.5 and
+* 1.3 dB now (S2 alone, 10 to 200 MHz, bench/blocks/preamp_block.spice with each corner's
+* header). A full cancellation (about 100 fF) would flatten the low range across the band
+* and cost 0.6 dB of the 230 MHz rejection at ff, 70 C, 1.32 V, wcs, which misses already
+* (signoff/pending); this size costs it 0.1 dB.
+XMT2RP s2rp bias_range vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8    ; 2x unit, 0.2 mA a side: output resistance 7 to 23x XRS2/2 over the corners
+XMT2RN s2rn bias_range vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
+XM2RP d2n g2p s2rp s2rp sg13_lv_pmos w=30u l=0.13u ng=3      ; small load on g2 and d2 for the high range
+XM2RN d2p g2n s2rn s2rn sg13_lv_pmos w=30u l=0.13u ng=3
+XRS2 s2rp s2rn vss rsil w=0.5u l=270u b=0                    ; 3.7 kOhm, sets the low range against the loads: chain 19.8 dB at tt (ac bench)
+XCS2 s2rp s2rn cap_cmim w=5u l=5u                            ; 38 fF, zero of XRS2 against d2's pole
 
 * Miller neutralisation
 XMC2P d2p g2p d2p d2p sg13_lv_pmos w=250u l=0.13u ng=50      ; half width, matches the pair overlap
