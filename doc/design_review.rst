@@ -201,7 +201,7 @@ The plan was reviewed before design work started, and the cases below were then 
      - Mismatch spends the reach: over 50 chain samples at tt the trimmed code ran from 7 to 31, core T's current spreading by 5 %.
      - serious
      - Core T at 2 I_U with K = 16 and a sixteen-finger tail reference cut f0's spread at slow_cold from 4.6 to 1.8 % (one sigma); f0 now falls faster with temperature.
-     - gain_high_mismatch at every corner (38.3 dB worst since SF-8); f0_temperature open
+     - gain_high_mismatch at every corner (38.1 dB worst); f0_temperature open
    * - SF-5
      - f0 at a fixed code fell about 470 ppm/K, 300 of it from core T's drain reference, and Q at ff and 0 C was 31.8.
      - serious
@@ -221,4 +221,9 @@ The plan was reviewed before design work started, and the cases below were then 
      - Twenty mismatch samples at slow_cold left two dies under 34 dB at 200 MHz (32.3 dB worst).
      - minor
      - S2 and S3 pairs twice as wide, S1's loads 10 % higher.
-     - gain_high_mismatch_20 (34.48 dB worst)
+     - gain_high_mismatch_20 (34.26 dB worst)
+   * - SF-9
+     - At ss, 70 C, 1.32 V the low range gave 15.40 dB and the 170 MHz rejection 13.99 / 13.86 dB; S2's low-range output pole follows rsil.
+     - minor
+     - 38 fF zero across XRS2; split tails at 0.2 mA.
+     - gain_low_hot_high_supply 16.15 dB, reject_170_high_hot_high_supply 14.01 dB; reject_170_low_hot_high_supply open, 13.93 dB

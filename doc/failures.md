@@ -194,13 +194,13 @@ Each preamplifier stage gives gm over its rsil load plus its own pair's gds, and
 - S2's pair twice as wide: +0.67 dB; three and four times: no more, the larger gate and drain load takes it back. S3's pair twice as wide: +0.96 dB.
 - Attempt 1, dropped: S2 and S3 pairs twice as wide, capacitors as they were: the chain (ac bench, twenty samples) gave 33.90 dB at sample 17, still short. The same with S1's loads 10 % higher and C12 and C23 in 13 and 8 units a side gave 34.37 dB at worst (sample 15), but the added capacitor instances had shifted the mismatch draws of every device after them, so that was a second set of twenty dies, not the same ones.
 - Attempt 2, dropped: the same with all three stages' loads 10 % higher: 34.55 dB at sample 17, but the S2 and S3 pairs kept only 33 and 32 mV over vdss at ff, 70 C, 1.08 V (fast_hot_low_supply). A gate reference of its own for S2 at S2's density (a second replica diode from level) gave the pairs their V_DS back but took 40 mV from the low range's split tails, which share S2's gates.
-- Attempt 3, kept: S2 and S3 twice as wide, S1's loads 10 % higher (159 Ohm), and C12 and C23 made of larger units (36 and 38 um) so each stays over 20 times the next stage's input (22 and 25 times) with the same instance count, which keeps the draws. The preamplifier gives 37.4 dB at slow_cold (35.3 before), 38.6 at tt and 39.7 at fast_hot, and every pair and tail but the low range's split tails keeps at least 59 mV over vdss at the CI and crossing corners; the low range's split tails were 14 mV under vdss at fast_hot_low_supply before this change and still are (pending item preamp_headroom).
+- Attempt 3, kept: S2 and S3 twice as wide, S1's loads 10 % higher (159 Ohm), and C12 and C23 made of larger units (36 and 38 um) so each stays over 20 times the next stage's input (22 and 25 times) with the same instance count, which keeps the draws. The preamplifier gives 37.4 dB at slow_cold (35.3 before), 38.6 at tt and 39.7 at fast_hot, and every pair and tail but the low range's split tails keeps at least 59 mV over vdss at the CI and crossing corners; the low range's split tails were 14 mV under vdss at fast_hot_low_supply before this change and stayed so (38 mV over since the next entry; pending item preamp_headroom).
 
 Results of attempt 3: gain_high_mismatch_20 holds (34.48 dB at sample 17, work-tree `signoff sim signoff/matis.toml ac --corner slow_cold --samples 20`, equal in the clean-clone CI run of fd31a9e); on the flat netlist, in the conditions of the fault report, the twenty seeds give 35.74 to 44.37 dB (seed 15 the lowest; seed 5 was rerun alone after the kernel stopped it for memory with eight flat runs side by side). The locked gain_high_mismatch gives 38.3 dB worst at slow_cold. The listed misses moved little: the 202.5 MHz drop at slow_cold 3.413 to 3.460 dB (high) and 3.422 to 3.484 dB (low), because the preamplifier's response now falls 1.1 dB from 170 to 230 MHz against 0.5; reach_high 197.5 to 197.4 MHz; f0_temperature 2.17 to 2.18 %. Noise fell from 1.39 to 1.31 nV/rtHz at tt; rejection at 170 MHz fell by about 0.2 dB. The input capacitance rose from 0.821 to 0.830 pF, and the tuning capacitor follows it. With twenty samples q_mismatch's figure would miss at slow_cold (17.58 at sample 19, 18.04 at sample 18, before and after this change); the row judges ten samples, where it holds.
 
 The higher gain met the biquad's large-signal peak shift ("Biquad peak moves with the signal level") at ff and 0 C: the transient bench's 12 uV EMF put 64 mVpp out, and its phase came 41.9 degrees from the AC phase, which the bench refuses. It now drives 8 uV in the high range (22.0 degrees there, about 33 mVpp out at tt).
 
-The crossing runs (`make crossings`, doc/crossings.md, at fd31a9e and the transient at d3cef38) show what the change costs in the low range, which now falls more when hot and rises when cold: ac gain_low 12.83 to 12.15 dB at slow_hot, 14.80 to 13.85 dB at fast_hot_rc_high, 16.01 to 15.40 dB at slow_hot_high_supply (met before) and 21.37 to 21.74 dB at fast_cold, where the transient's low range gives 22.14 dB (21.80 before, over the row's 22); the 170 MHz rejection at slow_hot_high_supply fell from 14.27 to 13.99 dB (met before). Over the crossings the low range now spans 6.3 dB (ac), more than the row's 6 dB, so XRS2 alone cannot centre it. Which part of the preamplifier moves the low range with temperature was not separated. These misses are listed in signoff/pending; the high range gained at every crossing.
+The crossing runs (`make crossings`, doc/crossings.md, at fd31a9e and the transient at d3cef38) show what the change costs in the low range, which now falls more when hot and rises when cold: ac gain_low 12.83 to 12.15 dB at slow_hot, 14.80 to 13.85 dB at fast_hot_rc_high, 16.01 to 15.40 dB at slow_hot_high_supply (met before) and 21.37 to 21.74 dB at fast_cold, where the transient's low range gives 22.14 dB (21.80 before, over the row's 22); the 170 MHz rejection at slow_hot_high_supply fell from 14.27 to 13.99 dB (met before). Over the crossings the low range now spans 6.3 dB (ac), more than the row's 6 dB, so XRS2 alone cannot centre it. Which part of the preamplifier moves the low range with temperature was not separated then; the next entry does. These misses are listed in signoff/pending; the high range gained at every crossing.
 
 The preamplifier's 2.2 dB at slow_cold also bears on f0_temperature: core T at K = 7 held that row at tt and fast_hot and missed gain_high_mismatch by 1.3 dB (32.7 dB, "Trim reach under mismatch and at the unpaired crossings", attempt 2). With this preamplifier it might hold both; it was not run again.
 
@@ -215,7 +215,7 @@ What bounds the mend: ss, 70 C, 1.32 V, wcs and ff, 70 C, 1.32 V, wcs differ onl
 - Attempt 1, left out: a capacitor across XRS2 for a zero of the same rsil against d2's pole, near full cancellation (130 fF with XRS2 432 um, or 100 fF with 400 um; tails as they were). The low range spans 3.7 or 4.4 dB over the crossings, 18.54 or 17.70 dB at ss, 70 C, 1.32 V, and the low range's 170 MHz rejection there is met (14.51 or 14.37 dB), but the 230 MHz rejection at ff, 70 C, 1.32 V, wcs falls to 10.27 or 10.40 dB in the low range.
 - Scratch, block bench only: split tails at 1, 1.5 and 2 um with the same W/L raised r_o, but their drain capacitance acted as the same zero, and at l other than the mirror unit's 0.5 um the tail current no longer follows the unit. Tails at half the current alone (0.3 mA) narrowed the span by 0.24 dB.
 - Attempt 2, left out: tails 2x unit (0.2 mA a side), range pair 20 um, 45 fF across XRS2 (265 um): 16.20 dB at ss, 70 C, 1.32 V and 21.76 at ff, 0 C, 1.32 V; 170 MHz rejection 14.02 / 13.96 dB; the 230 MHz rejection at ff, 70 C, 1.32 V, wcs 10.83 dB in the low range, 0.13 dB under the listed figure.
-- Attempt 3, kept: tails 2x unit, range pair 30 um, 38 fF (5 by 5 um) across XRS2 (270 um, 3.7 kOhm). The tails' output resistance is 7 to 23 times XRS2/2 over the corners, and the tails keep 38 mV over vdss at ff, 70 C, 1.08 V (14 mV under before). S2's low-range loss from 10 to 200 MHz is 2.5 dB at ss, 70 C, 1.32 V and 1.3 dB at ff, 0 C, 1.32 V. Low range 16.15 dB at ss, 70 C, 1.32 V (met) and 21.81 dB at ff, 0 C, 1.32 V; 170 MHz rejection 14.01 dB high range (met) and 13.93 dB low range (missed); at ff, 70 C, 1.32 V, wcs the rejection moves from 11.08 / 10.85 to 11.10 / 10.83 dB (high) and from 10.92 / 10.96 to 11.00 / 10.87 dB (low). The high range gains 0.12 dB at every corner from the smaller range pair.
+- Attempt 3, kept: tails 2x unit, range pair 30 um, 38 fF (5 by 5 um) across XRS2 (270 um, 3.7 kOhm). The tails' output resistance is 7 to 23 times XRS2/2 over the corners, and the tails keep 38 mV over vdss at ff, 70 C, 1.08 V (14 mV under before). S2's low-range loss from 10 to 200 MHz is 2.5 dB at ss, 70 C, 1.32 V and 1.3 dB at ff, 0 C, 1.32 V. Low range 16.15 dB at ss, 70 C, 1.32 V (met) and 21.81 dB at ff, 0 C, 1.32 V; 170 MHz rejection 14.01 dB high range (met) and 13.93 dB low range (missed); at ff, 70 C, 1.32 V, wcs the rejection moves from 11.08 / 10.85 to 11.10 / 10.83 dB (high) and from 10.92 / 10.96 to 11.00 / 10.87 dB (low). The high range gains 0.12 dB at every corner from the smaller range pair. The clean-clone CI run of 4eeef49 gives the same figures for the three project rows, and doc/crossings.md (run at baab8d2) the same for the crossings.
 
 The low range's 170 MHz rejection at ss, 70 C, 1.32 V stays listed (reject_170_low_hot_high_supply, 13.93 dB): three attempts and the argument above put 14 dB there out of reach without taking the 230 MHz rejection at ff, 70 C, 1.32 V, wcs down by more than 0.1 dB. The transient's low range at ss, 70 C, 1.32 V is 15.89 dB (15.17 before) and at ff, 0 C, 1.32 V 22.20 dB (22.14 before); both stay in the crossing rows of signoff/pending, as do the low range at ss, 70 C, 1.08 V and at ff, 70 C, 1.32 V, wcs, which rose (12.15 to 12.18 and 13.85 to 14.63 dB).
 

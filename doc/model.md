@@ -31,13 +31,13 @@ model/matis_tone.sv drives the model with a tone of 1 mV and fits a sine and a c
 
 ## Agreement with the transistors
 
-The model bench finds the trimmed code with the chain's own trim search, takes the chain's AC gain at 200 MHz at that code in both ranges, runs the block benches on the same netlists (the drawn biquad's extracted netlist and the schematics of the other blocks), and then the model in Icarus. err_high_db and err_low_db are the model's gain minus the chain's. These figures come from the model bench in the clean-clone CI run (`.ci/run`) of commit d3cef38.
+The model bench finds the trimmed code with the chain's own trim search, takes the chain's AC gain at 200 MHz at that code in both ranges, runs the block benches on the same netlists (the drawn biquad's extracted netlist and the schematics of the other blocks), and then the model in Icarus. err_high_db and err_low_db are the model's gain minus the chain's. These figures come from the model bench in the clean-clone CI run (`.ci/run`) of commit 4eeef49.
 
 | corner | code | preamplifier high / low (dB) | f0 (MHz) | Q | H0 (dB) | buffer (dB) | chain high / low (dB) | error high / low (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15 | 38.73 / 13.04 | 199.3 | 22.35 | 8.51 | -1.832 | 45.32 / 19.62 | -0.003 / -0.003 |
-| slow_cold | 31 | 37.60 / 11.97 | 197.5 | 21.55 | 8.25 | -1.812 | 42.90 / 17.26 | -0.008 / -0.008 |
-| fast_hot | 1 | 39.82 / 14.50 | 200.8 | 19.22 | 7.15 | -1.837 | 45.03 / 19.71 | +0.003 / +0.003 |
+| tt | 15 | 38.85 / 13.21 | 199.3 | 22.35 | 8.51 | -1.832 | 45.44 / 19.80 | -0.003 / -0.003 |
+| slow_cold | 31 | 37.72 / 12.24 | 197.5 | 21.55 | 8.25 | -1.812 | 43.02 / 17.54 | -0.008 / -0.008 |
+| fast_hot | 1 | 39.95 / 14.28 | 200.8 | 19.22 | 7.15 | -1.837 | 45.16 / 19.49 | +0.003 / +0.003 |
 
 The error is small because every block bench carries the real neighbours of its block as source and load, so the product of the three gains is the chain's gain but for the biquad's second-order fit. What the comparison checks is therefore the model's form and the code: the fit at 200 MHz, the f0 of the code the chain picked, and the range gains. It says nothing about the preamplifier's or the buffer's shape away from 200 MHz.
 
