@@ -208,7 +208,7 @@ The preamplifier's 2.2 dB at slow_cold also bears on f0_temperature: core T at K
 
 After the wider S2 and S3 pairs (previous entry) the crossing of slow transistors with 1.32 V and 70 C (R, C and HBT wcs, code 31, peak 195.2 MHz) gave the low range 15.40 dB at 200 MHz (16.01 before) and the 170 MHz rejection 13.99 / 13.86 dB (high / low range; 14.27 / 14.22 before). Project rows gain_low_hot_high_supply, reject_170_high_hot_high_supply and reject_170_low_hot_high_supply now judge that crossing in CI. At ff, 0 C, 1.32 V, bcs the low range stood at 21.74 dB, so its 6.3 dB span over the crossings did not fit the row's 6 dB.
 
-Cause, from scratch copies of bench/blocks/preamp_block.spice with each corner's header (S2 alone, d2 over g2): in the low range S2 gave -10.69 and -10.13 dB at 10 MHz at those two corners but -13.53 and -11.60 dB at 200 MHz. The 200 MHz loss is the pole of d2: RL2 with about 1 pF, of which the main pair, off in the low range, and its neutralisation put 200 and 228 fF of gate overlap and 99 fF of drain junction on each side (ngspice operating point at tt), and S3's input most of the rest. The high range has the same capacitance, but its pair's gds takes d2's resistance to about 430 Ohm, so its pole sits higher (S2's high-range loss from 10 to 200 MHz was 1.75 and 0.74 dB at the two corners). In the low range the pole follows RL2 alone, rsil's corner and its 3100 ppm/K, so it took 2.8 dB at ss, 70 C, wcs and 1.5 dB at ff, 0 C, bcs. The 10 MHz part came from the split tails: their output resistance (8.1 kOhm at tt, 6.1 kOhm at ff, 0 C, 13.9 kOhm at ss, 70 C, 1.32 V) shunted XRS2/2 (2.4 kOhm).
+Cause, from scratch copies of bench/blocks/preamp_block.spice with each corner's header (S2 alone, d2 over g2): in the low range S2 gave -10.69 and -10.13 dB at 10 MHz at those two corners but -13.53 and -11.60 dB at 200 MHz. The 200 MHz loss is the pole of d2: RL2 with about 1 pF, of which the main pair, off in the low range, and its neutralisation put 200 and 228 fF of gate overlap and 99 fF of drain junction on each side (ngspice operating point at tt), and S3's input most of the rest. The high range has the same capacitance, but its pair's gds takes d2's resistance to about 430 Ohm, so its pole sits higher (S2's high-range loss from 10 to 200 MHz was 1.75 and 0.74 dB at the two corners). In the low range the pole follows RL2 alone, rsil's corner and its 3100 ppm/K, so it took 2.8 dB at ss, 70 C, wcs and 1.5 dB at ff, 0 C, bcs. Most of the 0.56 dB between the two at 10 MHz came from the split tails: their output resistance (8.1 kOhm at tt, 6.1 kOhm at ff, 0 C, 13.9 kOhm at ss, 70 C, 1.32 V) shunted XRS2/2 (2.4 kOhm). With the kept design the two give -10.31 and -10.24 dB at 10 MHz.
 
 What bounds the mend: ss, 70 C, 1.32 V, wcs and ff, 70 C, 1.32 V, wcs differ only in their transistors, and the low range's fall across the band (its S2 pole) is set by rsil and capacitance, so it changes alike at both. Flattening it raises the 170 MHz rejection at the first and lowers the 230 MHz rejection at the second by about half a dB for each dB of fall removed from 170 to 230 MHz, and the second is a listed miss (10.96 dB low range, Q 11.2) that the fault report lets fall by 0.1 dB at most. Chain figures are from the ac bench (`signoff sim` of sim/crossings.toml or signoff/matis.toml in scratch copies of the project, extracted biquad):
 
