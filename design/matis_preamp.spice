@@ -106,19 +106,22 @@ XM2N d2p g2n s2 s2 sg13_lv_pmos w=500u l=0.13u ng=50
 * Degenerated range pair, low range
 * The low range's S2 gain is the loads over XRS2, less what the pole of d2 takes at 200 MHz:
 * RL2 with about 1 pF on d2 (the main pair and its neutralisation, off but still there, and
-* S3's input). That pole moves with rsil's corner and its 3100 ppm/K: from 10 to 200 MHz it
-* cost 2.8 dB at ss, 70 C, 1.32 V, wcs against 1.5 dB at ff, 0 C, 1.32 V, bcs. XCS2 puts a zero of
-* the same rsil into the degeneration, which takes back part of it at every corner: 2.5 and
-* 1.3 dB now (S2 alone, 10 to 200 MHz, bench/blocks/preamp_block.spice with each corner's
-* header). A full cancellation (about 100 fF) would flatten the low range across the band
-* and cost 0.6 dB of the 230 MHz rejection at ff, 70 C, 1.32 V, wcs, which misses already
-* (signoff/pending); this size costs it 0.1 dB.
+* S3's input; device capacitances of the operating point at tt). That pole moves with rsil's
+* corner and its 3100 ppm/K: from 10 to 200 MHz it cost 2.8 dB at ss, 70 C, 1.32 V, wcs against
+* 1.5 dB at ff, 0 C, 1.32 V, bcs. XCS2 puts a zero of the same rsil into the degeneration,
+* which takes back part of it at every corner: 2.5 and 1.3 dB now (S2 alone, 10 to 200 MHz,
+* bench/blocks/preamp_block.spice with each corner's header). A full cancellation (100 fF, tried with the earlier 0.6 mA tails) flattened the low
+* range across the band and cost 0.56 dB of the 230 MHz rejection at ff, 70 C, 1.32 V, wcs,
+* which misses already (signoff/pending); this size costs it 0.09 dB (ac bench, crossings).
+* The range pair's 1/gm (0.42 kOhm at tt against 1.85 kOhm of XRS2/2) follows rsil through
+* core P's constant-gm bias: S2's low-range gain at 10 MHz spans -9.7 to -10.6 dB over the CI
+* and crossing corners.
 XMT2RP s2rp bias_range vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8    ; 2x unit, 0.2 mA a side: output resistance 7 to 23x XRS2/2 over the corners
 XMT2RN s2rn bias_range vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
-XM2RP d2n g2p s2rp s2rp sg13_lv_pmos w=30u l=0.13u ng=3      ; small load on g2 and d2 for the high range
+XM2RP d2n g2p s2rp s2rp sg13_lv_pmos w=30u l=0.13u ng=3      ; 2.35 mS at 0.2 mA; narrow, a small load on g2 and d2 for the high range
 XM2RN d2p g2n s2rn s2rn sg13_lv_pmos w=30u l=0.13u ng=3
 XRS2 s2rp s2rn vss rsil w=0.5u l=270u b=0                    ; 3.7 kOhm, sets the low range against the loads: chain 19.8 dB at tt (ac bench)
-XCS2 s2rp s2rn cap_cmim w=5u l=5u                            ; 38 fF, zero of XRS2 against d2's pole
+XCS2 s2rp s2rn cap_cmim w=5u l=5u                            ; 38 fF, zero of XRS2 against d2's pole, as far as the 230 MHz rejection above allows
 
 * Miller neutralisation
 XMC2P d2p g2p d2p d2p sg13_lv_pmos w=250u l=0.13u ng=50      ; half width, matches the pair overlap

@@ -206,14 +206,14 @@ The preamplifier's 2.2 dB at slow_cold also bears on f0_temperature: core T at K
 
 ## Low range and 170 MHz rejection at ss, 70 C, 1.32 V
 
-After the wider S2 and S3 pairs (previous entry) the crossing of slow transistors with 1.32 V and 70 C (R, C and HBT wcs, code 31, peak 195.2 MHz) gave the low range 15.40 dB at 200 MHz (16.01 before) and the 170 MHz rejection 13.99 / 13.86 dB (high / low range; 14.27 / 14.22 before). Project rows gain_low_hot_high_supply, reject_170_high_hot_high_supply and reject_170_low_hot_high_supply now judge that crossing in CI. At ff, 0 C, 1.32 V, bcs the low range stood at 21.74 dB, so its 6.3 dB span over the crossings did not fit the row's 6 dB.
+After the wider S2 and S3 pairs (previous entry) the crossing of slow transistors with 1.32 V and 70 C (R, C and HBT wcs, code 31, peak 195.2 MHz) gave the low range 15.40 dB at 200 MHz (16.01 before) and the 170 MHz rejection 13.99 / 13.86 dB (high / low range; 14.27 / 14.22 before). Project rows gain_low_hot_high_supply, reject_170_high_hot_high_supply and reject_170_low_hot_high_supply now judge that crossing in CI. At ff, 0 C, 1.32 V, bcs the low range stood at 21.74 dB, so its 6.3 dB span over the CI and crossing corners (leaving out ss, 70 C, 1.08 V and ff, 70 C, 1.32 V, wcs, where it misses whatever the centre) did not fit the row's 6 dB.
 
-Cause, from scratch copies of bench/blocks/preamp_block.spice with each corner's header (S2 alone, d2 over g2): in the low range S2 gave -10.69 and -10.13 dB at 10 MHz at those two corners but -13.53 and -11.60 dB at 200 MHz. The 200 MHz loss is the pole of d2: RL2 with about 1 pF, of which the main pair, off in the low range, and its neutralisation put 200 and 228 fF of gate overlap and 99 fF of drain junction on each side (ngspice operating point at tt), and S3's input most of the rest. The high range has the same capacitance, but its pair's gds takes d2's resistance to about 430 Ohm, so its pole sits higher (S2's high-range loss from 10 to 200 MHz was 1.75 and 0.74 dB at the two corners). In the low range the pole follows RL2 alone, rsil's corner and its 3100 ppm/K, so it took 2.8 dB at ss, 70 C, wcs and 1.5 dB at ff, 0 C, bcs. Most of the 0.56 dB between the two at 10 MHz came from the split tails: their output resistance (8.1 kOhm at tt, 6.1 kOhm at ff, 0 C, 13.9 kOhm at ss, 70 C, 1.32 V) shunted XRS2/2 (2.4 kOhm). With the kept design the two give -10.31 and -10.24 dB at 10 MHz.
+Cause, from scratch copies of bench/blocks/preamp_block.spice with each corner's header (S2 alone, d2 over g2): in the low range S2 gave -10.69 and -10.13 dB at 10 MHz at those two corners but -13.53 and -11.60 dB at 200 MHz. The 200 MHz loss is the pole of d2: RL2 with about 1 pF, of which the main pair, off in the low range, and its neutralisation put 200 and 228 fF of gate overlap and 99 fF of drain junction on each side (ngspice operating point at tt), and S3's input most of the rest. The high range has the same capacitance, but its pair's gds (0.71 mS at tt) takes d2's resistance to about 470 Ohm, so its pole sits higher (S2's high-range loss from 10 to 200 MHz was 1.75 and 0.74 dB at the two corners). In the low range the pole follows RL2 alone, rsil's corner and its 3100 ppm/K, so it took 2.8 dB at ss, 70 C, wcs and 1.5 dB at ff, 0 C, bcs. Most of the 0.56 dB between the two at 10 MHz came from the split tails: their output resistance (8.1 kOhm at tt, 6.1 kOhm at ff, 0 C, 13.9 kOhm at ss, 70 C, 1.32 V) shunted XRS2/2 (2.4 kOhm). With the kept design the two give -10.31 and -10.24 dB at 10 MHz.
 
 What bounds the mend: ss, 70 C, 1.32 V, wcs and ff, 70 C, 1.32 V, wcs differ only in their transistors, and the low range's fall across the band (its S2 pole) is set by rsil and capacitance, so it changes alike at both. Flattening it raises the 170 MHz rejection at the first and lowers the 230 MHz rejection at the second by about half a dB for each dB of fall removed from 170 to 230 MHz, and the second is a listed miss (10.96 dB low range, Q 11.2) that the fault report lets fall by 0.1 dB at most. Chain figures are from the ac bench (`signoff sim` of sim/crossings.toml or signoff/matis.toml in scratch copies of the project, extracted biquad):
 
-- Attempt 1, left out: a capacitor across XRS2 for a zero of the same rsil against d2's pole, near full cancellation (130 fF with XRS2 432 um, or 100 fF with 400 um; tails as they were). The low range spans 3.7 or 4.4 dB over the crossings, 18.54 or 17.70 dB at ss, 70 C, 1.32 V, and the low range's 170 MHz rejection there is met (14.51 or 14.37 dB), but the 230 MHz rejection at ff, 70 C, 1.32 V, wcs falls to 10.27 or 10.40 dB in the low range.
-- Scratch, block bench only: split tails at 1, 1.5 and 2 um with the same W/L raised r_o, but their drain capacitance acted as the same zero, and at l other than the mirror unit's 0.5 um the tail current no longer follows the unit. Tails at half the current alone (0.3 mA) narrowed the span by 0.24 dB.
+- Attempt 1, left out: a capacitor across XRS2 for a zero of the same rsil against d2's pole, near full cancellation (130 fF with XRS2 432 um, or 100 fF with 400 um; tails as they were). The low range spans 3.7 or 4.4 dB over the same corners, 18.54 or 17.70 dB at ss, 70 C, 1.32 V, and the low range's 170 MHz rejection there is met (14.51 or 14.37 dB), but the 230 MHz rejection at ff, 70 C, 1.32 V, wcs falls to 10.27 or 10.40 dB in the low range.
+- Scratch, block bench only (the block's change added to the chain's figures, not run in the chain): split tails at 1, 1.5 and 2 um with the same W/L raised r_o, but their drain capacitance acted as the same zero, and the tails would no longer be copies of the mirror unit at 0.5 um, so this was not taken further. Tails at half the current alone (0.3 mA) narrowed the span by 0.24 dB.
 - Attempt 2, left out: tails 2x unit (0.2 mA a side), range pair 20 um, 45 fF across XRS2 (265 um): 16.20 dB at ss, 70 C, 1.32 V and 21.76 at ff, 0 C, 1.32 V; 170 MHz rejection 14.02 / 13.96 dB; the 230 MHz rejection at ff, 70 C, 1.32 V, wcs 10.83 dB in the low range, 0.13 dB under the listed figure.
 - Attempt 3, kept: tails 2x unit, range pair 30 um, 38 fF (5 by 5 um) across XRS2 (270 um, 3.7 kOhm). The tails' output resistance is 7 to 23 times XRS2/2 over the corners, and the tails keep 38 mV over vdss at ff, 70 C, 1.08 V (14 mV under before). S2's low-range loss from 10 to 200 MHz is 2.5 dB at ss, 70 C, 1.32 V and 1.3 dB at ff, 0 C, 1.32 V. Low range 16.15 dB at ss, 70 C, 1.32 V (met) and 21.81 dB at ff, 0 C, 1.32 V; 170 MHz rejection 14.01 dB high range (met) and 13.93 dB low range (missed); at ff, 70 C, 1.32 V, wcs the rejection moves from 11.08 / 10.85 to 11.10 / 10.83 dB (high) and from 10.92 / 10.96 to 11.00 / 10.87 dB (low). The high range gains 0.12 dB at every corner from the smaller range pair. The clean-clone CI run of 4eeef49 gives the same figures for the three project rows, and doc/crossings.md (run at baab8d2) the same for the crossings.
 
